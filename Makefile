@@ -1,0 +1,89 @@
+# Diglap build and sign-off
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
+XSCHEM_CELL := $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_BENCH := $(XSCHEM) --tcl 'set top_is_subckt 0; set undo_type memory'
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
+
+CELLS := delay_stage b1 unary
+BENCHES := cell_increments
+CONFIGS := phase_shifter
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice)
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+SYMBOLS := $(wildcard cells/*.sym)
+
+.PHONY: all build layouts netlists decks signoff test unit clean
+
+all: build signoff
+
+build: layouts netlists decks
+
+layouts: $(GDS)
+netlists: $(NETLISTS)
+decks: $(DECKS) build/benches/.spiceinit
+
+# Draw one cell in its own Magic run and folder
+build/gds/%.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/gds build/work/layout_$*
+	@echo "layout: $*"
+	cd build/work/layout_$* && DIGLAP_CELLS=$* DIGLAP_GDS=$(CURDIR)/build/gds \
+		$(MAGIC) $(CURDIR)/layout/build.tcl > layout.log 2>&1 || { cat layout.log; exit 1; }
+
+# Netlist a cell schematic as a subcircuit; a missing symbol fails
+build/netlist/%.spice: cells/%.sch $(SYMBOLS) | xschem-home
+	@mkdir -p build/netlist
+	@echo "netlist: $*"
+	$(XSCHEM_CELL) -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@if grep -q "IS MISSING" $@; then echo "netlist: $@ has a missing symbol"; rm -f $@; exit 1; fi
+
+build/benches/%.spice: benches/%.sch $(SYMBOLS) $(wildcard cells/*.sch) | xschem-home
+	@mkdir -p build/benches
+	@echo "bench: $*"
+	$(XSCHEM_BENCH) -o build/benches -N $*.spice $< > build/benches/$*.log 2>&1
+	@if grep -q "IS MISSING" $@; then echo "bench: $@ has a missing symbol"; rm -f $@; exit 1; fi
+
+# ngspice on this kit reads its model paths and OSDI modules from .spiceinit
+build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
+	@mkdir -p build/benches
+	cp $< $@
+
+.PHONY: xschem-home
+xschem-home:
+	@mkdir -p $(HOME)/.xschem
+
+# Run every configuration; the verdict is the last line of each run
+signoff: build
+	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		echo "signoff: $$config"; \
+		signoff run signoff/$$config.toml || status=1; \
+		echo "time: signoff $$config $$(( $$(date +%s) - start )) s"; \
+		[ -z "$$status" ] || exit 1; \
+	done
+
+unit:
+	@start=$$(date +%s); \
+	bash tests/run.sh; \
+	echo "time: unit tests $$(( $$(date +%s) - start )) s"
+
+test: unit
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory build; \
+	echo "time: build $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+# Build delay cells to GDS
+
+set here [file dirname [file normalize [info script]]]
+
+# Draw each cell named in DIGLAP_CELLS and write DIGLAP_GDS/CELL.gds. Magic
+# exits with status 0 after a script error, so every error ends in exit 1.
+if {[catch {
+    source $here/diglap.tcl
+    source $here/cells.tcl
+    source $here/sizes.tcl
+    foreach cell $env(DIGLAP_CELLS) {
+        puts "layout: building $cell"
+        if {![info exists diglap::sizes($cell)]} {
+            error "no sizes for cell $cell in sizes.tcl"
+        }
+        set arguments {}
+        foreach {key value} $diglap::sizes($cell) {
+            lappend arguments -$key $value
+        }
+        diglap::delay_cell $cell {*}$arguments
+        load $cell
+        gds write [file join $env(DIGLAP_GDS) $cell.gds]
+        puts "layout: wrote $cell.gds"
+    }
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,645 @@
+# Diglap layout primitives
+
+namespace eval diglap {
+    variable kit ihp-sg13g2
+    variable grid 0.005
+
+    # Rule values in microns, from the kit's layout rules
+    variable rule
+    array set rule {
+        act_space      0.21
+        cont           0.16
+        cont_act_encl  0.07
+        m1_space       0.18
+        via1           0.20
+        via1_m1_end    0.05
+        via1_m1_side   0.01
+        nwell_tie_encl 0.24
+        pmos_well      0.31
+        ring_min       0.30
+        ring_inner_min 0.56
+        psd_encl       0.03
+        psd_area       0.25
+        act_area       0.122
+    }
+
+    # Distances that the device rows keep, in microns
+    variable frame
+    array set frame {
+        ring           0.36
+        band           1.10
+        row_margin     0.45
+        edge_margin    0.33
+        track_offset   0.55
+        gate_reach     0.37
+        gate_pad       0.22
+        endcap         0.18
+    }
+}
+
+# Geometry helpers
+
+# Convert microns to internal units (5 nm)
+proc diglap::u {microns} {
+    return [expr {int(round($microns / $diglap::grid))}]
+}
+
+proc diglap::um {units} {
+    return [fmt [expr {$units * $diglap::grid}]]
+}
+
+# Print a length in microns without trailing zeros
+proc diglap::fmt {value} {
+    set text [format %.4f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return [expr {$text eq "" || $text eq "-" ? 0 : $text}]
+}
+
+# Paint one rectangle given in internal units
+proc diglap::rect {layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+# Paint a Via1 centred at x y, with the metal1 end caps along h or v
+proc diglap::via1 {x y {m1_dir h}} {
+    set half [expr {[u $diglap::rule(via1)] / 2}]
+    set side [u $diglap::rule(via1_m1_side)]
+    set end [u $diglap::rule(via1_m1_end)]
+    if {$m1_dir eq "h"} {
+        rect m1 [expr {$x - $half - $end}] [expr {$y - $half - $side}] \
+            [expr {$x + $half + $end}] [expr {$y + $half + $side}]
+    } else {
+        rect m1 [expr {$x - $half - $side}] [expr {$y - $half - $end}] \
+            [expr {$x + $half + $side}] [expr {$y + $half + $end}]
+    }
+    rect m2 [expr {$x - $half}] [expr {$y - $half - $end}] \
+        [expr {$x + $half}] [expr {$y + $half + $end}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Label a pin on a metal rectangle and make it a port
+proc diglap::pin {name layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    label $name c $layer
+    port make
+}
+
+# Set the abutment box from the origin to x2 y2, in internal units
+proc diglap::abutment {x2 y2} {
+    units internal
+    property FIXED_BBOX "0 0 $x2 $y2"
+    units microns
+}
+
+# Place a cell with its origin at x y
+proc diglap::place {cell x y} {
+    box values ${x}i ${y}i ${x}i ${y}i
+    getcell $cell child 0 0 parent ${x}i ${y}i
+}
+
+# Argument checks
+
+proc diglap::fail {message} {
+    return -code error -errorcode {DIGLAP ARGUMENT} $message
+}
+
+# Parse -name value pairs against required names and optional defaults
+proc diglap::parse {proc_name arguments required {optional {}}} {
+    if {[llength $arguments] % 2 != 0} {
+        fail "$proc_name: arguments must be given as -name value pairs"
+    }
+    set result [dict create {*}$optional]
+    foreach {flag value} $arguments {
+        set key [string range $flag 1 end]
+        if {[string index $flag 0] ne "-" || ($key ni $required && ![dict exists $optional $key])} {
+            fail "$proc_name: unknown argument $flag"
+        }
+        dict set result $key $value
+    }
+    foreach key $required {
+        if {![dict exists $result $key]} {
+            fail "$proc_name: missing argument -$key"
+        }
+    }
+    return $result
+}
+
+proc diglap::check_kit {proc_name kit_name} {
+    if {$kit_name ne $diglap::kit} {
+        fail "$proc_name: -kit $kit_name is not supported, only $diglap::kit"
+    }
+    if {[tech name] ne $diglap::kit} {
+        fail "$proc_name: Magic has technology [tech name] loaded, not $diglap::kit"
+    }
+}
+
+proc diglap::check_number {proc_name name value} {
+    if {![string is double -strict $value]} {
+        fail "$proc_name: -$name $value is not a number"
+    }
+}
+
+proc diglap::on_grid {value} {
+    set steps [expr {$value / $diglap::grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# A length in microns must sit on the 5 nm grid
+proc diglap::check_grid {proc_name name value} {
+    check_number $proc_name $name $value
+    if {![on_grid $value]} {
+        fail "$proc_name: -$name $value um is off the [fmt $diglap::grid] um grid"
+    }
+}
+
+proc diglap::check_min {proc_name name value minimum} {
+    if {$value < $minimum - 1e-9} {
+        fail "$proc_name: -$name $value um is below the minimum of [fmt $minimum] um"
+    }
+}
+
+# A finger must be as wide as the kit allows and as wide as a contact with
+# its enclosure, because below that the kit generator widens the diffusion
+# at the contacts and the wiring here does not follow it
+proc diglap::check_width {proc_name name value kit_min {what ""}} {
+    set contact [expr {$diglap::rule(cont) + 2 * $diglap::rule(cont_act_encl)}]
+    set limit [expr {max($kit_min, $contact)}]
+    if {$value < $limit - 1e-9} {
+        if {$what eq ""} {
+            set what "-$name $value um"
+        }
+        fail "$proc_name: $what is below the minimum of [fmt $limit] um (kit minimum [fmt $kit_min] um, contact [fmt $contact] um)"
+    }
+}
+
+proc diglap::check_count {proc_name name value minimum maximum} {
+    if {![string is integer -strict $value] || $value < $minimum || $value > $maximum} {
+        fail "$proc_name: -$name $value must be an integer from $minimum to $maximum"
+    }
+}
+
+proc diglap::check_device {proc_name name value allowed} {
+    if {$value ni $allowed} {
+        fail "$proc_name: -$name $value is not a supported device type, use [join $allowed { or }]"
+    }
+}
+
+proc diglap::check_type {proc_name value} {
+    if {$value ni {p n}} {
+        fail "$proc_name: -type $value is not a tap type, use p (substrate) or n (n-well)"
+    }
+}
+
+# Minimum width and length of a kit device, from the kit's own generator defaults
+proc diglap::device_limits {device} {
+    set defaults [sg13g2::${device}_defaults]
+    return [list [dict get $defaults wmin] [dict get $defaults lmin]]
+}
+
+# Start a new cell; a cell is drawn once, after all its checks have passed
+proc diglap::new_cell {name} {
+    if {$name in [cellname list allcells]} {
+        fail "cell $name exists already"
+    }
+    load $name -silent
+    box values 0 0 0 0
+}
+
+proc diglap::check_new {proc_name name} {
+    if {$name in [cellname list allcells]} {
+        fail "$proc_name: cell $name exists already"
+    }
+}
+
+# Devices
+
+# Width in internal units of a device's diffusion: columns L + 0.38 um apart,
+# each 0.15 um from the diffusion edge
+proc diglap::device_width {l fingers} {
+    return [expr {2 * [column_margin] + $fingers * [column_pitch $l]}]
+}
+
+proc diglap::column_pitch {l} {
+    return [expr {[u $l] + 2 * 22 + [u $diglap::rule(cont)]}]
+}
+
+proc diglap::column_margin {} {
+    return [expr {[u $diglap::rule(cont)] / 2 + [u $diglap::rule(cont_act_encl)]}]
+}
+
+# Place a kit MOS device with its diffusion's lower-left corner at x y and the
+# gate contacts on the top or bottom side. Returns the x of each source/drain
+# column (drain first), the x of each gate and the y of the gate contacts.
+proc diglap::device {instance type x y w l fingers gate_side} {
+    variable frame
+    set finger_w [expr {$w / double($fingers)}]
+    set endcap [u $frame(endcap)]
+    set reach [u $frame(gate_reach)]
+    set well [expr {$type eq "sg13_lv_pmos" ? [u $diglap::rule(pmos_well)] : 0}]
+    set height [u $finger_w]
+    set width [device_width $l $fingers]
+
+    # The generator puts its box corner on the box corner; a PMOS box holds the n-well
+    set box_x [expr {$x - $well}]
+    if {$gate_side eq "top"} {
+        set topc 1
+        set botc 0
+        set box_y [expr {$y - $endcap}]
+        set box_h [expr {$height + $endcap + max($reach, $well)}]
+        set gate_y [expr {$y + $height + [u $frame(gate_pad)]}]
+    } else {
+        set topc 0
+        set botc 1
+        set box_y [expr {$y - max($reach, $well)}]
+        set box_h [expr {$height + max($reach, $well) + max($endcap, $well)}]
+        set gate_y [expr {$y - [u $frame(gate_pad)]}]
+    }
+    box values ${box_x}i ${box_y}i ${box_x}i ${box_y}i
+    magic::gencell sg13g2::$type $instance w $finger_w l $l nf $fingers m 1 \
+        topc $topc botc $botc conn_gates 1 guard 0 full_metal 1 \
+        viasrc 0 viadrn 0 viagate 0
+
+    # Stop if the kit generator drew a box other than the one expected
+    select cell $instance
+    units internal
+    set drawn [box values]
+    units microns
+    select clear
+    set expected [list $box_x $box_y [expr {$box_x + $width + 2 * $well}] [expr {$box_y + $box_h}]]
+    if {$drawn ne $expected} {
+        error "device $instance: the kit generator drew box $drawn, expected $expected"
+    }
+
+    set pitch [column_pitch $l]
+    set margin [column_margin]
+    set columns {}
+    set gates {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend columns [expr {$x + $margin + $k * $pitch}]
+        if {$k < $fingers} {
+            lappend gates [expr {$x + $margin + $k * $pitch + $pitch / 2}]
+        }
+    }
+    return [dict create columns $columns gates $gates gate_y $gate_y \
+        bottom $y top [expr {$y + $height}] right [expr {$x + $width}]]
+}
+
+# Extend the metal1 of a source/drain column from the diffusion to y
+proc diglap::column_to {column device y} {
+    set inset [u $diglap::rule(cont_act_encl)]
+    set bottom [expr {[dict get $device bottom] + $inset}]
+    set top [expr {[dict get $device top] - $inset}]
+    if {$y < $bottom} {
+        rect m1 [expr {$column - 26}] $y [expr {$column + 26}] $top
+    } else {
+        rect m1 [expr {$column - 26}] $bottom [expr {$column + 26}] $y
+    }
+}
+
+# Row frame
+
+# Height of a device row that devices of the given finger widths need
+proc diglap::row_for {widths} {
+    variable frame
+    set tallest [tcl::mathfunc::max {*}$widths]
+    return [expr {[u $frame(row_margin)] + [u $tallest] + [u $frame(gate_reach)] + [u $frame(edge_margin)]}]
+}
+
+# Distance between the NMOS and PMOS rows: two ring sides and the wiring band
+proc diglap::default_gap {} {
+    variable frame
+    return [um [expr {2 * [u $frame(ring)] + [u $frame(band)]}]]
+}
+
+# Height of the vias that take drains to metal2, below the NMOS row and above the PMOS row
+proc diglap::via_level {f side} {
+    set offset [expr {[u $diglap::rule(m1_space)] + [u $diglap::rule(via1)] / 2 + [u $diglap::rule(via1_m1_end)]}]
+    if {$side eq "n"} {
+        return $offset
+    }
+    return [expr {[dict get $f top] - $offset}]
+}
+
+# Frame of the two-row primitives, in internal units: the NMOS row starts at
+# y = 0 and the PMOS row ends at nrow + gap + prow
+proc diglap::rows {proc_name a nwidths pwidths} {
+    variable frame
+    foreach key {nrow prow gap} {
+        if {[dict get $a $key] ne ""} {
+            check_grid $proc_name $key [dict get $a $key]
+        }
+    }
+    set need_n [row_for $nwidths]
+    set need_p [row_for $pwidths]
+    set nrow [expr {[dict get $a nrow] ne "" ? [u [dict get $a nrow]] : $need_n}]
+    set prow [expr {[dict get $a prow] ne "" ? [u [dict get $a prow]] : $need_p}]
+    set gap [u [dict get $a gap]]
+    if {$nrow < $need_n} {
+        fail "$proc_name: -nrow [dict get $a nrow] um is below the [um $need_n] um that its NMOS devices need"
+    }
+    if {$prow < $need_p} {
+        fail "$proc_name: -prow [dict get $a prow] um is below the [um $need_p] um that its PMOS devices need"
+    }
+    set min_gap [expr {2 * [u $diglap::rule(ring_min)] + [u $frame(band)]}]
+    if {$gap < $min_gap} {
+        fail "$proc_name: -gap [dict get $a gap] um is below the minimum of [um $min_gap] um"
+    }
+    set pbottom [expr {$nrow + $gap}]
+    return [dict create nrow $nrow prow $prow gap $gap nbase [u $frame(row_margin)] \
+        ptop [expr {$pbottom + $prow - [u $frame(row_margin)]}] top [expr {$pbottom + $prow}]]
+}
+
+# inverter
+
+proc diglap::inverter_args {name arguments} {
+    set proc_name "inverter $name"
+    set a [parse $proc_name $arguments {wn ratio l fingers} [list kit [tech name] \
+        ntype sg13_lv_nmos ptype sg13_lv_pmos gap [default_gap] nrow {} prow {}]]
+    dict with a {}
+    check_kit $proc_name $kit
+    check_device $proc_name ntype $ntype sg13_lv_nmos
+    check_device $proc_name ptype $ptype sg13_lv_pmos
+    check_count $proc_name fingers $fingers 1 16
+    check_grid $proc_name wn $wn
+    check_grid $proc_name l $l
+    check_number $proc_name ratio $ratio
+    if {$ratio <= 0} {
+        fail "$proc_name: -ratio $ratio must be positive"
+    }
+    lassign [device_limits sg13_lv_nmos] wmin lmin
+    lassign [device_limits sg13_lv_pmos] pwmin plmin
+    check_min $proc_name l $l [expr {max($lmin, $plmin)}]
+    set wn_finger [expr {$wn / double($fingers)}]
+    set wp_finger [expr {$wn * $ratio / double($fingers)}]
+    if {![on_grid $wn_finger]} {
+        fail "$proc_name: -wn $wn um in $fingers fingers gives fingers of [fmt $wn_finger] um, off the [fmt $diglap::grid] um grid"
+    }
+    if {![on_grid $wp_finger]} {
+        fail "$proc_name: -ratio $ratio gives PMOS fingers of [fmt $wp_finger] um, off the [fmt $diglap::grid] um grid"
+    }
+    check_width $proc_name wn $wn_finger $wmin "-wn $wn um gives NMOS fingers of [fmt $wn_finger] um, which"
+    check_width $proc_name ratio $wp_finger $pwmin "-ratio $ratio gives PMOS fingers of [fmt $wp_finger] um, which"
+    check_new $proc_name $name
+    dict set a wn_finger $wn_finger
+    dict set a wp_finger $wp_finger
+    dict set a rows [rows $proc_name $a [list $wn_finger] [list $wp_finger]]
+    return $a
+}
+
+proc diglap::inverter {name args} {
+    set a [inverter_args $name $args]
+    dict with a {}
+    set f $rows
+
+    new_cell $name
+    set track [u $diglap::frame(edge_margin)]
+    set left [expr {$track + [u $diglap::frame(track_offset)] - [column_margin]}]
+    set n [device n1 sg13_lv_nmos $left [dict get $f nbase] $wn $l $fingers top]
+    set p [device p1 sg13_lv_pmos $left [expr {[dict get $f ptop] - [u $wp_finger]}] \
+        [expr {$wn * $ratio}] $l $fingers bottom]
+
+    # Sources to the rails; drains through vias beside the rows to metal2
+    set nvia [via_level $f n]
+    set pvia [via_level $f p]
+    set drains {}
+    set k 0
+    foreach column [dict get $n columns] {
+        if {$k % 2 == 1} {
+            column_to $column $n 0
+            column_to $column $p [dict get $f top]
+        } else {
+            lappend drains $column
+            column_to $column $n $nvia
+            column_to $column $p $pvia
+            via1 $column $nvia v
+            via1 $column $pvia v
+            rect m2 [expr {$column - 20}] $nvia [expr {$column + 20}] $pvia
+        }
+        incr k
+    }
+    set band_y [expr {([dict get $f nrow] + [dict get $f nrow] + [dict get $f gap]) / 2}]
+    if {[llength $drains] > 1} {
+        rect m2 [expr {[lindex $drains 0] - 20}] [expr {$band_y - 20}] \
+            [expr {[lindex $drains end] + 20}] [expr {$band_y + 20}]
+    }
+
+    # Input track left of the devices, to both gate rows
+    set first_gate [lindex [dict get $n gates] 0]
+    foreach device [list $n $p] {
+        set y [dict get $device gate_y]
+        rect m1 $track [expr {$y - 21}] $first_gate [expr {$y + 21}]
+        via1 $track $y h
+    }
+    rect m2 [expr {$track - 20}] [dict get $n gate_y] [expr {$track + 20}] [dict get $p gate_y]
+
+    # Pins and abutment box
+    set width [expr {[dict get $n right] + [u $diglap::rule(act_space)] / 2}]
+    set source [lindex [dict get $n columns] 1]
+    set drain [lindex $drains 0]
+    pin in m2 [expr {$track - 20}] [expr {$band_y - 20}] [expr {$track + 20}] [expr {$band_y + 20}]
+    pin out m2 [expr {$drain - 20}] [expr {$band_y - 20}] [expr {$drain + 20}] [expr {$band_y + 20}]
+    pin vss m1 [expr {$source - 26}] 0 [expr {$source + 26}] 32
+    pin vdd m1 [expr {$source - 26}] [expr {[dict get $f top] - 32}] [expr {$source + 26}] [dict get $f top]
+    abutment $width [dict get $f top]
+    return [dict create width $width height [dict get $f top] in $track out $drains]
+}
+
+# switched_load: MOS capacitor, its switch to vss and its plate tie to vdd
+
+proc diglap::switched_load_args {name arguments} {
+    set proc_name "switched_load $name"
+    set a [parse $proc_name $arguments {cap_w cap_l switch_w tie_w} \
+        [list kit [tech name] cap_type sg13_lv_nmos gap [default_gap] nrow {} prow {}]]
+    dict with a {}
+    check_kit $proc_name $kit
+    check_device $proc_name cap_type $cap_type sg13_lv_nmos
+    foreach key {cap_w cap_l switch_w tie_w} {
+        check_grid $proc_name $key [set $key]
+    }
+    lassign [device_limits sg13_lv_nmos] wmin lmin
+    lassign [device_limits sg13_lv_pmos] pwmin plmin
+    check_width $proc_name cap_w $cap_w $wmin
+    check_min $proc_name cap_l $cap_l $lmin
+    check_width $proc_name switch_w $switch_w $wmin
+    check_width $proc_name tie_w $tie_w $pwmin
+    check_new $proc_name $name
+    dict set a lmin $lmin
+    dict set a plmin $plmin
+    dict set a rows [rows $proc_name $a [list $cap_w $switch_w] [list $tie_w]]
+    return $a
+}
+
+proc diglap::switched_load {name args} {
+    set a [switched_load_args $name $args]
+    dict with a {}
+    set f $rows
+
+    new_cell $name
+    set base [dict get $f nbase]
+    set space [u $diglap::rule(act_space)]
+    set cap [device c1 sg13_lv_nmos [expr {$space / 2}] $base $cap_w $cap_l 1 top]
+    set switch_left [expr {[dict get $cap right] + $space}]
+    set switch [device s1 sg13_lv_nmos $switch_left $base $switch_w $lmin 1 top]
+    set tie [device p1 sg13_lv_pmos $switch_left [expr {[dict get $f ptop] - [u $tie_w]}] \
+        $tie_w $plmin 1 bottom]
+    lassign [dict get $cap columns] plate_a plate_b
+    lassign [dict get $switch columns] plate_c source
+    lassign [dict get $tie columns] tie_drain tie_source
+    set ctrl $source
+
+    # Plate: both capacitor terminals and the switch drain, up to the tie drain
+    set nvia [via_level $f n]
+    set pvia [via_level $f p]
+    foreach column [list $plate_a $plate_b $plate_c] device [list $cap $cap $switch] {
+        column_to $column $device [expr {$nvia - 22}]
+    }
+    rect m1 [expr {$plate_a - 26}] [expr {$nvia - 22}] [expr {$plate_c + 30}] [expr {$nvia + 22}]
+    column_to $tie_drain $tie $pvia
+    via1 $plate_c $nvia h
+    via1 $tie_drain $pvia v
+    rect m2 [expr {$plate_c - 20}] $nvia [expr {$plate_c + 20}] $pvia
+
+    # Sources to the rails
+    column_to $source $switch 0
+    column_to $tie_source $tie [dict get $f top]
+
+    # Control: one track over the switch source, to both gates
+    foreach device [list $switch $tie] {
+        set y [dict get $device gate_y]
+        rect m1 [lindex [dict get $device gates] 0] [expr {$y - 21}] $ctrl [expr {$y + 21}]
+        via1 $ctrl $y h
+    }
+    rect m2 [expr {$ctrl - 20}] 0 [expr {$ctrl + 20}] [dict get $tie gate_y]
+
+    # Top plate contact, with a metal2 stub to the left edge for the driving inverter
+    set top_x [lindex [dict get $cap gates] 0]
+    set top_y [dict get $cap gate_y]
+    via1 $top_x $top_y h
+    rect m2 0 [expr {$top_y - 24}] [expr {$top_x + 29}] [expr {$top_y + 24}]
+
+    # Pins and abutment box
+    set right [expr {max([dict get $switch right], [dict get $tie right]) + [u $diglap::frame(row_margin)]}]
+    set width [expr {max($right, $ctrl + [u $diglap::frame(edge_margin)])}]
+    pin top m2 0 [expr {$top_y - 24}] 40 [expr {$top_y + 24}]
+    pin control m2 [expr {$ctrl - 20}] 0 [expr {$ctrl + 20}] 40
+    pin vss m1 [expr {$source - 26}] 0 [expr {$source + 26}] 32
+    pin vdd m1 [expr {$tie_source - 26}] [expr {[dict get $f top] - 32}] \
+        [expr {$tie_source + 26}] [dict get $f top]
+    abutment $width [dict get $f top]
+    return [dict create width $width height [dict get $f top] top_y $top_y control $ctrl]
+}
+
+# Taps and rings
+
+# Paint one tap rectangle: P+ to the substrate or N+ in n-well
+proc diglap::tap_rect {type x1 y1 x2 y2} {
+    set inset [u $diglap::rule(cont_act_encl)]
+    if {$type eq "p"} {
+        rect psd $x1 $y1 $x2 $y2
+        rect psc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    } else {
+        rect nsd $x1 $y1 $x2 $y2
+        rect nsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# Cover an N+ tap area with n-well and label the pin of either tap type
+proc diglap::tap_finish {type x2 y2 r} {
+    if {$type eq "n"} {
+        set well [u $diglap::rule(nwell_tie_encl)]
+        rect nwell [expr {-$well}] [expr {-$well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+        pin vdd m1 0 0 $x2 $r
+    } else {
+        pin vss m1 0 0 $x2 $r
+    }
+    abutment $x2 $y2
+}
+
+proc diglap::tap_strap_args {name arguments} {
+    set proc_name "tap_strap $name"
+    set a [parse $proc_name $arguments {length type} [list kit [tech name] width $diglap::frame(ring)]]
+    dict with a {}
+    check_kit $proc_name $kit
+    check_type $proc_name $type
+    check_grid $proc_name length $length
+    check_grid $proc_name width $width
+    check_min $proc_name width $width $diglap::rule(ring_min)
+    check_min $proc_name length $length $diglap::rule(ring_min)
+
+    # A P+ strap's implant and an N+ strap's diffusion have a kit minimum area
+    if {$type eq "p"} {
+        set encl $diglap::rule(psd_encl)
+        set area [expr {($length + 2 * $encl) * ($width + 2 * $encl)}]
+        set limit $diglap::rule(psd_area)
+        set rule pSD.k
+        set layer "pSD area"
+    } else {
+        set area [expr {$length * $width}]
+        set limit $diglap::rule(act_area)
+        set rule Act.d
+        set layer "diffusion area"
+    }
+    if {$area < $limit - 1e-9} {
+        fail "$proc_name: -length $length um by -width $width um gives a $layer of [fmt $area] um2, below the kit minimum of [fmt $limit] um2 ($rule)"
+    }
+    check_new $proc_name $name
+    return $a
+}
+
+proc diglap::tap_strap {name args} {
+    set a [tap_strap_args $name $args]
+    dict with a {}
+    new_cell $name
+    set x2 [u $length]
+    set y2 [u $width]
+    tap_rect $type 0 0 $x2 $y2
+    tap_finish $type $x2 $y2 $y2
+    return [dict create width $x2 height $y2]
+}
+
+proc diglap::ring_args {proc_name name arguments} {
+    set a [parse $proc_name $arguments {width height} [list kit [tech name] ring $diglap::frame(ring)]]
+    dict with a {}
+    check_kit $proc_name $kit
+    foreach key {width height ring} {
+        check_grid $proc_name $key [set $key]
+    }
+    check_min $proc_name ring $ring $diglap::rule(ring_min)
+    check_min $proc_name width $width $diglap::rule(ring_inner_min)
+    check_min $proc_name height $height $diglap::rule(ring_inner_min)
+    check_new $proc_name $name
+    return $a
+}
+
+# Closed ring of one tap type around an inner area; origin at its outer corner
+proc diglap::ring {type name a} {
+    dict with a {}
+    new_cell $name
+    set r [u $ring]
+    set x2 [expr {[u $width] + 2 * $r}]
+    set y2 [expr {[u $height] + 2 * $r}]
+    tap_rect $type 0 0 $x2 $r
+    tap_rect $type 0 [expr {$y2 - $r}] $x2 $y2
+    tap_rect $type 0 0 $r $y2
+    tap_rect $type [expr {$x2 - $r}] 0 $x2 $y2
+    tap_finish $type $x2 $y2 $r
+    return [dict create width $x2 height $y2 ring $r]
+}
+
+proc diglap::substrate_ring_args {name arguments} {
+    return [ring_args "substrate_ring $name" $name $arguments]
+}
+
+proc diglap::substrate_ring {name args} {
+    return [ring p $name [substrate_ring_args $name $args]]
+}
+
+proc diglap::nwell_ring_args {name arguments} {
+    return [ring_args "nwell_ring $name" $name $arguments]
+}
+
+proc diglap::nwell_ring {name args} {
+    return [ring n $name [nwell_ring_args $name $args]]
+}

@@ -1,0 +1,52 @@
+# Diglap
+
+Diglap is a set of parameterised layout primitives for IHP SG13G2 and an LO phase shifter built from them. The phase shifter takes a 2LO clock of 2 to 4 GHz, delays it in a switched-load inverter line set by an 8-bit code, divides it into quadrature LO phases and rotates them in 90° steps, all from a 1.2 V supply. It is laid out once, to be placed unchanged on several receiver chips.
+
+This first part holds five primitives (inverter, switched load, substrate ring, n-well ring and tap strap) and three delay cells built from them: `delay_stage` (one stage of 8 LSB), `b1` (one stage of 1 LSB) and `unary` (four stages of 8 LSB on one control). How to draw and tile the primitives is in doc/primitives.md, and the cells' measured increments are in doc/notes.md.
+
+## Set-up
+
+The whole set-up is two commands, run from the repository root:
+
+```sh
+make        # draw every layout, netlist every schematic and bench, run sign-off
+make test   # unit tests first, then the same build and sign-off
+```
+
+`make` leaves everything in build/, which is never committed:
+
+| Folder | Contents |
+|---|---|
+| build/gds | one GDS per cell, written by Magic from layout/ |
+| build/netlist | cell netlists written by xschem from cells/ |
+| build/benches | testbench decks written by xschem from benches/, with the kit's .spiceinit |
+| build/signoff | each configuration's report.json, tool logs and extracted netlists |
+| build/work | one folder per Magic run, and the unit test log |
+
+## Tools
+
+The project needs these tools on the PATH, and the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk):
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification benches |
+| Magic | drawing the layouts from Tcl, and the unit tests |
+| xschem | netlisting schematics and testbenches |
+| ngspice | simulation, through signoff |
+| netgen, KLayout | LVS and DRC, through signoff |
+| GNU make, bash, Tcl 8.6 with tcltest | the build and the tests |
+
+The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. That list holds every limit not yet met and every cell, bench and fault not yet built, and CI prints it.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells | xschem schematics and symbols of the cells |
+| layout | Magic Tcl primitives (diglap.tcl), cell generators (cells.tcl), sizes and the build script |
+| benches | xschem testbenches |
+| signoff | configurations, the locked limits and the pending list |
+| tests | unit tests; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for planted patches |
+| doc | primitives guide, design notes and the design review table |
+
+The locked limits in signoff/*.limits.toml are copies of the specification and are never edited here.

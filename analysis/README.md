@@ -1,0 +1,3 @@
+# Analysis
+
+The alpha-power fit, the hand analysis of the delay cell and the sizing study go here.

@@ -1,0 +1,3 @@
+# Checks
+
+The guard-ring presence check, a KLayout Python script run with `$PYTHON_EXE`, goes here.

@@ -1,0 +1,107 @@
+#!/usr/bin/env bash
+# Bench tests on schematic netlists at tt
+set -uo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+work=$root/build/work/benches
+rm -rf "$work"
+mkdir -p "$work"
+passed=0
+failed=0
+
+check() {
+    local name=$1
+    shift
+    if "$@"; then
+        echo "++++ $name PASSED"
+        passed=$((passed + 1))
+    else
+        echo "==== $name FAILED"
+        failed=$((failed + 1))
+    fi
+}
+
+# Build a plain ngspice deck from a bench at tt; a unary cell from tests/cases replaces the drawn one when asked
+deck() {
+    local bench=$1 replace=${2:-}
+    echo "* $bench at tt for the unit tests"
+    echo ".lib cornerMOSlv.lib mos_tt"
+    echo ".param vdd=1.2"
+    if [ -n "$replace" ]; then
+        awk '/^\.subckt unary /{skip=1} !skip{print} /^\.ends/{skip=0}' "$root/build/benches/$bench.spice" | grep -v '^\.end$'
+        cat "$replace"
+        echo ".end"
+    else
+        cat "$root/build/benches/$bench.spice"
+    fi
+}
+
+run() {
+    local folder=$work/$1
+    mkdir -p "$folder"
+    cp "$kit/libs.tech/ngspice/.spiceinit" "$folder/"
+    deck "${@:2}" > "$folder/deck.spice"
+    (cd "$folder" && PDK=ihp-sg13g2 ngspice -b deck.spice > run.log 2>&1)
+    cat "$folder/run.log"
+}
+
+figure() {
+    awk -v name="$2" '$1 == name && $2 == "=" && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ {print $3}' "$work/$1/run.log"
+}
+
+echo "unit: cell_increments bench"
+run plain cell_increments > /dev/null
+
+# Every figure is printed as a number
+all_printed() {
+    local name
+    for name in stage b1 unary; do
+        for suffix in increment_out_rise_ps increment_out_fall_ps increment_ps; do
+            [ -n "$(figure plain ${name}_$suffix)" ] || { echo "no figure ${name}_$suffix"; return 1; }
+        done
+    done
+}
+check "increments-1 every figure is printed" all_printed
+
+# Switching the load on must slow the cell: a swapped on/off reads negative
+positive() {
+    local name value
+    for name in stage b1 unary; do
+        value=$(figure plain ${name}_increment_ps)
+        awk -v v="$value" 'BEGIN {exit !(v > 0)}' || { echo "${name}_increment_ps = $value"; return 1; }
+    done
+}
+check "increments-2 each increment is positive" positive
+
+# The NMOS capacitor is full only above its threshold, so a single stage adds
+# more on its falling output edge; swapped edge labels read the other way
+falling_larger() {
+    local name rise fall
+    for name in stage b1; do
+        rise=$(figure plain ${name}_increment_out_rise_ps)
+        fall=$(figure plain ${name}_increment_out_fall_ps)
+        awk -v r="$rise" -v f="$fall" 'BEGIN {exit !(f > 1.1 * r)}' || { echo "$name rise $rise fall $fall"; return 1; }
+    done
+}
+check "increments-3 a single stage adds more on its falling output edge" falling_larger
+
+# Hand calculation: the sizing table gives 17.1 ps at tt for 1 um2 on a 1 um
+# inverter, and the increment goes as load area over inverter width, so the
+# 8 LSB stage (0.85 um x 0.8 um on 1.2 um) is near 17.1 * 0.68 / 1.2 = 9.69 ps
+near_hand_value() {
+    local value
+    value=$(figure plain stage_increment_ps)
+    awk -v v="$value" 'BEGIN {r = v / 9.69; exit !(r > 0.7 && r < 1.4)}' || { echo "stage_increment_ps = $value against 9.69"; return 1; }
+}
+check "increments-4 the stage increment is within 0.7 to 1.4 of the hand value" near_hand_value
+
+# A cell whose output never moves must leave its figures unprinted
+no_figure_when_stuck() {
+    run stuck cell_increments "$root/tests/cases/stuck_unary.spice" > /dev/null
+    [ -z "$(figure stuck unary_increment_ps)" ] && [ -n "$(figure stuck stage_increment_ps)" ] \
+        && grep -q "unary_on_rise.*failed" "$work/stuck/run.log"
+}
+check "increments-5 a stuck cell prints no increment" no_figure_when_stuck
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# Build script tests
+set -uo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+work=$root/build/work/build_tests
+rm -rf "$work"
+mkdir -p "$work"
+passed=0
+failed=0
+
+check() {
+    local name=$1
+    shift
+    if "$@"; then
+        echo "++++ $name PASSED"
+        passed=$((passed + 1))
+    else
+        echo "==== $name FAILED"
+        failed=$((failed + 1))
+    fi
+}
+
+echo "unit: build scripts"
+
+# A cell with no sizes must stop the layout build with an error and no GDS
+unknown_cell() {
+    (cd "$work" && DIGLAP_CELLS=no_such_cell DIGLAP_GDS="$work" \
+        magic -dnull -noconsole -rcfile "$kit/libs.tech/magic/ihp-sg13g2.magicrc" \
+        "$root/layout/build.tcl" < /dev/null > unknown.log 2>&1)
+    local status=$?
+    [ $status -ne 0 ] && grep -q "no sizes for cell no_such_cell" "$work/unknown.log" && [ ! -e "$work/no_such_cell.gds" ]
+}
+check "build-1 an unknown cell stops the layout build" unknown_cell
+
+# A known cell is written
+known_cell() {
+    (cd "$work" && DIGLAP_CELLS=b1 DIGLAP_GDS="$work" \
+        magic -dnull -noconsole -rcfile "$kit/libs.tech/magic/ihp-sg13g2.magicrc" \
+        "$root/layout/build.tcl" < /dev/null > known.log 2>&1) && [ -s "$work/b1.gds" ]
+}
+check "build-2 a known cell is written" known_cell
+
+# A schematic with a missing symbol must fail its netlist rule and leave no netlist
+mkdir -p "$work/cells"
+cp "$root/tests/cases/missing_symbol.sch" "$root/cells/delay_stage.sch" "$root/cells/delay_stage.sym" \
+    "$root/cells/unary.sch" "$work/cells/"
+netlist() {
+    make -s -f "$root/Makefile" -C "$work" "build/netlist/$1.spice" > "$work/$1.log" 2>&1
+}
+missing_symbol() {
+    ! netlist missing_symbol && [ ! -e "$work/build/netlist/missing_symbol.spice" ]
+}
+check "build-3 a missing symbol fails the netlist" missing_symbol
+
+# The same rule netlists a hierarchical cell whose symbols are present
+present_symbol() {
+    netlist unary && grep -q "^x1 in n1 ctrl vdd vss delay_stage" "$work/build/netlist/unary.spice"
+}
+check "build-4 a cell with its symbols is netlisted" present_symbol
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

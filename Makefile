@@ -66,13 +66,14 @@ xschem-home:
 
 # Run every configuration; the verdict is the last line of each run
 signoff: build
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		echo "signoff: $$config"; \
 		signoff run signoff/$$config.toml || status=1; \
 		echo "time: signoff $$config $$(( $$(date +%s) - start )) s"; \
-		[ -z "$$status" ] || exit 1; \
-	done
+	done; \
+	exit $$status
 
 unit:
 	@start=$$(date +%s); \

@@ -20,7 +20,7 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 2
      - Single-stage cells lengthen one half period each, so the duty cycle drifts until the output stops at 2 GHz, ss, -40 °C.
      - high
-     - Multi-stage cells have an even number of equal stages. The unary cell has four; its increments on the two output edges are 45.3 and 47.3 ps at tt (doc/notes.md).
+     - Multi-stage cells have an even number of equal stages. The unary cell has four; its increments on the two output edges are 45.8 and 47.8 ps at tt (doc/notes.md).
      - The all-on state of code_sweep at ss_cold with its 40 to 60% duty check, steps 3 and 4 (``phase_shifter:spec:dnl_min``).
    * - 3
      - Increments of neighbouring cells do not add; a loaded cell slows the next one.
@@ -85,7 +85,7 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 15
      - DNL on the average of both edges hides the master-clock edge, whose step σ is √2 larger.
      - medium
-     - Delay, range, LSB and DNL on the master-clock edge, the average printed beside it. ``cell_increments`` prints both output edges now: b1 adds 1.11 ps on one and 1.41 ps on the other at tt.
+     - Delay, range, LSB and DNL on the master-clock edge, the average printed beside it. ``cell_increments`` prints both output edges now: b1 adds 1.13 ps on one and 1.42 ps on the other at tt.
      - code_sweep printing both, step 3 (``phase_shifter:spec:dnl_min``).
    * - 16
      - The line's duty error depends on the code, so after a code step lo_qp stays off until the corrector settles.

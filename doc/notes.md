@@ -16,13 +16,13 @@ Every channel is 0.13 µm long except the capacitors'. The areas are signoff's `
 
 The bench `cell_increments` (benches/cell_increments.sch) drives each cell from an 8 LSB stage with its control low and loads it with two more such stages. Two copies run side by side, one with the cell's control high and one low, from a CMOS square wave of 2 GHz with 40 ps transitions. Each run starts from its DC operating point and measures the first rising and first falling edges from a quiet start. The increment is the delay from the source to the output of the stage after the cell, with the control high less with it low. It is measured up to the next stage because a loaded stage's slower edge also delays that stage.
 
-These figures come from `signoff sim signoff/phase_shifter.toml cell_increments --corner CORNER`, on the extracted netlists, and with `--schematic` for the schematic column. The whole `signoff run` prints the stage increment at all nine corners as the stretch row `stage_increment`.
+These figures come from `signoff sim signoff/phase_shifter.toml cell_increments --corner CORNER` on the netlists that signoff extracts with wire resistance and capacitance (`parasitics = "rc"`), and with `--schematic` for the schematic column. The whole `signoff run` prints the stage increment at all nine corners as the stretch row `stage_increment`.
 
 | Corner | 8 LSB stage, extracted: rising / falling / mean | Schematic mean | Expected from the sizing table | Extracted over expected |
 |---|---|---|---|---|
-| tt | 9.17 / 12.45 / 10.81 ps | 11.15 ps | 9.69 ps | 1.12 |
-| ss_cold | 10.53 / 13.93 / 12.23 ps | 12.61 ps | 12.60 ps | 0.97 |
-| ff_hot | 7.61 / 10.84 / 9.23 ps | 9.46 ps | 7.85 ps | 1.18 |
+| tt | 9.27 / 12.59 / 10.93 ps | 11.15 ps | 9.69 ps | 1.13 |
+| ss_cold | 10.62 / 14.07 / 12.35 ps | 12.61 ps | 12.60 ps | 0.98 |
+| ff_hot | 7.70 / 10.94 / 9.32 ps | 9.46 ps | 7.85 ps | 1.19 |
 
 Rising and falling refer to the edge at the cell's output. The expected value scales the architecture's sizing table, which gives 17.1 ps at tt for a 1 µm² load on an inverter of 1 µm and 2 µm, by the load area and by the inverter current, since the increment goes as ΔC·VDD/(2·I): 17.1 ps × 0.68 µm² / 1.2 = 9.69 ps. The other two corners take the table's ratios of 1.30 and 0.81.
 
@@ -30,11 +30,11 @@ The corner spread is smaller than the table's. From ss_cold to ff_hot the extrac
 
 | Corner | b1, extracted: rising / falling / mean | unary, extracted: rising / falling / mean |
 |---|---|---|
-| tt | 1.11 / 1.41 / 1.26 ps | 45.33 / 47.31 / 46.32 ps |
-| ss_cold | 1.22 / 1.51 / 1.36 ps | 50.50 / 52.71 / 51.60 ps |
-| ff_hot | 0.98 / 1.34 / 1.16 ps | 40.81 / 41.39 / 41.10 ps |
+| tt | 1.13 / 1.42 / 1.28 ps | 45.80 / 47.82 / 46.81 ps |
+| ss_cold | 1.23 / 1.52 / 1.38 ps | 50.94 / 53.20 / 52.07 ps |
+| ff_hot | 1.00 / 1.35 / 1.17 ps | 41.27 / 41.87 / 41.57 ps |
 
-Two results matter for the sizing study. First, the unary cell adds 4.28 stage increments at tt, not 4, because each loaded stage slows the input edge of the next loaded stage. Against b1 it weighs 36.8 LSB instead of 32. The cells must therefore be sized against each other in the line, as finding 3 of the design review expects. Second, a single stage adds more on its falling output edge than on its rising one (12.45 ps against 9.17 ps at tt), because the NMOS capacitor holds its full capacitance only above its threshold. The four stages of the unary cell cancel most of this (45.33 ps against 47.31 ps), but b1, with one stage, adds 1.11 ps on one edge and 1.41 ps on the other. The DNL on the master-clock edge sees only one of them.
+Two results matter for the sizing study. First, the unary cell adds 4.28 stage increments at tt, not 4, because each loaded stage slows the input edge of the next loaded stage. Against b1 it weighs 36.7 LSB instead of 32. The cells must therefore be sized against each other in the line, as finding 3 of the design review expects. Second, a single stage adds more on its falling output edge than on its rising one (12.59 ps against 9.27 ps at tt), because the NMOS capacitor holds its full capacitance only above its threshold. The four stages of the unary cell cancel most of this (45.80 ps against 47.82 ps), but b1, with one stage, adds 1.13 ps on one edge and 1.42 ps on the other. The DNL on the master-clock edge sees only one of them.
 
 ## Rules for blocks not built yet
 

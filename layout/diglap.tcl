@@ -10,6 +10,7 @@ namespace eval diglap {
         act_space      0.21
         cont           0.16
         cont_act_encl  0.07
+        cont_gate      0.11
         m1_space       0.18
         via1           0.20
         via1_m1_end    0.05
@@ -221,7 +222,7 @@ proc diglap::device_width {l fingers} {
 }
 
 proc diglap::column_pitch {l} {
-    return [expr {[u $l] + 2 * 22 + [u $diglap::rule(cont)]}]
+    return [expr {[u $l] + 2 * [u $diglap::rule(cont_gate)] + [u $diglap::rule(cont)]}]
 }
 
 proc diglap::column_margin {} {

@@ -1,25 +1,8 @@
 #!/usr/bin/env bash
 # Bench tests on schematic netlists at tt
 set -uo pipefail
-root=$(cd "$(dirname "$0")/.." && pwd)
-kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
-work=$root/build/work/benches
-rm -rf "$work"
-mkdir -p "$work"
-passed=0
-failed=0
-
-check() {
-    local name=$1
-    shift
-    if "$@"; then
-        echo "++++ $name PASSED"
-        passed=$((passed + 1))
-    else
-        echo "==== $name FAILED"
-        failed=$((failed + 1))
-    fi
-}
+source "$(dirname "$0")/lib.sh"
+work_folder benches
 
 # Build a plain ngspice deck from a bench at tt; a unary cell from tests/cases replaces the drawn one when asked
 deck() {
@@ -103,5 +86,4 @@ no_figure_when_stuck() {
 }
 check "increments-5 a stuck cell prints no increment" no_figure_when_stuck
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

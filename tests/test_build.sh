@@ -1,26 +1,8 @@
 #!/usr/bin/env bash
 # Build script tests
 set -uo pipefail
-root=$(cd "$(dirname "$0")/.." && pwd)
-kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
-work=$root/build/work/build_tests
-rm -rf "$work"
-mkdir -p "$work"
-passed=0
-failed=0
-
-check() {
-    local name=$1
-    shift
-    if "$@"; then
-        echo "++++ $name PASSED"
-        passed=$((passed + 1))
-    else
-        echo "==== $name FAILED"
-        failed=$((failed + 1))
-    fi
-}
-
+source "$(dirname "$0")/lib.sh"
+work_folder build_tests
 echo "unit: build scripts"
 
 # A cell with no sizes must stop the layout build with an error and no GDS
@@ -59,5 +41,4 @@ present_symbol() {
 }
 check "build-4 a cell with its symbols is netlisted" present_symbol
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

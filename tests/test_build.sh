@@ -3,6 +3,7 @@
 set -uo pipefail
 source "$(dirname "$0")/lib.sh"
 work_folder build_tests
+
 echo "unit: build scripts"
 
 # A cell with no sizes must stop the layout build with an error and no GDS

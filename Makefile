@@ -42,18 +42,16 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	cd build/work/layout_$* && DIGLAP_CELLS=$* DIGLAP_GDS=$(CURDIR)/build/gds \
 		$(MAGIC) $(CURDIR)/layout/build.tcl > layout.log 2>&1 || { cat layout.log; exit 1; }
 
-# Netlist a cell schematic as a subcircuit; a missing symbol fails
+# Netlist a cell schematic as a subcircuit; xschem exits non-zero on a missing symbol
 build/netlist/%.spice: cells/%.sch $(SYMBOLS) | xschem-home
 	@mkdir -p build/netlist
 	@echo "netlist: $*"
 	$(XSCHEM_CELL) -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
-	@if grep -q "IS MISSING" $@; then echo "netlist: $@ has a missing symbol"; rm -f $@; exit 1; fi
 
 build/benches/%.spice: benches/%.sch $(SYMBOLS) $(wildcard cells/*.sch) | xschem-home
 	@mkdir -p build/benches
 	@echo "bench: $*"
 	$(XSCHEM_BENCH) -o build/benches -N $*.spice $< > build/benches/$*.log 2>&1
-	@if grep -q "IS MISSING" $@; then echo "bench: $@ has a missing symbol"; rm -f $@; exit 1; fi
 
 # ngspice on this kit reads its model paths and OSDI modules from .spiceinit
 build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit

@@ -1,0 +1,14 @@
+# Unringed NMOS drawn before a ringed one
+import klayout.db as db
+
+import parts
+
+layout, top = parts.start()
+loose = layout.create_cell("loose")
+parts.nmos(loose, 0, 0)
+top.insert(db.DCellInstArray(loose.cell_index(), db.DTrans(db.DVector(0, 0))))
+guarded = layout.create_cell("guarded")
+parts.nmos(guarded, 0, 0)
+parts.p_ring(guarded, -2, -2, 2, 2)
+top.insert(db.DCellInstArray(guarded.cell_index(), db.DTrans(db.DVector(6, 0))))
+parts.write(layout)

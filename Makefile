@@ -15,9 +15,13 @@ XSCHEM_CELL := $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory'
 XSCHEM_BENCH := $(XSCHEM) --tcl 'set top_is_subckt 0; set undo_type memory'
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-CELLS := delay_stage b1 unary
-BENCHES := cell_increments
-CONFIGS := phase_shifter
+DELAY_CELLS := delay_stage b1 unary
+TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
+	tap_strap_test matched_pair_test dummy_row_test
+CELLS := $(DELAY_CELLS) $(TEST_CELLS)
+BENCHES := cell_increments load_ratio
+CONFIGS := primitives phase_shifter
+PYTHON_EXE ?= python3
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -25,7 +29,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 SYMBOLS := $(wildcard cells/*.sym)
 
-.PHONY: all build layouts netlists decks signoff test unit clean
+.PHONY: all build layouts netlists decks signoff check-rings test unit clean
 
 all: build signoff
 
@@ -62,6 +66,14 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 xschem-home:
 	@mkdir -p $(HOME)/.xschem
 
+# Check that a ring of the right type encloses every transistor of every layout
+check-rings: layouts
+	@status=0; \
+	for cell in $(CELLS); do \
+		$(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
+
 # Run every configuration; the verdict is the last line of each run
 signoff: build
 	@status=0; \
@@ -82,7 +94,10 @@ test: unit
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory build; \
 	echo "time: build $$(( $$(date +%s) - start )) s"
-	@$(MAKE) --no-print-directory signoff
+	@status=0; \
+	$(MAKE) --no-print-directory check-rings || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

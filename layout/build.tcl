@@ -8,16 +8,20 @@ if {[catch {
     source $here/diglap.tcl
     source $here/cells.tcl
     source $here/sizes.tcl
+    source $here/instances.tcl
     foreach cell $env(DIGLAP_CELLS) {
         puts "layout: building $cell"
-        if {![info exists diglap::sizes($cell)]} {
-            error "no sizes for cell $cell in sizes.tcl"
+        if {[info exists diglap::sizes($cell)]} {
+            set arguments {}
+            foreach {key value} $diglap::sizes($cell) {
+                lappend arguments -$key $value
+            }
+            diglap::delay_cell $cell {*}$arguments
+        } elseif {[info exists diglap::instances($cell)]} {
+            diglap::test_instance $cell
+        } else {
+            error "no sizes for cell $cell in sizes.tcl or instances.tcl"
         }
-        set arguments {}
-        foreach {key value} $diglap::sizes($cell) {
-            lappend arguments -$key $value
-        }
-        diglap::delay_cell $cell {*}$arguments
         load $cell
         gds write [file join $env(DIGLAP_GDS) $cell.gds]
         puts "layout: wrote $cell.gds"

@@ -16,10 +16,12 @@ namespace eval diglap {
         via1_m1_end    0.05
         via1_m1_side   0.01
         nwell_tie_encl 0.24
+        nwell_space    0.62
         pmos_well      0.31
         ring_min       0.30
         ring_inner_min 0.56
         psd_encl       0.03
+        psd_space      0.31
         psd_area       0.25
         act_area       0.122
     }
@@ -35,6 +37,9 @@ namespace eval diglap {
         gate_reach     0.37
         gate_pad       0.22
         endcap         0.18
+        segment_gap    0.30
+        level_pitch    0.52
+        level_edge     0.40
     }
 }
 
@@ -246,8 +251,8 @@ proc diglap::device {instance type x y w l fingers gate_side} {
     if {$gate_side eq "top"} {
         set topc 1
         set botc 0
-        set box_y [expr {$y - $endcap}]
-        set box_h [expr {$height + $endcap + max($reach, $well)}]
+        set box_y [expr {$y - max($endcap, $well)}]
+        set box_h [expr {$height + max($endcap, $well) + max($reach, $well)}]
         set gate_y [expr {$y + $height + [u $frame(gate_pad)]}]
     } else {
         set topc 0
@@ -443,7 +448,7 @@ proc diglap::inverter {name args} {
     pin vss m1 [expr {$source - 26}] 0 [expr {$source + 26}] 32
     pin vdd m1 [expr {$source - 26}] [expr {[dict get $f top] - 32}] [expr {$source + 26}] [dict get $f top]
     abutment $width [dict get $f top]
-    return [dict create width $width height [dict get $f top] in $track out $drains]
+    return [dict create width $width height [dict get $f top] pitch $width in $track out $drains]
 }
 
 # switched_load: MOS capacitor, its switch to vss and its plate tie to vdd
@@ -528,7 +533,7 @@ proc diglap::switched_load {name args} {
     pin vdd m1 [expr {$tie_source - 26}] [expr {[dict get $f top] - 32}] \
         [expr {$tie_source + 26}] [dict get $f top]
     abutment $width [dict get $f top]
-    return [dict create width $width height [dict get $f top] top_y $top_y control $ctrl]
+    return [dict create width $width height [dict get $f top] pitch $width top_y $top_y control $ctrl]
 }
 
 # Taps and rings
@@ -544,6 +549,16 @@ proc diglap::tap_rect {type x1 y1 x2 y2} {
         rect nsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
     rect m1 $x1 $y1 $x2 $y2
+}
+
+# Space between the boxes of two taps of one type on one net, in internal
+# units: the pSD spacing (pSD.b) or the n-well spacing of one net (NW.b),
+# with the implant's or the well's margin on both sides
+proc diglap::tie_space {type} {
+    if {$type eq "n"} {
+        return [expr {2 * [u $diglap::rule(nwell_tie_encl)] + [u $diglap::rule(nwell_space)]}]
+    }
+    return [expr {2 * [u $diglap::rule(psd_encl)] + [u $diglap::rule(psd_space)]}]
 }
 
 # Cover an N+ tap area with n-well and label the pin of either tap type
@@ -597,7 +612,7 @@ proc diglap::tap_strap {name args} {
     set y2 [u $width]
     tap_rect $type 0 0 $x2 $y2
     tap_finish $type $x2 $y2 $y2
-    return [dict create width $x2 height $y2]
+    return [dict create width $x2 height $y2 pitch [expr {$x2 + [tie_space $type]}]]
 }
 
 proc diglap::ring_args {proc_name name arguments} {
@@ -614,6 +629,14 @@ proc diglap::ring_args {proc_name name arguments} {
     return $a
 }
 
+# Paint the four sides of a ring from the origin to x2 y2, r wide
+proc diglap::ring_sides {type x2 y2 r} {
+    tap_rect $type 0 0 $x2 $r
+    tap_rect $type 0 [expr {$y2 - $r}] $x2 $y2
+    tap_rect $type 0 0 $r $y2
+    tap_rect $type [expr {$x2 - $r}] 0 $x2 $y2
+}
+
 # Closed ring of one tap type around an inner area; origin at its outer corner
 proc diglap::ring {type name a} {
     dict with a {}
@@ -621,12 +644,9 @@ proc diglap::ring {type name a} {
     set r [u $ring]
     set x2 [expr {[u $width] + 2 * $r}]
     set y2 [expr {[u $height] + 2 * $r}]
-    tap_rect $type 0 0 $x2 $r
-    tap_rect $type 0 [expr {$y2 - $r}] $x2 $y2
-    tap_rect $type 0 0 $r $y2
-    tap_rect $type [expr {$x2 - $r}] 0 $x2 $y2
+    ring_sides $type $x2 $y2 $r
     tap_finish $type $x2 $y2 $r
-    return [dict create width $x2 height $y2 ring $r]
+    return [dict create width $x2 height $y2 ring $r pitch [expr {$x2 + [tie_space $type]}]]
 }
 
 proc diglap::substrate_ring_args {name arguments} {
@@ -643,4 +663,192 @@ proc diglap::nwell_ring_args {name arguments} {
 
 proc diglap::nwell_ring {name args} {
     return [ring n $name [nwell_ring_args $name $args]]
+}
+
+# Device rows: matched_pair and dummy_row
+
+# Place kit devices of one type in a row inside a closed ring of the matching
+# tap type, and wire them. Each segment is a dict of nf, d, s, g (net names)
+# and mirror; the net b is the ring. Drain and source nets take Metal2 straps
+# below the row at the levels of bottom_levels, gate nets straps above it at
+# top_levels, and nets of the ring run on Metal1 to the ring. Pins are labelled
+# on the straps and on the ring's bottom side. With a ring width of 0 no ring
+# is drawn, and the cell is a core for a ring placed around it.
+proc diglap::device_row {name type finger_w l segments bottom_levels top_levels ring_w} {
+    variable frame
+    set r [u $ring_w]
+    set gap [u $frame(segment_gap)]
+    set pitch [u $frame(level_pitch)]
+    set edge [u $frame(level_edge)]
+    set margin [u $frame(row_margin)]
+    set levels_below [expr {max(1, [tcl::mathfunc::max 0 {*}[dict values $bottom_levels]] + 1)}]
+    set levels_above [expr {max(1, [tcl::mathfunc::max 0 {*}[dict values $top_levels]] + 1)}]
+
+    # Frame in internal units, from the ring's outer corner
+    set level_y0 [expr {$r + $edge}]
+    set row_y [expr {$level_y0 + ($levels_below - 1) * $pitch + $margin}]
+    set height [u $finger_w]
+    set gate_y [expr {$row_y + $height + [u $frame(gate_pad)]}]
+    set top_y0 [expr {$gate_y + $margin}]
+    set inner_top [expr {$top_y0 + ($levels_above - 1) * $pitch + $edge}]
+    set y2 [expr {$inner_top + $r}]
+    set width 0
+    foreach segment $segments {
+        incr width [expr {[device_width $l [dict get $segment nf]] + $gap}]
+    }
+    set x2 [expr {2 * $r + 2 * $margin + $width - $gap}]
+
+    new_cell $name
+    set ring_type [expr {$type eq "sg13_lv_pmos" ? "n" : "p"}]
+    if {$r > 0} {
+        ring_sides $ring_type $x2 $y2 $r
+        if {$ring_type eq "n"} {
+            set well [u $diglap::rule(nwell_tie_encl)]
+            rect nwell [expr {-$well}] [expr {-$well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+        }
+    }
+
+    # Devices, and the via places of each net
+    set x [expr {$r + $margin}]
+    set places [dict create]
+    set index 0
+    foreach segment $segments {
+        dict with segment {}
+        set device [device m$index $type $x $row_y [expr {$finger_w * $nf}] $l $nf top]
+        set columns [dict get $device columns]
+        set k 0
+        foreach column $columns {
+            set side [expr {($mirror ? $nf - $k : $k) % 2 == 0 ? $d : $s}]
+            if {$side eq "b"} {
+                column_to $column $device [expr {$r / 2}]
+            } else {
+                set y [expr {$level_y0 + [dict get $bottom_levels $side] * $pitch}]
+                column_to $column $device $y
+                via1 $column $y v
+                dict lappend places $side [list $column $y]
+            }
+            incr k
+        }
+        set gates [dict get $device gates]
+        set gate_x [expr {([lindex $gates 0] + [lindex $gates end]) / 2}]
+        if {$g eq "b"} {
+            rect m1 [expr {$gate_x - 26}] $gate_y [expr {$gate_x + 26}] [expr {$y2 - $r / 2}]
+        } else {
+            set y [expr {$top_y0 + [dict get $top_levels $g] * $pitch}]
+            rect m1 [expr {$gate_x - 26}] $gate_y [expr {$gate_x + 26}] $y
+            via1 $gate_x $y v
+            dict lappend places $g [list $gate_x $y]
+        }
+        set x [expr {[dict get $device right] + $gap}]
+        incr index
+    }
+
+    # Straps and pins; a strap is at least 0.5 um long for the Metal2 area
+    # rule, and two nets on one level must keep the Metal2 spacing
+    set straps {}
+    dict for {net points} $places {
+        set xs [lsort -integer [lmap point $points {lindex $point 0}]]
+        set y [lindex $points 0 1]
+        set reach [expr {max(20, (100 - ([lindex $xs end] - [lindex $xs 0])) / 2)}]
+        set box [list [expr {[lindex $xs 0] - $reach}] [expr {$y - 30}] [expr {[lindex $xs end] + $reach}] [expr {$y + 30}]]
+        foreach other $straps {
+            lassign $other other_net other_box
+            if {[lindex $other_box 1] == [lindex $box 1]
+                && [lindex $box 0] < [lindex $other_box 2] + 42 && [lindex $other_box 0] < [lindex $box 2] + 42} {
+                error "device_row $name: straps of $net and $other_net overlap"
+            }
+        }
+        lappend straps [list $net $box]
+        rect m2 {*}$box
+        pin $net m2 {*}$box
+    }
+    if {$r > 0} {
+        pin b m1 0 0 $x2 $r
+    }
+    abutment $x2 $y2
+    return [dict create width $x2 height $y2 pitch [expr {$x2 + [tie_space $ring_type]}]]
+}
+
+proc diglap::row_device_args {proc_name a} {
+    dict with a {}
+    check_kit $proc_name $kit
+    check_device $proc_name type $type {sg13_lv_nmos sg13_lv_pmos}
+    check_grid $proc_name w $w
+    check_grid $proc_name l $l
+    check_grid $proc_name ring $ring
+    check_min $proc_name ring $ring $diglap::rule(ring_min)
+    lassign [device_limits $type] wmin lmin
+    check_min $proc_name l $l $lmin
+}
+
+# Finger width of a device row, on the grid and wide enough for its contacts
+proc diglap::row_finger {proc_name type w fingers} {
+    set finger_w [expr {$w / double($fingers)}]
+    if {![on_grid $finger_w]} {
+        fail "$proc_name: -w $w um in $fingers fingers gives fingers of [fmt $finger_w] um, off the [fmt $diglap::grid] um grid"
+    }
+    lassign [device_limits $type] wmin
+    check_width $proc_name w $finger_w $wmin "-w $w um gives fingers of [fmt $finger_w] um, which"
+    return $finger_w
+}
+
+# matched_pair: devices a and b as A B B A, with a dummy at each end
+
+proc diglap::matched_pair_args {name arguments} {
+    set proc_name "matched_pair $name"
+    set a [parse $proc_name $arguments {type w l fingers} [list kit [tech name] ring $diglap::frame(ring)]]
+    row_device_args $proc_name $a
+    dict with a {}
+    check_count $proc_name fingers $fingers 2 16
+    if {$fingers % 2 != 0} {
+        fail "$proc_name: -fingers $fingers must be even, because each device is split into two halves"
+    }
+    dict set a finger_w [row_finger $proc_name $type [expr {$w / 2.0}] [expr {$fingers / 2}]]
+    check_new $proc_name $name
+    return $a
+}
+
+proc diglap::matched_pair {name args} {
+    set a [matched_pair_args $name $args]
+    dict with a {}
+    set half [expr {$fingers / 2}]
+
+    # Mirror the right half, so that both devices see both current directions
+    set segments [list [dict create nf $half d b s b g b mirror 0]]
+    foreach device {a b b a} mirror {0 0 1 1} {
+        lappend segments [dict create nf $half d d$device s s$device g g$device mirror $mirror]
+    }
+    lappend segments [dict create nf $half d b s b g b mirror 1]
+    return [device_row $name $type $finger_w $l $segments \
+        {sa 0 sb 1 da 2 db 3} {ga 0 gb 1} $ring]
+}
+
+# dummy_row: count equal devices in a row, with a dummy at each end
+
+proc diglap::dummy_row_args {name arguments} {
+    set proc_name "dummy_row $name"
+    set a [parse $proc_name $arguments {type w l count} [list kit [tech name] fingers 1 ring $diglap::frame(ring)]]
+    row_device_args $proc_name $a
+    dict with a {}
+    check_count $proc_name count $count 1 16
+    check_count $proc_name fingers $fingers 1 16
+    dict set a finger_w [row_finger $proc_name $type $w $fingers]
+    check_new $proc_name $name
+    return $a
+}
+
+proc diglap::dummy_row {name args} {
+    set a [dummy_row_args $name $args]
+    dict with a {}
+    set dummy [dict create nf $fingers d b s b g b mirror 0]
+    set segments [list $dummy]
+    set bottom {}
+    set top {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend segments [dict create nf $fingers d d$k s s$k g g$k mirror 0]
+        lappend bottom s$k 0 d$k 1
+        lappend top g$k 0
+    }
+    lappend segments $dummy
+    return [device_row $name $type $finger_w $l $segments $bottom $top $ring]
 }

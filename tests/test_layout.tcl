@@ -68,7 +68,7 @@ proc readback {name} {
     return [list [diglap::fmt [lindex $box 2]] [diglap::fmt [lindex $box 3]] [lsort $pins]]
 }
 
-# Reference instances from doc/primitives.md: primitive, arguments, width, height, pins
+# Reference instances from doc/primitives.md: primitive, arguments, width, height, pitch, pins
 proc documented {} {
     set file [open $::root/doc/primitives.md]
     set text [read $file]
@@ -91,15 +91,15 @@ proc documented {} {
         foreach cell [lrange [split $line |] 1 end-1] {
             lappend cells [string trim $cell]
         }
-        if {[llength $cells] != 5} {
+        if {[llength $cells] != 6} {
             error "doc/primitives.md: reference row has [llength $cells] columns: $line"
         }
-        lassign $cells primitive arguments width height pins
+        lassign $cells primitive arguments width height pitch pins
         set pin_list {}
         foreach pin [split $pins ,] {
             lappend pin_list [string trim $pin]
         }
-        lappend rows [list $primitive $arguments $width $height [lsort $pin_list]]
+        lappend rows [list $primitive $arguments $width $height $pitch [lsort $pin_list]]
     }
     if {[llength $rows] == 0} {
         error "doc/primitives.md: no reference instances found"
@@ -325,17 +325,184 @@ test cell-1.7 {a missing capacitor length is refused} \
     -body {refused delay_cell [without $stage -cap_l]} \
     -match glob -result {*missing argument -cap_l*}
 
+# matched_pair
+
+set pair {-type sg13_lv_nmos -w 2.0 -l 0.5 -fingers 4}
+
+test pair-1.1 {an NMOS pair with fingers at the 0.3 um limit is drawn clean} \
+    -body {drawn matched_pair {-type sg13_lv_nmos -w 0.6 -l 0.13 -fingers 2}} -result {drc 0}
+test pair-1.2 {a PMOS pair with fingers at the 0.3 um limit is drawn clean} \
+    -body {drawn matched_pair {-type sg13_lv_pmos -w 0.6 -l 0.13 -fingers 2}} -result {drc 0}
+test pair-1.3 {fingers just below the limit are refused} \
+    -body {refused matched_pair {-type sg13_lv_nmos -w 0.59 -l 0.13 -fingers 2}} \
+    -match glob -result {*-w 0.295 um gives fingers of 0.295 um*below the minimum of 0.3 um*}
+test pair-1.4 {a width off the grid is refused} \
+    -body {refused matched_pair [with $pair -w 2.0025]} \
+    -match glob -result {*-w 2.0025 um is off the 0.005 um grid*}
+test pair-1.5 {fingers that split the width off the grid are refused} \
+    -body {refused matched_pair [with $pair -w 2.0 -fingers 6]} \
+    -match glob -result {*in 3 fingers gives fingers of 0.3333 um, off the 0.005 um grid*}
+test pair-2.1 {length just below the kit minimum is refused} \
+    -body {refused matched_pair [with $pair -l 0.125]} \
+    -match glob -result {*-l 0.125 um is below the minimum of 0.13 um*}
+test pair-2.2 {the reference pair with long channels is drawn clean} \
+    -body {drawn matched_pair $pair} -result {drc 0}
+test pair-3.1 {an odd finger count is refused} \
+    -body {refused matched_pair [with $pair -fingers 3]} \
+    -match glob -result {*-fingers 3 must be even*}
+test pair-3.2 {sixteen fingers, the upper limit, are drawn clean} \
+    -body {drawn matched_pair {-type sg13_lv_nmos -w 4.8 -l 0.13 -fingers 16}} -result {drc 0}
+test pair-3.3 {eighteen fingers are refused} \
+    -body {refused matched_pair [with $pair -w 5.4 -fingers 18]} \
+    -match glob -result {*-fingers 18 must be an integer from 2 to 16*}
+test pair-3.4 {zero fingers are refused} \
+    -body {refused matched_pair [with $pair -fingers 0]} \
+    -match glob -result {*-fingers 0 must be an integer from 2 to 16*}
+test pair-4.1 {a thick-oxide device is refused} \
+    -body {refused matched_pair [with $pair -type sg13_hv_nmos]} \
+    -match glob -result {*-type sg13_hv_nmos is not a supported device type, use sg13_lv_nmos or sg13_lv_pmos*}
+test pair-4.2 {another kit is refused} \
+    -body {refused matched_pair [with $pair -kit nokit]} \
+    -match glob -result {*-kit nokit is not supported*}
+test pair-4.3 {a ring narrower than 0.3 um is refused} \
+    -body {refused matched_pair [with $pair -ring 0.295]} \
+    -match glob -result {*-ring 0.295 um is below the minimum of 0.3 um*}
+foreach key {type w l fingers} {
+    test pair-5.$key "a missing -$key is refused" \
+        -body [list refused matched_pair [without $pair -$key]] \
+        -match glob -result "*missing argument -$key*"
+}
+
+# dummy_row
+
+set row {-type sg13_lv_pmos -w 1.0 -l 0.13 -count 3}
+
+test row-1.1 {an NMOS row at the 0.3 um width limit is drawn clean} \
+    -body {drawn dummy_row {-type sg13_lv_nmos -w 0.3 -l 0.13 -count 2}} -result {drc 0}
+test row-1.2 {a PMOS row at the 0.3 um width limit is drawn clean} \
+    -body {drawn dummy_row {-type sg13_lv_pmos -w 0.3 -l 0.13 -count 2}} -result {drc 0}
+test row-1.3 {a width just below the limit is refused} \
+    -body {refused dummy_row [with $row -w 0.295]} \
+    -match glob -result {*-w 0.295 um gives fingers of 0.295 um*below the minimum of 0.3 um*}
+test row-1.4 {two fingers that split the width off the grid are refused} \
+    -body {refused dummy_row [with $row -w 1.005 -fingers 2]} \
+    -match glob -result {*-w 1.005 um in 2 fingers gives fingers of 0.5025 um, off the 0.005 um grid*}
+test row-1.5 {two-finger devices are drawn clean} \
+    -body {drawn dummy_row [with $row -w 2.0 -fingers 2]} -result {drc 0}
+test row-2.1 {one device, the lower limit, is drawn clean} \
+    -body {drawn dummy_row [with $row -count 1]} -result {drc 0}
+test row-2.2 {sixteen devices, the upper limit, are drawn clean} \
+    -body {drawn dummy_row [with $row -count 16]} -result {drc 0}
+test row-2.3 {seventeen devices are refused} \
+    -body {refused dummy_row [with $row -count 17]} \
+    -match glob -result {*-count 17 must be an integer from 1 to 16*}
+test row-2.4 {zero devices are refused} \
+    -body {refused dummy_row [with $row -count 0]} \
+    -match glob -result {*-count 0 must be an integer from 1 to 16*}
+test row-2.5 {seventeen fingers are refused} \
+    -body {refused dummy_row [with $row -w 5.1 -fingers 17]} \
+    -match glob -result {*-fingers 17 must be an integer from 1 to 16*}
+test row-3.1 {length just below the kit minimum is refused} \
+    -body {refused dummy_row [with $row -l 0.125]} \
+    -match glob -result {*-l 0.125 um is below the minimum of 0.13 um*}
+test row-3.2 {a thick-oxide device is refused} \
+    -body {refused dummy_row [with $row -type sg13_hv_pmos]} \
+    -match glob -result {*-type sg13_hv_pmos is not a supported device type*}
+test row-3.3 {another kit is refused} \
+    -body {refused dummy_row [with $row -kit nokit]} \
+    -match glob -result {*-kit nokit is not supported*}
+foreach key {type w l count} {
+    test row-4.$key "a missing -$key is refused" \
+        -body [list refused dummy_row [without $row -$key]] \
+        -match glob -result "*missing argument -$key*"
+}
+
+# Test instances
+
+source $root/layout/instances.tcl
+foreach name [lsort [array names diglap::instances]] {
+    test instance-$name "the test instance $name is drawn clean" -body {
+        diglap::test_instance $name
+        drc_count $name
+    } -result {drc 0}
+}
+
 # Pins and sizes against doc/primitives.md
+
+# Two instances side by side at a pitch, checked with Magic's DRC. The
+# two-row primitives tile inside a substrate ring and an n-well ring, placed
+# as doc/primitives.md describes, 0.35 um beyond the cores at the sides.
+proc tiled {primitive arguments pitch} {
+    set name [fresh]
+    diglap::$primitive $name {*}$arguments
+    set x 0
+    set y 0
+    set rings {}
+    if {$primitive in {inverter switched_load}} {
+        set f [dict get [diglap::${primitive}_args [fresh] $arguments] rows]
+        set r [diglap::u 0.36]
+        set side [diglap::u 0.35]
+        set inner [diglap::um [expr {2 * [diglap::u $pitch] + 2 * $side}]]
+        set substrate [fresh]
+        set well [fresh]
+        diglap::substrate_ring $substrate -width $inner -height [diglap::um [dict get $f nrow]]
+        diglap::nwell_ring $well -width $inner -height [diglap::um [dict get $f prow]]
+        set rings [list $substrate 0 $well [expr {[dict get $f nrow] + [dict get $f gap]}]]
+        set x [expr {$r + $side}]
+        set y $r
+    }
+    set parent [fresh]
+    diglap::new_cell $parent
+    foreach {ring ring_y} $rings {
+        diglap::place $ring 0 $ring_y
+    }
+    diglap::place $name $x $y
+    diglap::place $name [expr {$x + [diglap::u $pitch]}] $y
+    return [drc_count $parent]
+}
 
 set index 0
 foreach row [documented] {
-    lassign $row primitive arguments width height pins
-    test doc-[incr index] "$primitive $arguments matches doc/primitives.md" -body {
+    lassign $row primitive arguments width height pitch pins
+    incr index
+    test doc-$index "$primitive $arguments matches doc/primitives.md" -body {
         set name [fresh]
-        diglap::$primitive $name {*}$arguments
-        readback $name
-    } -result [list $width $height $pins]
+        set drawn [diglap::$primitive $name {*}$arguments]
+        list {*}[readback $name] [diglap::um [dict get $drawn pitch]]
+    } -result [list $width $height $pins $pitch]
+    test tile-$index "two $primitive $arguments at the documented pitch are drawn clean" \
+        -body [list tiled $primitive $arguments $pitch] -result {drc 0}
 }
+
+# An n-well ring 5 nm nearer than its pitch breaks the n-well spacing
+test tile-nwell-1 {two n-well rings 5 nm nearer than the documented pitch are refused by DRC} \
+    -body {tiled nwell_ring {-width 3 -height 2 -ring 0.36} 4.815} -match glob -result {drc [1-9]*}
+
+# Centroids of the two devices of a matched pair, from the segment cells
+proc centroids {name} {
+    load $name
+    set centres {}
+    foreach instance {m1 m2 m3 m4} {
+        select cell $instance
+        lassign [box values] x1 y1 x2 y2
+        lappend centres [expr {($x1 + $x2) / 2.0}]
+    }
+    select clear
+    lassign $centres a1 b1 b2 a2
+    return [list [diglap::fmt [expr {($a1 + $a2) / 2}]] [diglap::fmt [expr {($b1 + $b2) / 2}]]]
+}
+
+test pair-6.1 {both devices of the reference pair have their centroid at 7.74 um, as doc/primitives.md gives} -body {
+    set name [fresh]
+    diglap::matched_pair $name {*}$pair
+    centroids $name
+} -result {7.74 7.74}
+test pair-6.2 {both devices of a PMOS pair of six fingers share one centroid} -body {
+    set name [fresh]
+    diglap::matched_pair $name -type sg13_lv_pmos -w 1.8 -l 0.13 -fingers 6
+    lassign [centroids $name] a b
+    expr {$a == $b}
+} -result 1
 
 # Closing count
 set passed $tcltest::numTests(Passed)

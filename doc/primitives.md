@@ -8,7 +8,15 @@ diglap::inverter inv_a -wn 1.2 -ratio 2 -l 0.13 -fingers 1
 diglap::substrate_ring ring_a -width 3 -height 2
 ```
 
-Every length is in µm and must lie on the 5 nm grid. Arguments are given as `-name value` pairs. A call that breaks a limit stops with an error that names the argument and the limit, and then no cell is written. Each procedure returns a dictionary of the drawn widths and pin positions in internal units (5 nm), which the cell generators in `layout/cells.tcl` use for wiring.
+There are seven primitives. The inverter and the switched load are the two halves of a delay stage and share a two-row frame, so that stages tile into rows under common rings. The substrate ring, the n-well ring and the tap strap tie the substrate and the n-well. The matched pair and the dummy row are self-contained rows of equal devices inside their own ring, for the latches, input pairs and other devices that must match.
+
+## Grid, units and errors
+
+Every length is in µm and must lie on the 5 nm grid. Arguments are given as `-name value` pairs. A call that breaks a limit stops with an error that names the argument and the limit, and then no cell is written. Every procedure takes `-kit`, which defaults to Magic's loaded technology and must be `ihp-sg13g2`.
+
+Each procedure returns a dictionary of the drawn sizes in internal units (5 nm), which the cell generators in `layout/cells.tcl` use for wiring. Its `width` and `height` are the abutment box, and its `pitch` is the distance between the origins of two instances placed side by side on the same supply (see Tiling).
+
+Device widths have a lower limit of 0.30 µm, which is above the kit minimum of 0.15 µm. Below 0.30 µm a diffusion cannot hold a contact with its 0.07 µm enclosure, so the kit generator widens the diffusion at the contacts and the wiring here would not follow it. Channel lengths start at the kit minimum of 0.13 µm.
 
 ## Two-row frame
 
@@ -18,29 +26,92 @@ When `-nrow` or `-prow` is left out, the primitive takes the height that its own
 
 The wiring between the rows is on Metal2, which crosses the rings' Metal1. The band holds two Metal1 tracks, at 0.33 µm and 0.73 µm above its bottom edge, for the links between stages and for a shared control line.
 
+The diffusion of a two-row primitive lies only half the diffusion spacing (0.105 µm) inside the side of its abutment box where another primitive abuts. A ring placed beside such a side must stand at least 0.35 µm further out, as the test instances do.
+
+## Device rows
+
+`matched_pair` and `dummy_row` place their devices in one row of equal segments, 0.30 µm apart, inside a closed ring of the matching type: a substrate ring for NMOS and an n-well ring, with n-well under the whole cell, for PMOS. The ring is 0.45 µm from the outer diffusions at the sides. Drains and sources leave on Metal1 downwards to horizontal Metal2 straps below the row, one level for each net, 0.52 µm apart. Gates leave on Metal1 upwards to Metal2 straps above the row. A strap runs from the first to the last via of its net and is at least 0.5 µm long. The devices of the ring's net, the dummies, are tied on Metal1 to the ring: gate, drain and source. The ring is the pin `b`, which is the body of every device.
+
+### matched_pair
+
+Each device is split into two halves of `-fingers`/2 fingers, and the halves are placed as A B B A with a dummy half at each end. The right half of the row is the mirror image of the left half, so that each device carries current in both directions. Both devices therefore have their centroid at the middle of the cell. For the reference instance below (two NMOS of 2 µm and 0.5 µm in four fingers), Magic gives these segment positions.
+
+| Segment | Device | From x (µm) | To x (µm) | Centre x (µm) |
+|---|---|---|---|---|
+| 1 | dummy | 0.81 | 2.87 | 1.84 |
+| 2 | a | 3.17 | 5.23 | 4.20 |
+| 3 | b | 5.53 | 7.59 | 6.56 |
+| 4 | b | 7.89 | 9.95 | 8.92 |
+| 5 | a | 10.25 | 12.31 | 11.28 |
+| 6 | dummy | 12.61 | 14.67 | 13.64 |
+
+The centroid of a is (4.20 + 11.28) / 2 = 7.74 µm and that of b is (6.56 + 8.92) / 2 = 7.74 µm, the middle of the 15.48 µm cell. The unit tests read the segment positions back and compare both centroids.
+
+### dummy_row
+
+The row holds `-count` equal devices with a dummy of the same size at each end, so that the outer devices see the same neighbours as the inner ones. Each device has its own pins, and the sources take the lower strap level and the drains the upper one.
+
 ## Arguments and limits
 
-Device widths have a lower limit of 0.30 µm, which is above the kit minimum of 0.15 µm. Below 0.30 µm a diffusion cannot hold a contact with its 0.07 µm enclosure, so the kit generator widens the diffusion at the contacts and the wiring here would not follow it.
+### inverter
 
-| Procedure | Argument | Meaning | Limit |
-|---|---|---|---|
-| inverter | `-wn` | total NMOS width, split equally into the fingers | each finger 0.30 µm or more, on the grid |
-| inverter | `-ratio` | PMOS width over NMOS width | PMOS fingers 0.30 µm or more, on the grid |
-| inverter | `-l` | channel length of both devices | 0.13 µm or more |
-| inverter | `-fingers` | fingers of each device | integer from 1 to 16 |
-| inverter | `-ntype`, `-ptype` | device types | `sg13_lv_nmos`, `sg13_lv_pmos` (the defaults) |
-| switched_load | `-cap_w`, `-cap_l` | width and length of the NMOS capacitor | 0.30 µm and 0.13 µm or more |
-| switched_load | `-switch_w` | width of the NMOS switch, at minimum length | 0.30 µm or more |
-| switched_load | `-tie_w` | width of the PMOS plate tie, at minimum length | 0.30 µm or more |
-| switched_load | `-cap_type` | capacitor device type | `sg13_lv_nmos` (the default) |
-| inverter, switched_load | `-nrow`, `-prow`, `-gap` | frame heights | at least what the devices need, gap 1.70 µm or more |
-| substrate_ring, nwell_ring | `-width`, `-height` | clear inner area | 0.56 µm or more each |
-| substrate_ring, nwell_ring | `-ring` | width of the tap ring (default 0.36 µm) | 0.30 µm or more |
-| tap_strap | `-length`, `-width` | strap size (width default 0.36 µm) | 0.30 µm or more each, and the area below |
-| tap_strap | `-type` | `p` for a substrate tap, `n` for an n-well tap | `p` or `n` |
-| all | `-kit` | process kit (default: Magic's loaded technology) | `ihp-sg13g2` |
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-wn` | total NMOS width, split equally into the fingers | each finger 0.30 µm or more, on the grid |
+| `-ratio` | PMOS width over NMOS width | PMOS fingers 0.30 µm or more, on the grid |
+| `-l` | channel length of both devices | 0.13 µm or more |
+| `-fingers` | fingers of each device | integer from 1 to 16 |
+| `-ntype`, `-ptype` | device types | `sg13_lv_nmos`, `sg13_lv_pmos` (the defaults) |
+| `-nrow`, `-prow`, `-gap` | frame heights | at least what the devices need, gap 1.70 µm or more |
 
-A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µm beyond the diffusion, and an N+ strap needs a diffusion area of 0.122 µm² (rule Act.d). The 0.56 µm ring opening keeps the hole in the substrate ring's pSD at 0.25 µm² (rule pSD.l).
+### switched_load
+
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-cap_w`, `-cap_l` | width and length of the NMOS capacitor | 0.30 µm and 0.13 µm or more |
+| `-switch_w` | width of the NMOS switch, at minimum length | 0.30 µm or more |
+| `-tie_w` | width of the PMOS plate tie, at minimum length | 0.30 µm or more |
+| `-cap_type` | capacitor device type | `sg13_lv_nmos` (the default) |
+| `-nrow`, `-prow`, `-gap` | frame heights | as for the inverter |
+
+### substrate_ring and nwell_ring
+
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-width`, `-height` | clear inner area | 0.56 µm or more each |
+| `-ring` | width of the tap ring (default 0.36 µm) | 0.30 µm or more |
+
+The 0.56 µm opening keeps the hole in the substrate ring's pSD at 0.25 µm² (rule pSD.l). The n-well ring puts n-well under its whole area and 0.24 µm beyond it.
+
+### tap_strap
+
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-length`, `-width` | strap size along x and y (width default 0.36 µm) | 0.30 µm or more each, and the area below |
+| `-type` | `p` for a substrate tap, `n` for an n-well tap | `p` or `n` |
+
+A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µm beyond the diffusion, and an N+ strap needs a diffusion area of 0.122 µm² (rule Act.d). A vertical strap is drawn with a short length and a large width.
+
+### matched_pair
+
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-type` | device type of both devices | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `-w` | total width of each device | each finger 0.30 µm or more, on the grid |
+| `-l` | channel length | 0.13 µm or more |
+| `-fingers` | fingers of each device, split into two halves | even, from 2 to 16 |
+| `-ring` | width of the ring (default 0.36 µm) | 0.30 µm or more |
+
+### dummy_row
+
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-type` | device type of every device | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `-w` | width of each device | each finger 0.30 µm or more, on the grid |
+| `-l` | channel length | 0.13 µm or more |
+| `-count` | devices between the two dummies | integer from 1 to 16 |
+| `-fingers` | fingers of each device (default 1) | integer from 1 to 16 |
+| `-ring` | width of the ring (default 0.36 µm) | 0.30 µm or more |
 
 ## Pins
 
@@ -55,22 +126,61 @@ A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µ
 | substrate_ring | `vss` | Metal1 | bottom side |
 | nwell_ring | `vdd` | Metal1 | bottom side |
 | tap_strap | `vss` (type p) or `vdd` (type n) | Metal1 | the whole strap |
+| matched_pair | `da`, `sa`, `db`, `sb` | Metal2 | straps below the row, from the ring upwards `sa`, `sb`, `da`, `db` |
+| matched_pair | `ga`, `gb` | Metal2 | straps above the row, `ga` nearer the row |
+| matched_pair | `b` | Metal1 | bottom side of the ring |
+| dummy_row | `d1` to `dN`, `s1` to `sN` | Metal2 | straps below each device, sources lower |
+| dummy_row | `g1` to `gN` | Metal2 | strap above each device |
+| dummy_row | `b` | Metal1 | bottom side of the ring |
 
 ## Tiling
 
-The abutment box of each primitive runs from its origin to its width and height. An inverter and a switched load with the same frame abut directly: place the load at x equal to the inverter's width. Their diffusions are then 0.21 µm apart, and the cell connects `out` to `top` with a Metal2 bar at the height of `top`. Two stage cores, each an inverter and its load, abut in the same way with no further spacing.
+The abutment box of each primitive runs from its origin to its width and height, and the pitch in the reference table below is where the origin of the next instance to the right goes.
 
-A ring's origin is its outer lower-left corner. To enclose a row of stage cores, draw the substrate ring with an inner width equal to the row's width and an inner height equal to `-nrow`, place it at (0, 0), and place the first core at (ring, ring). The n-well ring takes `-prow` as its inner height and is placed at y = 2 × ring + nrow + band, so that its inner area starts where the PMOS row starts. The n-well of `nwell_ring` and of an n-type `tap_strap` reaches 0.24 µm beyond the abutment box on every side. Two cells with rings are not abutted ring to ring, because Magic refuses contact arrays of two subcells that overlap in part; enclose all their rows in one ring instead.
+An inverter and a switched load with the same frame abut directly: place the load at x equal to the inverter's width. Their diffusions are then 0.21 µm apart, and the cell connects `out` to `top` with a Metal2 bar at the height of `top`. Two stage cores, each an inverter and its load, abut in the same way with no further spacing, so the pitch of both primitives is their width. This holds inside an n-well ring, whose n-well fills the gap between the n-wells of neighbouring PMOS devices, and two bare inverters side by side break the n-well spacing (NW.b).
+
+A ring's origin is its outer lower-left corner. To enclose a row of stage cores, draw the substrate ring with an inner width equal to the row's width and an inner height equal to `-nrow`, place it at (0, 0), and place the first core at (ring, ring). The n-well ring takes `-prow` as its inner height and is placed at y = 2 × ring + nrow + band, so that its inner area starts where the PMOS row starts.
+
+Rings, straps and device rows are never abutted, because Magic refuses contact arrays of two cells that touch or overlap in part. Two of them on the same supply keep a space between their boxes instead, and the pitch is the width plus this space:
+
+| Tap type | Space between boxes | Rules |
+|---|---|---|
+| P+ (substrate ring, P+ strap, NMOS row) | 0.37 µm | pSD spacing of 0.31 µm (pSD.b) with 0.03 µm of pSD beyond each diffusion |
+| N+ in n-well (n-well ring, N+ strap, PMOS row) | 1.10 µm | n-well spacing of one net of 0.62 µm (NW.b) with 0.24 µm of n-well beyond each box |
+
+Two n-wells on different supplies need 1.80 µm between the wells (rule NW.b1), which the pitch does not give. Join two rings on Metal1 when they stand at this pitch, as the test instances do, so that the kit's rules see one net.
+
+A tap strap that runs across a ring, between the devices of a row, stops 0.30 µm short of the ring's sides and joins them on Metal1 only, for the same reason.
 
 ## Reference instances
 
-The unit tests draw each of these and compare the abutment box and the pins that Magic reads back with this table.
+The unit tests draw each of these, compare the abutment box and the pins that Magic reads back, and the pitch that the procedure returns, with this table. They also place two instances at the pitch, the two-row primitives inside a substrate ring and an n-well ring, and check that Magic's DRC finds nothing.
 
-| Primitive | Arguments | Width (µm) | Height (µm) | Pins |
-|---|---|---|---|---|
-| inverter | -wn 1.2 -ratio 2 -l 0.13 -fingers 1 | 1.645 | 7.72 | in metal2, out metal2, vdd metal1, vss metal1 |
-| switched_load | -cap_w 0.85 -cap_l 0.8 -switch_w 1.0 -tie_w 0.3 | 3.055 | 5.42 | control metal2, top metal2, vdd metal1, vss metal1 |
-| substrate_ring | -width 3 -height 2 -ring 0.36 | 3.72 | 2.72 | vss metal1 |
-| nwell_ring | -width 3 -height 2 -ring 0.36 | 3.72 | 2.72 | vdd metal1 |
-| tap_strap | -length 3 -type p | 3 | 0.36 | vss metal1 |
-| tap_strap | -length 3 -type n | 3 | 0.36 | vdd metal1 |
+| Primitive | Arguments | Width (µm) | Height (µm) | Pitch (µm) | Pins |
+|---|---|---|---|---|---|
+| inverter | -wn 1.2 -ratio 2 -l 0.13 -fingers 1 | 1.645 | 7.72 | 1.645 | in metal2, out metal2, vdd metal1, vss metal1 |
+| switched_load | -cap_w 0.85 -cap_l 0.8 -switch_w 1.0 -tie_w 0.3 | 3.055 | 5.42 | 3.055 | control metal2, top metal2, vdd metal1, vss metal1 |
+| substrate_ring | -width 3 -height 2 -ring 0.36 | 3.72 | 2.72 | 4.09 | vss metal1 |
+| nwell_ring | -width 3 -height 2 -ring 0.36 | 3.72 | 2.72 | 4.82 | vdd metal1 |
+| tap_strap | -length 3 -type p | 3 | 0.36 | 3.37 | vss metal1 |
+| tap_strap | -length 3 -type n | 3 | 0.36 | 4.1 | vdd metal1 |
+| matched_pair | -type sg13_lv_nmos -w 2.0 -l 0.5 -fingers 4 | 15.48 | 5.22 | 15.85 | b metal1, da metal2, db metal2, ga metal2, gb metal2, sa metal2, sb metal2 |
+| matched_pair | -type sg13_lv_pmos -w 1.0 -l 0.13 -fingers 2 | 7.98 | 5.22 | 9.08 | b metal1, da metal2, db metal2, ga metal2, gb metal2, sa metal2, sb metal2 |
+| dummy_row | -type sg13_lv_pmos -w 1.0 -l 0.13 -count 3 | 6.87 | 4.16 | 7.97 | b metal1, d1 metal2, d2 metal2, d3 metal2, g1 metal2, g2 metal2, g3 metal2, s1 metal2, s2 metal2, s3 metal2 |
+| dummy_row | -type sg13_lv_nmos -w 1.0 -l 0.13 -count 2 | 5.76 | 4.16 | 6.13 | b metal1, d1 metal2, d2 metal2, g1 metal2, g2 metal2, s1 metal2, s2 metal2 |
+
+## Test instances
+
+Each primitive has a test instance with fixed sizes, named after it with the suffix `_test`, drawn by `layout/instances.tcl` and signed off on its own by `signoff run signoff/primitives.toml`: DRC on the kit's KLayout deck, LVS with device sizes against its schematic in `cells/`, and extraction. Because a cell without devices has nothing for LVS to match, the rings and the strap are signed off around the devices whose bodies they tie.
+
+| Test instance | Holds |
+|---|---|
+| inverter_test | an inverter of 1.2 µm and 2.4 µm in two fingers, inside a substrate ring and an n-well ring |
+| switched_load_test | a 2 µm × 1 µm capacitor with a 1 µm switch and a 0.3 µm plate tie, inside both rings |
+| substrate_ring_test | two substrate rings at their pitch, each around one NMOS of 1 µm, joined on Metal1 |
+| nwell_ring_test | two n-well rings at their pitch, each around one PMOS of 1 µm, joined on Metal1 |
+| tap_strap_test | a P+ strap between two NMOS in a substrate ring, beside an N+ strap between two PMOS in an n-well ring |
+| matched_pair_test | the NMOS reference pair above |
+| dummy_row_test | the PMOS reference row above |
+
+The bench `load_ratio` holds switched_load_test and prints `on_off_ratio`, the charge that the capacitor's top terminal draws over a 0 to 1.2 V ramp with the control high, divided by the same with the control low. The locked row `load_ratio` holds it to at least 2.5 at every corner after extraction.

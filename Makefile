@@ -11,25 +11,28 @@ export PDK := ihp-sg13g2
 
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
-XSCHEM_CELL := $(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory'
-XSCHEM_BENCH := $(XSCHEM) --tcl 'set top_is_subckt 0; set undo_type memory'
+# The project's cells come first, because xschem's own library has a delay_line too
+XSCHEM_PATH := set XSCHEM_LIBRARY_PATH $(CURDIR)/cells:$$XSCHEM_LIBRARY_PATH
+XSCHEM_CELL := $(XSCHEM) --tcl '$(XSCHEM_PATH); set top_is_subckt 1; set undo_type memory'
+XSCHEM_BENCH := $(XSCHEM) --tcl '$(XSCHEM_PATH); set top_is_subckt 0; set undo_type memory'
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-DELAY_CELLS := delay_stage b1 unary
+DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary
+SCHEMATIC_CELLS := delay_line
 TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
 	tap_strap_test matched_pair_test dummy_row_test
 CELLS := $(DELAY_CELLS) $(TEST_CELLS)
-BENCHES := cell_increments load_ratio
+BENCHES := load_ratio endpoints code_sweep
 CONFIGS := primitives phase_shifter
 PYTHON_EXE ?= python3
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 SYMBOLS := $(wildcard cells/*.sym)
 
-.PHONY: all build layouts netlists decks signoff check-rings test unit clean
+.PHONY: all build layouts netlists decks signoff check-rings test unit clean fit hand generate
 
 all: build signoff
 
@@ -84,6 +87,19 @@ signoff: build
 		echo "time: signoff $$config $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
+
+# Hand analysis: alpha-power fits at the nine corners, and the hand figures of the 8 LSB stage beside its transient
+fit:
+	$(PYTHON_EXE) analysis/fit.py
+
+hand:
+	$(PYTHON_EXE) analysis/hand.py --cell delay_stage --corners tt,ss_cold,ff_hot
+	$(PYTHON_EXE) analysis/thesis_example.py
+
+# Rewrite the delay-line schematics and benches after a change of layout/sizes.tcl
+generate:
+	tclsh cells/generate.tcl
+	tclsh benches/generate.tcl
 
 unit:
 	@start=$$(date +%s); \

@@ -15,23 +15,23 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 1
      - A cell with all 32 LSB on one inverter switches too slowly at 2LO 4 GHz, and the clock dies two stages later with all cells on.
      - high
-     - No stage carries more than 8 LSB. The unary cell is four stages of 8 LSB, built now; b16 follows with the line.
-     - The 4 GHz all-on transient of the sizing study, step 3 (``release2:study:sizing``), and the quadrature bench at code 255, step 5 (``phase_shifter:spec:iq_phase_error``).
+     - No stage carries more than 8 LSB. The unary cell is four stages of 8 LSB and b16 two (doc/sizing.md).
+     - The 4 GHz all-on runs of the sizing study at all nine corners: the clock passes the 43-stage line everywhere (doc/sizing.md). The quadrature bench at code 255, step 5 (``phase_shifter:spec:iq_phase_error``).
    * - 2
      - Single-stage cells lengthen one half period each, so the duty cycle drifts until the output stops at 2 GHz, ss, -40 °C.
      - high
-     - Multi-stage cells have an even number of equal stages. The unary cell has four; its increments on the two output edges are 45.8 and 47.8 ps at tt (doc/notes.md).
-     - The all-on state of code_sweep at ss_cold with its 40 to 60% duty check, steps 3 and 4 (``phase_shifter:spec:dnl_min``).
+     - Multi-stage cells have an even number of equal stages; only b1 has one (doc/sizing.md).
+     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the schematic now, on the extracted line in step 4 (``phase_shifter:spec:dnl_min``).
    * - 3
      - Increments of neighbouring cells do not add; a loaded cell slows the next one.
      - high
-     - Cell order chosen in the sizing study, and a run that fails when summed and simulated code 255 differ by more than 1 LSB. Seen already here: the unary cell adds 4.28 stage increments, not 4.
-     - Transistor-level carry codes in code_sweep, steps 3 and 4 (``release2:bench:major_carry``), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
+     - Cell order chosen in the sizing study from the measured interaction of every pair of neighbours, with unloaded spacers where the master edge leaves cells on its slow direction (doc/sizing.md). code_sweep fails when summed and simulated code 255 differ by more than 1 LSB.
+     - Transistor-level carry codes in code_sweep on the schematic now and extracted in step 4 (``release2:bench:major_carry``), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
    * - 4
      - Rows named a cell that the bench did not hold, and edges paired across a wrapped period gave a negative range.
      - high
-     - The locked rows name delay_line. Benches start from a quiet DC state and pair the first edges, as ``cell_increments`` does now.
-     - The code_sweep post script and its tests, step 3 (``phase_shifter:spec:tuning_range``).
+     - The locked rows name delay_line. Benches start each state from a quiet DC state, and benches/delay_post.tcl pairs edges by count and fails on an output edge before the first input edge, on unequal counts and on rise and fall delays more than a quarter period apart.
+     - The post script's 63 tests (tests/test_post.sh), and endpoints and code_sweep at nine corners on the schematic (``phase_shifter:spec:tuning_range``).
    * - 5
      - Random rise-to-fall skew gives an I/Q error of σ = 3.7°, so 30 samples almost never pass 3°.
      - high
@@ -40,8 +40,8 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 6
      - A floating capacitor plate keeps its last voltage, so the all-off delay depends on history.
      - high
-     - The switched_load primitive has a PMOS plate tie to vdd on the switch's control, built now; LVS of delay_stage, b1 and unary checks that it is drawn.
-     - The return-to-code-0 run of the sizing study, step 3 (``release2:study:sizing``), and the settling bench's return check, step 5. The locked row ``settling`` is a stretch row, which signoff prints as not measured and which therefore has no pending row.
+     - The switched_load primitive has a PMOS plate tie to vdd on the switch's control, and LVS of the seven delay cells checks that it is drawn.
+     - The return-to-code-0 run of the sizing study: code 0 returns within RETURN_LSB LSB after a visit to code 255 (doc/sizing.md). The settling bench's return check, step 5. The locked row ``settling`` is a stretch row, which signoff prints as not measured and which therefore has no pending row.
    * - 7
      - A step from code 255 to 0 squeezes edges in the line into half periods the divider can miss, leaving the phase wrong by 90°.
      - high
@@ -50,8 +50,8 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 8
      - The DNL step σ with the kit's full mismatch model is 0.42 LSB at the planned size.
      - high
-     - The sizing study picks the smallest σ within 8 mA from one table.
-     - 30-sample run of the chosen stage, step 3 (``release2:study:sizing``), and ``make mc300``, step 6.
+     - The sizing study's table of points; the chosen line has a step σ of FINAL_SIGMA LSB, the best within 8 mA, against a budget of 0.2 LSB (doc/sizing.md).
+     - 30-sample runs of every point of the study, and code_sweep over 30 samples in CI (``phase_shifter:spec:dnl_min_mismatch``), and ``make mc300``, step 6.
    * - 9
      - A stopped line draws less current, so the supply bench would pass a dead design.
      - medium
@@ -70,13 +70,13 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 12
      - The 37-stage line loses the clock at 2LO 4 GHz, all on, ss, -40 °C, as the duty error grows along the chain.
      - high
-     - The sizing study gates on the whole line with a duty error that shrinks from stage to stage.
-     - 4 GHz all-on transient at ss_cold with the high time at every fourth stage, step 3 (``release2:study:sizing``).
+     - The sizing study gates on the whole line with a duty error that shrinks from stage to stage. No point studied meets it: the chosen line passes the clock at all nine corners but the duty error grows along it (doc/sizing.md).
+     - 4 GHz all-on runs with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``).
    * - 13
      - The CI budget still did not hold: states waited for the control slew and the time step was too fine.
      - high
      - Static benches start each state from DC; the time step comes from a convergence run on increments.
-     - The convergence run in doc/sizing.md, step 3 (``release2:study:sizing``), and timed extracted runs, step 4. ``cell_increments`` already starts from DC.
+     - The convergence run in doc/sizing.md sets the step at 2 ps; timed extracted runs follow in step 4.
    * - 14
      - The corrector's operating-point search stopped on drift alone and could not set unlabelled nodes under a layout fault.
      - medium
@@ -85,13 +85,13 @@ This table follows each finding of the design review of the phase shifter plan (
    * - 15
      - DNL on the average of both edges hides the master-clock edge, whose step σ is √2 larger.
      - medium
-     - Delay, range, LSB and DNL on the master-clock edge, the average printed beside it. ``cell_increments`` prints both output edges now: b1 adds 1.13 ps on one and 1.42 ps on the other at tt.
-     - code_sweep printing both, step 3 (``phase_shifter:spec:dnl_min``).
+     - Delay, range, LSB and DNL on the master-clock edge, taken as the rising edge of the line output, with the average printed beside it. The binary loads are sized on the master edge; b1 adds 1.00 LSB there and 1.29 LSB on the other edge.
+     - code_sweep printing both (``phase_shifter:spec:dnl_min``).
    * - 16
      - The line's duty error depends on the code, so after a code step lo_qp stays off until the corrector settles.
      - medium
      - Line designed for a code-independent duty error; loop bandwidth from the settling budget.
-     - Code dependence of the duty error in the sizing study, step 3 (``release2:study:sizing``), and settling on all four outputs, step 5.
+     - Code dependence of the duty error in the sizing study (doc/sizing.md), and settling on all four outputs, step 5.
    * - 17
      - No bench checks that the swap rotates, or that lo_in and lo_qn carry the right phases; a decoder that exchanges rotations passes every row.
      - high

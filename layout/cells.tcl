@@ -14,8 +14,8 @@ proc diglap::stage_frame {sizes} {
         height [expr {4 * $r + $nrow + $band + $prow}]]
 }
 
-# A delay cell: equal stages on one control, each output driving the next
-# input, all NMOS in one substrate ring and all PMOS in one n-well ring
+# A delay cell: equal stages, each on its own control, each output driving
+# the next input, all NMOS in one substrate ring and all PMOS in one n-well ring
 proc diglap::delay_cell {name args} {
     set proc_name "delay_cell $name"
     set sizes [parse $proc_name $args {stages wn ratio l fingers cap_w cap_l switch_w tie_w} \
@@ -70,16 +70,13 @@ proc diglap::delay_cell {name args} {
         place ${name}_core [expr {$r + $k * $pitch}] $r
     }
 
-    # Controls to the bottom edge; links and the shared control on metal1 in the band
+    # Controls to the bottom edge, one pin per stage; links on metal1 in the band
     set link_y [dict get $f link_y]
-    set control_y [dict get $f control_y]
     for {set k 0} {$k < $stages} {incr k} {
         set offset [expr {$r + $k * $pitch}]
         set control_x [expr {$offset + $core_control}]
         rect m2 [expr {$control_x - 20}] 0 [expr {$control_x + 20}] [expr {$r + 40}]
-        if {$stages > 1} {
-            via1 $control_x $control_y h
-        }
+        pin ctrl[expr {$k + 1}] m2 [expr {$control_x - 20}] 0 [expr {$control_x + 20}] 40
         if {$k + 1 < $stages} {
             set out_x [expr {$offset + $core_out}]
             set next_in [expr {$offset + $pitch + $core_in}]
@@ -87,10 +84,6 @@ proc diglap::delay_cell {name args} {
             via1 $next_in $link_y h
             rect m1 $out_x [expr {$link_y - 22}] $next_in [expr {$link_y + 22}]
         }
-    }
-    if {$stages > 1} {
-        rect m1 [expr {$r + $core_control}] [expr {$control_y - 22}] \
-            [expr {$r + ($stages - 1) * $pitch + $core_control}] [expr {$control_y + 22}]
     }
 
     # Pins, each over metal of this cell
@@ -101,8 +94,6 @@ proc diglap::delay_cell {name args} {
         rect m2 [expr {$x - 20}] [expr {$band_y - 20}] [expr {$x + 20}] [expr {$band_y + 20}]
         pin $pin_name m2 [expr {$x - 20}] [expr {$band_y - 20}] [expr {$x + 20}] [expr {$band_y + 20}]
     }
-    set control_x [expr {$r + $core_control}]
-    pin ctrl m2 [expr {$control_x - 20}] 0 [expr {$control_x + 20}] 40
     rect m1 0 0 $width $r
     pin vss m1 0 0 $width $r
     rect m1 0 [expr {$height - $r}] $width $height

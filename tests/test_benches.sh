@@ -42,55 +42,43 @@ near() {
         || { echo "$name = $value against $reference"; return 1; }
 }
 
-echo "unit: cell_increments bench"
-run plain cell_increments > /dev/null
+echo "unit: endpoints bench"
+run ends endpoints > /dev/null
 
-# Every figure is printed as a number
-all_printed() {
+# Run the post script on a bench run's state files
+post() {
+    (cd "$work/$1" && tclsh "$root/benches/delay_post.tcl" -bench endpoints -dir .) > "$work/$1/post.log" 2>&1
+}
+
+post_figure() {
+    awk -v name="$2" '$1 == name && $2 == "=" {print $3}' "$work/$1/post.log"
+}
+
+# Both states are written and every figure is printed
+ends_printed() {
     local name
-    for name in stage b1 unary; do
-        for suffix in increment_out_rise_ps increment_out_fall_ps increment_ps; do
-            [ -n "$(figure plain ${name}_$suffix)" ] || { echo "no figure ${name}_$suffix"; return 1; }
-        done
+    post ends || { cat "$work/ends/post.log"; return 1; }
+    for name in tuning_range_ps lsb_mean_ps average_tuning_range_ps average_lsb_mean_ps; do
+        [ -n "$(post_figure ends $name)" ] || { echo "no figure $name"; return 1; }
     done
 }
-check "increments-1 every figure is printed" all_printed
+check "ends-1 both states are written and every figure is printed" ends_printed
 
-# Switching the load on must slow the cell: a swapped on/off reads negative
-positive() {
-    local name value
-    for name in stage b1 unary; do
-        value=$(figure plain ${name}_increment_ps)
-        awk -v v="$value" 'BEGIN {exit !(v > 0)}' || { echo "${name}_increment_ps = $value"; return 1; }
-    done
+# The sizing study's binary loads are calibrated to an LSB of 1.34 ps at tt,
+# 342 ps over 255 codes (doc/sizing.md); a line that lost a cell or doubled
+# one falls outside 5%
+check_range() {
+    awk -v v="$(post_figure ends tuning_range_ps)" 'BEGIN {exit !(v > 325 && v < 359)}' \
+        || { echo "tuning_range_ps = $(post_figure ends tuning_range_ps)"; return 1; }
 }
-check "increments-2 each increment is positive" positive
+check "ends-2 the range at tt is within 5% of 342 ps" check_range
 
-# The NMOS capacitor is full only above its threshold, so a single stage adds
-# more on its falling output edge; swapped edge labels read the other way
-falling_larger() {
-    local name rise fall
-    for name in stage b1; do
-        rise=$(figure plain ${name}_increment_out_rise_ps)
-        fall=$(figure plain ${name}_increment_out_fall_ps)
-        awk -v r="$rise" -v f="$fall" 'BEGIN {exit !(f > 1.1 * r)}' || { echo "$name rise $rise fall $fall"; return 1; }
-    done
+# A unary cell whose output never moves loses every edge after it, which the pairing check must catch
+stuck_fails() {
+    run stuck endpoints "$root/tests/cases/stuck_unary.spice" > /dev/null
+    ! post stuck && grep -q "crossing" "$work/stuck/post.log"
 }
-check "increments-3 a single stage adds more on its falling output edge" falling_larger
-
-# Hand calculation: the sizing table gives 17.1 ps at tt for 1 um2 on a 1 um
-# inverter, and the increment goes as load area over inverter width, so the
-# 8 LSB stage (0.85 um x 0.8 um on 1.2 um) is near 17.1 * 0.68 / 1.2 = 9.69 ps
-check "increments-4 the stage increment is within 0.7 to 1.4 of the hand value" \
-    near plain stage_increment_ps 9.69 0.7 1.4
-
-# A cell whose output never moves must leave its figures unprinted
-no_figure_when_stuck() {
-    run stuck cell_increments "$root/tests/cases/stuck_unary.spice" > /dev/null
-    [ -z "$(figure stuck unary_increment_ps)" ] && [ -n "$(figure stuck stage_increment_ps)" ] \
-        && grep -q "unary_on_rise.*failed" "$work/stuck/run.log"
-}
-check "increments-5 a stuck cell prints no increment" no_figure_when_stuck
+check "ends-3 a stuck unary cell fails the pairing check" stuck_fails
 
 echo "unit: load_ratio bench"
 run load load_ratio > /dev/null

@@ -26,8 +26,10 @@ check "build-2 a known cell is written" known_cell
 
 # A schematic with a missing symbol must fail its netlist rule and leave no netlist
 mkdir -p "$work/cells"
-cp "$root/tests/cases/missing_symbol.sch" "$root/cells/delay_stage.sch" "$root/cells/delay_stage.sym" \
-    "$root/cells/unary.sch" "$work/cells/"
+cp "$root/tests/cases/missing_symbol.sch" "$root/cells/delay_line.sch" "$root/cells/delay_line.sym" "$work/cells/"
+for cell in b1 b2 b4 b8 b16 unary spacer; do
+    cp "$root/cells/$cell.sch" "$root/cells/$cell.sym" "$work/cells/"
+done
 netlist() {
     make -s -f "$root/Makefile" -C "$work" "build/netlist/$1.spice" > "$work/$1.log" 2>&1
 }
@@ -36,9 +38,11 @@ missing_symbol() {
 }
 check "build-3 a missing symbol fails the netlist" missing_symbol
 
-# The same rule netlists a hierarchical cell whose symbols are present
+# The same rule netlists a hierarchical cell whose symbols are present, with
+# the project's delay_line ahead of the one in xschem's own library
 present_symbol() {
-    netlist unary && grep -q "^x1 in n1 ctrl vdd vss delay_stage" "$work/build/netlist/unary.spice"
+    netlist delay_line && grep -q "^\.subckt delay_line in out vdd vss c1 c2 " "$work/build/netlist/delay_line.spice" \
+        && grep -q "^xu1 in line1 vdd vss c1 c2 c3 c4 unary" "$work/build/netlist/delay_line.spice"
 }
 check "build-4 a cell with its symbols is netlisted" present_symbol
 

@@ -1,0 +1,308 @@
+# Delay-line decks for the sizing study
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+BINARY = ["b1", "b2", "b4", "b8", "b16"]
+UNARY = ["u%d" % k for k in range(1, 8)]
+CELLS = BINARY + UNARY
+WEIGHT = {"b1": 1, "b2": 2, "b4": 4, "b8": 8, "b16": 16}
+WEIGHT.update({name: 32 for name in UNARY})
+
+CORNERS = {
+    "tt": ("mos_tt", 27), "tt_cold": ("mos_tt", -40), "tt_hot": ("mos_tt", 125),
+    "ff": ("mos_ff", 27), "ff_cold": ("mos_ff", -40), "ff_hot": ("mos_ff", 125),
+    "ss": ("mos_ss", 27), "ss_cold": ("mos_ss", -40), "ss_hot": ("mos_ss", 125),
+}
+
+
+class PointError(Exception):
+    pass
+
+
+def cell_sizes(point):
+    """Sizes of every cell's stages: from the point's own cell table, or from its load table."""
+    if "cells" in point:
+        return point["cells"]
+    most = point["max_load"]
+    table = {}
+    for cell in BINARY + ["unary"]:
+        weight = 32 if cell == "unary" else WEIGHT[cell]
+        if cell == "b1":
+            count = 1
+        elif cell == "unary":
+            count = point["unary_stages"]
+        else:
+            count = max(2, weight // most)
+        if weight % count or (count % 2 and cell != "b1"):
+            raise PointError("cell %s cannot split %d LSB into %d equal stages" % (cell, weight, count))
+        load = str(weight // count)
+        if load not in point["loads"]:
+            raise PointError("no load sizes for %s LSB" % load)
+        table[cell] = dict(point["loads"][load], stages=count)
+    return table
+
+
+def kind(cell):
+    return "unary" if cell in UNARY else cell
+
+
+def line_stages(point):
+    """Every stage of the line in order, as (cell, kind)."""
+    order = point["order"]
+    cells = [cell for cell in order if cell != "spacer"]
+    if sorted(cells) != sorted(CELLS):
+        raise PointError("order must name each of %s once" % " ".join(CELLS))
+    table = cell_sizes(point)
+    stages = []
+    for cell in order:
+        if cell == "spacer":
+            stages += [("spacer", "bare")] * 2
+        else:
+            stages += [(cell, kind(cell))] * table[kind(cell)]["stages"]
+    return stages
+
+
+def subckts(point):
+    inverter = point["inverter"]
+    wn, ratio, length, fingers = inverter["wn"], inverter["ratio"], inverter["l"], inverter.get("fingers", 1)
+    text = []
+    for name, sizes in list(cell_sizes(point).items()) + [("bare", None)]:
+        text.append(".subckt stage_%s in out ctrl vdd vss" % name)
+        text.append("xn out in vss vss sg13_lv_nmos w=%gu l=%gu ng=%d m=1" % (wn, length, fingers))
+        text.append("xp out in vdd vdd sg13_lv_pmos w=%gu l=%gu ng=%d m=1" % (wn * ratio, length, fingers))
+        if sizes:
+            text.append("xc plate out plate vss sg13_lv_nmos w=%gu l=%gu ng=1 m=1" % (sizes["cap_w"], sizes["cap_l"]))
+            text.append("xs plate ctrl vss vss sg13_lv_nmos w=%gu l=0.13u ng=1 m=1" % sizes["switch_w"])
+            text.append("xt plate ctrl vdd vdd sg13_lv_pmos w=%gu l=0.13u ng=1 m=1" % sizes["tie_w"])
+        text.append(".ends")
+    return text
+
+
+def netlist(point, corner, mismatch=False):
+    """Line between a driving stage and an unloaded end stage, with nodes n0 (input) to nN."""
+    library, temp = CORNERS[corner]
+    stages = line_stages(point)
+    text = ["* delay line of the sizing study at %s" % corner,
+            ".lib cornerMOSlv.lib %s%s" % (library, "_mismatch" if mismatch else ""),
+            ".temp %g" % temp, ".param vdd=1.2"]
+    text += subckts(point)
+    text.append("vdd vdd 0 {vdd}")
+    text.append("vzero zero 0 0")
+    text.append("vlink lo2_p n0 0")
+    for index, (cell, name) in enumerate(stages, start=1):
+        control = "zero" if cell == "spacer" else "c_" + cell
+        text.append("x%d n%d n%d %s vdd 0 stage_%s" % (index, index - 1, index, control, "bare" if point.get("bare") else name))
+    last = len(stages)
+    text.append("xend n%d nend zero vdd 0 stage_bare" % last)
+    text.append("xend2 nend nend2 zero vdd 0 stage_bare")
+    for cell in CELLS:
+        text.append("vc_%s c_%s 0 0" % (cell, cell))
+    return text, last
+
+
+def clock(mode, start=100e-12, edge=40e-12, high=125):
+    """Quiet start then one 2 GHz 2LO period, or a running 2LO clock of 4 GHz."""
+    if mode == "quiet":
+        half = 250e-12
+        points = [(0, 0), (start, 0), (start + edge, 1), (start + half, 1), (start + half + edge, 0)]
+        return "vin lo2_p 0 pwl(" + " ".join("%gp {%s}" % (t * 1e12, "vdd" if v else "0") for t, v in points) + ")"
+    if mode == "clock4":
+        return "vin lo2_p 0 pulse(0 {vdd} %gp %gp %gp %gp 250p)" % (start * 1e12, edge * 1e12, edge * 1e12, high - edge * 1e12)
+    raise PointError("unknown mode %s" % mode)
+
+
+def state_cells(state):
+    if state == "off":
+        return []
+    if state == "on":
+        return list(CELLS)
+    if state in CELLS:
+        return [state]
+    if "+" in state and all(part in CELLS for part in state.split("+")):
+        return state.split("+")
+    if state.startswith("c") and state[1:].isdigit():
+        code = int(state[1:])
+        if not 0 <= code <= 255:
+            raise PointError("code %d out of range" % code)
+        cells = [BINARY[k] for k in range(5) if code >> k & 1]
+        return cells + UNARY[:code >> 5]
+    raise PointError("unknown state %s" % state)
+
+
+def state_tag(state):
+    """A state's name as an ngspice vector name."""
+    return state.replace("+", "_and_")
+
+
+def alter_lines(state):
+    on = set(state_cells(state))
+    return ["alter vc_%s dc=%s" % (cell, "$&vdd_value" if cell in on else "0") for cell in CELLS]
+
+
+def run(folder, text):
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), folder)
+    with open(os.path.join(folder, "deck.spice"), "w") as deck:
+        deck.write("\n".join(text) + "\n.end\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise PointError("ngspice is not on the PATH")
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        log.write(result.stdout + result.stderr)
+
+    # A failed measurement is a lost edge, but any other error voids the run
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.strip().lower().startswith("error") and not line.strip().lower().startswith("error: measure")]
+    if result.returncode or errors:
+        raise PointError("ngspice failed in %s: %s" % (folder, errors[0] if errors else "exit %d" % result.returncode))
+    values = {}
+    for line in result.stdout.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=":
+            try:
+                values[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                pass
+    return values
+
+
+def quiet_deck(point, corner, states, step, mismatch_seeds=None):
+    """Each state from its own DC point: first output falling and rising edge times at the line end."""
+    text, last = netlist(point, corner, mismatch=bool(mismatch_seeds))
+    text.append(clock("quiet"))
+    stop = point.get("stop_ns", 3.0)
+    control = [".control", "set num_threads=1", "set numdgt=10", "let vdd_value = 1.2"]
+    samples = mismatch_seeds or [None]
+    for seed in samples:
+        if seed is not None:
+            control += ["setseed %d" % seed, "mc_source"]
+        for state in states:
+            tag = state_tag(state) if seed is None else "%s_s%d" % (state_tag(state), seed)
+            control += alter_lines(state)
+            control += ["tran %gp %gn" % (step * 1e12, stop),
+                        "meas tran tin_rise when v(lo2_p)=0.6 rise=1",
+                        "meas tran tin_fall when v(lo2_p)=0.6 fall=1",
+                        "meas tran tout_fall when v(n%d)=0.6 fall=1" % last,
+                        "meas tran tout_rise when v(n%d)=0.6 rise=1" % last,
+                        "let %s_fall = (tout_fall - tin_rise) * 1e12" % tag,
+                        "let %s_rise = (tout_rise - tin_fall) * 1e12" % tag,
+                        "print %s_fall %s_rise" % (tag, tag),
+                        "destroy all"]
+    control.append(".endc")
+    return text + control
+
+
+def clock4_deck(point, corner, state, step, periods=24, probe_every=4):
+    """Running 4 GHz clock: high time at every fourth stage, and the mean supply current."""
+    text, last = netlist(point, corner)
+    text.append(clock("clock4", high=point.get("input_high_ps", 125)))
+    stop = 0.1 + periods * 0.25
+    probes = list(range(probe_every, last + 1, probe_every))
+    if probes[-1] != last:
+        probes.append(last)
+    pulse = periods // 2
+    control = [".control", "set num_threads=1", "let vdd_value = 1.2"] + alter_lines(state)
+    control += ["tran %gp %gn" % (step * 1e12, stop)]
+    for node in probes:
+        control += ["meas tran r%d when v(n%d)=0.6 rise=%d" % (node, node, pulse),
+                    "meas tran f%d when v(n%d)=0.6 fall=%d" % (node, node, pulse)]
+    start = 0.1 + (periods - 4) * 0.25 - 1.0
+    control += ["meas tran iavg avg i(vdd) from=%gn to=%gn" % (start, start + 1.0), ".endc"]
+    return text + control, probes
+
+
+def high_time(values, rise, fall):
+    """High time in ps from a rising and the following or preceding falling crossing; None if either is missing."""
+    if values.get(rise) is None or values.get(fall) is None:
+        return None
+    high = (values[fall] - values[rise]) * 1e12
+    return high + 250 if high < 0 else high
+
+
+if __name__ == "__main__":
+    point = json.load(open(sys.argv[1]))
+    print("\n".join(quiet_deck(point, "tt", ["off", "on"], 2e-12)))
+
+
+def duty_deck(point, corner, states, step, seeds=None, periods=24):
+    """Running 4 GHz clock: high time of the line output in steady state for each state and sample."""
+    text, last = netlist(point, corner, mismatch=bool(seeds))
+    text.append(clock("clock4", high=point.get("input_high_ps", 125)))
+    stop = 0.1 + periods * 0.25
+    pulse = periods // 2
+    control = [".control", "set num_threads=1", "let vdd_value = 1.2"]
+    for seed in seeds or [None]:
+        if seed is not None:
+            control += ["setseed %d" % seed, "mc_source"]
+        for state in states:
+            tag = state if seed is None else "%s_s%d" % (state, seed)
+            control += alter_lines(state)
+            control += ["tran %gp %gn" % (step * 1e12, stop),
+                        "meas tran r_%s when v(n%d)=0.6 rise=%d" % (tag, last, pulse),
+                        "meas tran f_%s when v(n%d)=0.6 fall=%d" % (tag, last, pulse),
+                        "destroy all"]
+    control.append(".endc")
+    return text + control
+
+
+def return_deck(point, corner, step, change=3.0, back=6.0, stop=8.5):
+    """Running 2 GHz clock with every cell switched on at `change` ns and off again at `back` ns."""
+    text, last = netlist(point, corner)
+    text = [line for line in text if not line.startswith("vc_")]
+    edge = 0.02
+    for cell in CELLS:
+        text.append("vc_%s c_%s 0 pwl(0 0 %gn 0 %gn {vdd} %gn {vdd} %gn 0)" % (
+            cell, cell, change, change + edge, back, back + edge))
+    text.append("vin lo2_p 0 pulse(0 {vdd} 100p 40p 40p 210p 500p)")
+    control = [".control", "set num_threads=1", "set numdgt=10", "tran %gp %gn" % (step * 1e12, stop)]
+    for k in range(1, 15):
+        control += ["meas tran in%d when v(lo2_p)=0.6 fall=%d" % (k, k),
+                    "meas tran out%d when v(n%d)=0.6 rise=%d" % (k, last, k),
+                    "let delay_%d = (out%d - in%d) * 1e12" % (k, k, k),
+                    "print delay_%d" % k]
+    control.append(".endc")
+    return text + control
+
+
+def spread(values):
+    """Mean, sample standard deviation and the value farthest from zero."""
+    values = [value for value in values if value is not None]
+    if len(values) < 2:
+        raise PointError("a spread needs two values or more, got %d" % len(values))
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
+    return mean, sigma, max(values, key=abs)
+
+
+def point_from_sizes(path):
+    """The line of layout/sizes.tcl as a study point."""
+    import re
+    import sizes
+    cells = sizes.read_sizes(path)
+    inverters = {(c.wn, c.ratio, c.l, c.fingers) for name, c in cells.items() if name in BINARY + ["unary"]}
+    if len(inverters) != 1:
+        raise PointError("the line's cells have different inverters in %s" % path)
+    wn, ratio, length, fingers = inverters.pop()
+    match = re.search(r"set\s+diglap::line_order\s*\{([^}]*)\}", open(path).read())
+    if match is None:
+        raise PointError("no line order in %s" % path)
+    table = {name: {"stages": c.stages, "cap_w": c.cap_w, "cap_l": c.cap_l, "switch_w": c.switch_w, "tie_w": c.tie_w}
+             for name, c in cells.items() if name in BINARY + ["unary"]}
+    order = ["spacer" if name.startswith("sp") else name for name in match.group(1).split()]
+    return {"inverter": {"wn": wn, "ratio": ratio, "l": length, "fingers": fingers},
+            "order": order, "cells": table}
+
+
+def load_point(path):
+    if path.endswith(".tcl"):
+        return point_from_sizes(path)
+    return json.load(open(path))

@@ -2,18 +2,20 @@
 
 Diglap is a set of parameterised layout primitives for IHP SG13G2 and an LO phase shifter built from them. The phase shifter takes a 2LO clock of 2 to 4 GHz, delays it in a switched-load inverter line set by an 8-bit code, divides it into quadrature LO phases and rotates them in 90° steps, all from a 1.2 V supply. It is laid out once, to be placed unchanged on several receiver chips.
 
-The repository holds seven primitives (inverter, switched load, substrate ring, n-well ring, tap strap, matched pair and dummy row) and three delay cells built from them: `delay_stage` (one stage of 8 LSB), `b1` (one stage of 1 LSB) and `unary` (four stages of 8 LSB on one control). Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. How to draw and tile the primitives is in doc/primitives.md, and the cells' measured figures are in doc/notes.md.
+The repository holds seven primitives (inverter, switched load, substrate ring, n-well ring, tap strap, matched pair and dummy row) and the cells of the delay line built from them: the binary cells `b1` to `b16`, the unary cell, and `delay_stage`, one 8 LSB stage alone. Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. The line itself, `delay_line`, exists as a schematic, and the benches `endpoints` and `code_sweep` run it at every corner. How to draw and tile the primitives is in doc/primitives.md, how the line was sized is in doc/sizing.md, and the cells' other figures are in doc/notes.md.
 
 Release 1 (the primitives, their test instances, the guard-ring check and its two planted faults) is tagged `release-1`. It is cut from a commit whose CI run gave SIGNOFF PASS for `signoff/primitives.toml` with no release1 row left in signoff/pending.
 
 ## Set-up
 
-The whole set-up is two commands, run from the repository root:
+Run these from the repository root:
 
 ```sh
 make              # draw every layout, netlist every schematic and bench, run sign-off
 make test         # unit tests first, then the same build, the guard-ring check and sign-off
 make check-rings  # the guard-ring check on every layout that sign-off judges
+make fit hand     # the alpha-power fits and the hand analysis of the 8 LSB stage
+make generate     # rewrite the delay-line schematics and benches after a change of layout/sizes.tcl
 ```
 
 `make` leaves everything in build/, which is never committed:
@@ -37,7 +39,7 @@ The project needs these tools on the PATH, and the IHP SG13G2 kit in `$PDK_ROOT`
 | xschem | netlisting schematics and testbenches |
 | ngspice | simulation, through signoff |
 | netgen, KLayout | LVS and DRC, through signoff |
-| Python with the `klayout` module (`$PYTHON_EXE`) | the guard-ring check in checks/ |
+| Python with the `klayout` module and NumPy (`$PYTHON_EXE`) | the guard-ring check in checks/, and the hand analysis and sizing study in analysis/ |
 | GNU make, bash, Tcl 8.6 with tcltest | the build and the tests |
 
 The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason. That list holds every limit not yet met and every cell, bench and fault not yet built, and CI prints it.
@@ -46,9 +48,10 @@ The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is si
 
 | Folder | Contents |
 |---|---|
-| cells | xschem schematics and symbols of the cells |
+| cells | xschem schematics and symbols of the cells, and the generator of the delay-line cells |
 | layout | Magic Tcl primitives (diglap.tcl), cell generators (cells.tcl), test instances of the primitives (instances.tcl), sizes and the build script |
-| benches | xschem testbenches |
+| benches | xschem testbenches, their generator and the delay post script |
+| analysis | alpha-power fit, hand analysis and the sizing study |
 | checks | the guard-ring presence check |
 | signoff | configurations, the locked limits and the pending list |
 | tests | unit tests; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for planted patches |

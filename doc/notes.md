@@ -2,39 +2,19 @@
 
 ## Delay cells
 
-The first three cells of the delay line are drawn from the primitives by `diglap::delay_cell` in layout/cells.tcl, with the sizes in layout/sizes.tcl. Each cell puts all its NMOS devices in one substrate ring and all its PMOS devices in one n-well ring. The stages of a multi-stage cell sit side by side in the same rings, each output linked to the next input on Metal1 in the band between the rings, and their controls are joined there too. The control pin `ctrl` leaves the bottom edge on Metal2.
+The cells of the delay line (b1, b2, b4, b8, b16, unary, and delay_stage, the 8 LSB stage alone) are drawn from the primitives by `diglap::delay_cell` in layout/cells.tcl, with the sizes of layout/sizes.tcl. Each cell puts all its NMOS devices in one substrate ring and all its PMOS devices in one n-well ring. The stages of a multi-stage cell sit side by side in the same rings, each output linked to the next input on Metal1 in the band between the rings. Every stage has its own control pin, `ctrl1` to `ctrlN` from the input end, on Metal2 at the bottom edge. Their schematics and symbols, and the schematic of delay_line, are written by cells/generate.tcl from the same sizes. doc/sizing.md gives the sizes, the order of the cells in the line and the study that chose them.
 
-| Cell | Stages | Inverter NMOS / PMOS | Capacitor W × L | Switch W | Plate tie W | Area |
-|---|---|---|---|---|---|---|
-| delay_stage | 1 | 1.2 µm / 2.4 µm | 0.85 µm × 0.8 µm | 1.0 µm | 0.3 µm | 51.4 µm² |
-| b1 | 1 | 1.2 µm / 2.4 µm | 0.3 µm × 0.3 µm | 0.5 µm | 0.3 µm | 47.0 µm² |
-| unary | 4 | 1.2 µm / 2.4 µm | 0.85 µm × 0.8 µm | 1.0 µm | 0.3 µm | 174.2 µm² |
-
-Every channel is 0.13 µm long except the capacitors'. The areas are signoff's `CELL.area_um2` figures, which include the n-well beyond the abutment box. The load sizes were picked from schematic sweeps of one stage between equal stages, for about 11 ps (8 LSB of 1.4 ps) and 1.4 ps at tt. They are starting values, and the sizing study replaces them.
-
-## Increments at three corners
-
-The bench `cell_increments` (benches/cell_increments.sch) drives each cell from an 8 LSB stage with its control low and loads it with two more such stages. Two copies run side by side, one with the cell's control high and one low, from a CMOS square wave of 2 GHz with 40 ps transitions. Each run starts from its DC operating point and measures the first rising and first falling edges from a quiet start. The increment is the delay from the source to the output of the stage after the cell, with the control high less with it low. It is measured up to the next stage because a loaded stage's slower edge also delays that stage.
-
-These figures come from `signoff sim signoff/phase_shifter.toml cell_increments --corner CORNER` on the netlists that signoff extracts with wire resistance and capacitance (`parasitics = "rc"`), and with `--schematic` for the schematic column. The whole `signoff run` prints the stage increment at all nine corners as the stretch row `stage_increment`.
-
-| Corner | 8 LSB stage, extracted: rising / falling / mean | Schematic mean | Expected from the sizing table | Extracted over expected |
-|---|---|---|---|---|
-| tt | 9.27 / 12.59 / 10.93 ps | 11.15 ps | 9.69 ps | 1.13 |
-| ss_cold | 10.62 / 14.07 / 12.35 ps | 12.61 ps | 12.60 ps | 0.98 |
-| ff_hot | 7.70 / 10.94 / 9.32 ps | 9.46 ps | 7.85 ps | 1.19 |
-
-Rising and falling refer to the edge at the cell's output. The expected value scales the architecture's sizing table, which gives 17.1 ps at tt for a 1 µm² load on an inverter of 1 µm and 2 µm, by the load area and by the inverter current, since the increment goes as ΔC·VDD/(2·I): 17.1 ps × 0.68 µm² / 1.2 = 9.69 ps. The other two corners take the table's ratios of 1.30 and 0.81.
-
-The corner spread is smaller than the table's. From ss_cold to ff_hot the extracted increment changes by a factor of 1.33, where the table gives 1.60, and ff_hot gives 0.85 of tt where the table gives 0.81. The table does not state its switch size, and the switch resistance in series with the capacitor, which tracks the inverter over corners, is a likely part of the difference. The sizing study repeats these runs with the chosen switch.
-
-| Corner | b1, extracted: rising / falling / mean | unary, extracted: rising / falling / mean |
+| Cell | Stages | Area |
 |---|---|---|
-| tt | 1.13 / 1.42 / 1.28 ps | 45.80 / 47.82 / 46.81 ps |
-| ss_cold | 1.23 / 1.52 / 1.38 ps | 50.94 / 53.20 / 52.07 ps |
-| ff_hot | 1.00 / 1.35 / 1.17 ps | 41.27 / 41.87 / 41.57 ps |
+| delay_stage | 1 | 55.3 µm² |
+| b1 | 1 | 49.9 µm² |
+| b2 | 2 | 89.3 µm² |
+| b4 | 2 | 90.1 µm² |
+| b8 | 2 | 91.6 µm² |
+| b16 | 2 | 100.0 µm² |
+| unary | 4 | 190.4 µm² |
 
-Two results matter for the sizing study. First, the unary cell adds 4.28 stage increments at tt, not 4, because each loaded stage slows the input edge of the next loaded stage. Against b1 it weighs 36.7 LSB instead of 32. The cells must therefore be sized against each other in the line, as finding 3 of the design review expects. Second, a single stage adds more on its falling output edge than on its rising one (12.59 ps against 9.27 ps at tt), because the NMOS capacitor holds its full capacitance only above its threshold. The four stages of the unary cell cancel most of this (45.80 ps against 47.82 ps), but b1, with one stage, adds 1.13 ps on one edge and 1.42 ps on the other. The DNL on the master-clock edge sees only one of them.
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All seven cells pass DRC, LVS and extraction there. delay_line itself and its three spacers have no layout yet.
 
 ## Rules for blocks not built yet
 

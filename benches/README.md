@@ -1,0 +1,67 @@
+# Benches
+
+The benches are xschem testbenches, netlisted into ngspice decks at build time. Each deck prints its figures as "name = value", and the delay-line benches hand their waveforms to a Tcl post script that works out the figures.
+
+## Delay-line benches
+
+endpoints and code_sweep hold the schematic of delay_line with its 37 stage controls set from the bench, one source per cell (`Vctl_u1` and so on). They are written by benches/generate.tcl from the line order and stage counts in layout/sizes.tcl, so run `make generate` after a change there.
+
+Each state starts from its own DC operating point with its controls already set. lo2_p and lo2_n then give one period of 2LO at 2 GHz with 40 ps edges (rising at 100 ps, falling at 350 ps) and stay quiet, and the transient runs at a 2 ps step to 3 ns, past the last output edge of the slowest state at ss, -40 °C. The line input is driven from lo2_p, and its output drives two inverters of real devices (2 µm and 4 µm at 0.13 µm), which stand in for the divider's clock input until the divider exists. Each state writes its waveforms to `<state>.txt` in the run folder, and the deck ends with the core time of the run (`Total analysis time`).
+
+| Bench | States | Figures |
+|---|---|---|
+| endpoints | off, on | tuning_range_ps, lsb_mean_ps |
+| code_sweep | off, on, each cell alone, and the codes 15, 31, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224 | dnl_min_lsb, dnl_abs_max_lsb, inl_abs_max_lsb |
+
+The line inverts, and the master latch of the divider is taken to be clocked by the rising edge of the line output. Both are options of the post script, which signoff runs after each deck.
+
+## Delay post script
+
+benches/delay_post.tcl reads the waveforms of the endpoints and code_sweep benches and prints the range, LSB, DNL and INL of the delay line. Each state runs from its own DC operating point, and its deck writes `<state>.txt` into the run folder with wrdata, holding the columns time, v(vdd), v(lo2_p), v(lo2_n) and v(out) in any order. You run it from the repository root:
+
+```sh
+tclsh benches/delay_post.tcl -bench code_sweep -dir build/work/sweep
+```
+
+| Option | Values | Default |
+|---|---|---|
+| -bench | endpoints or code_sweep | none, must be given |
+| -dir | run folder with the state files | $SIGNOFF_DIR |
+| -period | 2LO period in seconds, a plain number | 500e-12 |
+| -master | direction of the line-output edge that clocks the divider's master latch, rise or fall | rise |
+| -polarity | inverting or noninverting, whether an output edge has the opposite direction of its input edge | inverting |
+
+| State | Cells on |
+|---|---|
+| off, on | none, all (codes 0 and 255) |
+| b1, b2, b4, b8, b16 | that binary cell alone |
+| u1 to u7 | that unary cell alone |
+| cN | the cells of code N, simulated at transistor level |
+
+endpoints reads off and on. code_sweep also reads the twelve single cells and c15, c31, c63, c64, c95, c96, c127, c128, c159, c160, c191, c192, c223 and c224. Other state files in the folder are ignored.
+
+An input crossing is where v(lo2_p) - v(lo2_n) crosses 0, and an output crossing is where v(out) crosses half of v(vdd) in the first row, both interpolated linearly. The k-th output crossing is paired with the k-th input crossing, and a delay is the time between them. The master delay of a state is that of its first output edge in the -master direction, and the average delay is the mean of its first rising and first falling edge delays.
+
+Every figure is computed on the master delays and again, with the prefix average_, on the average delays. The LSB is the simulated range divided by 255. Summed code delays are the off delay plus the increments of the cells that the code turns on. DNL is taken over the summed delays, and at the carries 15 to 16, 31 to 32 and so on up to 223 to 224, and at 254 to 255, also over the simulated delays. INL is fitted through the simulated off and on states and also taken at every simulated code. Each figure keeps the worse of the summed and the simulated value.
+
+| Figure | Bench | Meaning |
+|---|---|---|
+| tuning_range_ps | both | delay(on) - delay(off) |
+| lsb_mean_ps | both | tuning range / 255 |
+| dnl_min_lsb, dnl_min_code | code_sweep | least DNL and the lowest code that has it |
+| dnl_abs_max_lsb | code_sweep | largest \|DNL\| |
+| inl_abs_max_lsb | code_sweep | largest \|INL\| |
+| code255_error_lsb | code_sweep | summed less simulated code 255, signed |
+| off_delay_ps, on_delay_ps | code_sweep | master delays of the off and on states |
+| increment_\<cell\>_ps | code_sweep | master increment of each of the twelve cells |
+
+The script prints no figures and exits with status 1 when any of these fails, with one "delay_post:" line for each reason:
+
+- a state file is missing, empty or unreadable, or its time does not increase
+- a state has fewer than one rising and one falling input crossing, an output crossing before the first input crossing, or unequal numbers of input and output crossings
+- an output edge has the wrong direction for the polarity
+- the first rising and falling edge delays of a state differ by more than a quarter period
+- the first output pulse lasts less than 40% or more than 60% of the period
+- on code_sweep, the summed and simulated code 255 master delays differ by more than 1 LSB, or the range is not positive
+
+The script's tests run with `bash tests/test_post.sh`.

@@ -10,7 +10,7 @@ proc diglap::stage_frame {sizes} {
     set band_bottom [expr {2 * $r + $nrow}]
     return [dict create ring $r nrow $nrow prow $prow band $band \
         gap [expr {2 * $r + $band}] band_bottom $band_bottom \
-        link_y [expr {$band_bottom + 66}] control_y [expr {$band_bottom + 146}] \
+        link_y [expr {$band_bottom + 66}] \
         height [expr {4 * $r + $nrow + $band + $prow}]]
 }
 

@@ -1,6 +1,6 @@
 # Delay-line sizing
 
-The delay line is 43 inverter stages at 1.2 V. Every stage has an NMOS of 2.0 µm and a PMOS of 4.2 µm, both at L = 0.13 µm in two fingers, and 37 of them carry a switched MOS load with its own control. The 8 LSB stages of the unary cells and b16 use a capacitor of about 1.2 µm × 0.85 µm, a 1.4 µm switch and a 0.3 µm plate tie. Three spacers of two unloaded inverters each sit between the unary cells after b1 and at the output. At tt the line spans 345 ps from all off to all on, an LSB of 1.35 ps, and draws 5.0 mA at 2LO 4 GHz with all cells on.
+The delay line is 43 inverter stages at 1.2 V. Every stage has an NMOS of 2.0 µm and a PMOS of 4.1 µm, both at L = 0.13 µm in two fingers, and 37 of them carry a switched MOS load with its own control. The 8 LSB stages of the unary cells and b16 use a capacitor of about 1.2 µm × 0.85 µm, a 1.4 µm switch and a 0.3 µm plate tie. Three spacers of two unloaded inverters each sit between the unary cells after b1 and at the output. At tt the line spans 345 ps from all off to all on, an LSB of 1.35 ps, and draws 5.0 mA at 2LO 4 GHz with all cells on.
 
 The sizes live in layout/sizes.tcl, which the layout generator, the schematic generator (`make generate`) and the study scripts in analysis/ all read, so the three cannot drift apart.
 
@@ -25,7 +25,7 @@ Here u1 to u7 are the unary cells in thermometer order, so code 32 turns on u1 a
 
 ## How the figures were made
 
-Every figure below names the command that made it. The study scripts in analysis/ write one ngspice deck per run into build/study/, with the kit's corner models and, for mismatch, mos_tt_mismatch with seeds 1 to 30. Their line is the schematic line of layout/sizes.tcl (or of a study point in JSON), driven from a source with 40 ps edges and loaded by two unloaded inverters. The benches endpoints and code_sweep hold the xschem schematic of delay_line and run through signoff. At tt the study's range and the endpoints bench agree within 0.01 ps (unit test study-10).
+Every figure below names the command that made it. The study scripts in analysis/ write one ngspice deck per run into build/study/, with the kit's corner models and, for mismatch, mos_tt_mismatch with seeds 1 to 30. Their line is the schematic line of layout/sizes.tcl (or of a study point in JSON), driven from a source with 40 ps edges and loaded by two unloaded inverters. The benches endpoints and code_sweep hold the xschem schematic of delay_line and run through signoff. At tt the study's range and the endpoints bench agree within 1% (unit test study-10).
 
 | Command | What it runs |
 |---|---|
@@ -80,16 +80,16 @@ Four things follow from the table.
 
 The chosen point spends the line's budget of 5 mA on the inverter: 2.0 µm and 4.1 µm in two fingers, 5.04 mA at tt at 2LO 4 GHz with all cells on, 0.04 mA over the line's share and 2.96 mA below the block's 8 mA limit. Its step σ of 0.52 LSB (30 samples, mean step 1.54 LSB because the carry into u1 is a long one) is the best figure the line can have within 8 mA for the block. The budget of 0.2 LSB is out of reach, as the architecture feared, and the DNL row under mismatch stays open in signoff/pending with this figure.
 
-The LSB is set at 1.35 ps at tt rather than 1.4 ps, because a lighter load per stage slows the 4 GHz edges less (see below). The endpoints bench on the schematic (`signoff sim signoff/phase_shifter.toml endpoints --schematic --corner C`) gives:
+The LSB is set at 1.35 ps at tt rather than 1.4 ps, because a lighter load per stage slows the 4 GHz edges less (see below). The endpoints bench on the schematic gives, in `signoff run signoff/phase_shifter.toml` (items tuning_range/schematic and lsb_mean/schematic):
 
 | Corner | tt | tt_cold | tt_hot | ff | ff_cold | ff_hot | ss | ss_cold | ss_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| Range | 345.4 ps | 337.3 ps | 362.0 ps | 290.0 ps | 284.4 ps | 301.9 ps | 404.7 ps | 389.2 ps | 428.8 ps |
-| LSB | 1.354 ps | 1.323 ps | 1.419 ps | 1.137 ps | 1.115 ps | 1.184 ps | 1.587 ps | 1.526 ps | 1.682 ps |
+| Range | 345.1 ps | 337.0 ps | 361.7 ps | 289.7 ps | 284.2 ps | 301.7 ps | 404.4 ps | 388.9 ps | 428.5 ps |
+| LSB | 1.353 ps | 1.322 ps | 1.418 ps | 1.136 ps | 1.115 ps | 1.183 ps | 1.586 ps | 1.525 ps | 1.680 ps |
 
-The least range is at ff_cold, 9.4% above the 260 ps limit, and the LSB stays within 1.115 to 1.682 ps, inside the limits of 1.0 and 2.5 ps. An earlier try at an LSB of 1.24 ps (0.8 µm capacitors, before the third spacer, with the same bench) left only 0.3% at ff_cold, because the fast corner's range falls with temperature, where the architecture's table of one stage expected ff_hot to be the least.
+The least range is at ff_cold, 9.3% above the 260 ps limit, and the LSB stays within 1.115 to 1.680 ps, inside the limits of 1.0 and 2.5 ps. An earlier try at an LSB of 1.24 ps (0.8 µm capacitors, before the third spacer, with the same bench) left only 0.3% at ff_cold, because the fast corner's range falls with temperature, where the architecture's table of one stage expected ff_hot to be the least.
 
-The PMOS is 2.05 times the NMOS rather than 2. In the 4 GHz all-on run at ss_cold of the first study point (`python3 analysis/toggle.py build/study/points/w12_l13_s8.json '{"r2": {}, "r22": {"ratio": 2.2}, "r25": {"ratio": 2.5}}'`) the high time grows along the line at ratio 2 and shrinks at 2.5, in both cases until the clock is lost, and stays within 115 to 131 ps at 2.2. For the chosen line (`python3 analysis/toggle.py layout/sizes.tcl '{"r200": {"ratio": 2.0}, "r210": {"ratio": 2.1}}' --corners ss,ss_hot`), ratio 2.0 lets the high time climb to 152 ps at stage 40 at ss, and 2.1 loses the clock at the output at ss_hot, while 2.05 passes all nine corners (next section). Since ss and ss_hot pull the ratio in opposite directions, no ratio removes the drift at every corner.
+The PMOS is 2.05 times the NMOS rather than 2. In the 4 GHz all-on run at ss_cold of the first study point (`python3 analysis/toggle.py build/study/points/w12_l13_s8.json '{"r2": {}, "r22": {"ratio": 2.2}, "r25": {"ratio": 2.5}}'`) the high time grows along the line at ratio 2 and shrinks at 2.5, in both cases until the clock is lost, and stays within 115 to 131 ps at every fourth stage at 2.2. For the chosen line (`python3 analysis/toggle.py layout/sizes.tcl '{"r200": {"ratio": 2.0}, "r210": {"ratio": 2.1}}' --corners ss,ss_hot`), ratio 2.0 lets the high time climb to 152 ps at stage 40 at ss, and 2.1 loses the clock at the output at ss_hot, while 2.05 passes all nine corners (next section). Since ss and ss_hot pull the ratio in opposite directions, no ratio removes the drift at every corner.
 
 The binary loads are sized by `python3 analysis/calibrate.py layout/sizes.tcl OUT.json` against the mean of the seven unary cells in the line at tt, on the master edge, and rounded to 10 nm because the kit's generator draws a capacitor only on that grid. The unary cells differ by position: u1, u3, u5 and u7, before b1, add 43.75 to 44.03 ps on the master edge, and u2, u4 and u6, after it, 42.41 to 42.52 ps, 1.1 LSB less. A carry into u2, u4 or u6 (codes 64, 128 and 192) is therefore short and a carry into the others long. In the simulated carry codes the short ones lose another 0.25 LSB at tt to the interaction of the binary cells with their neighbours, so b16 is set 0.2 LSB light to centre the carries: `python3 analysis/calibrate.py layout/sizes.tcl OUT.json --steps 0` gives b1 1.00 LSB, b2 2.01, b4 4.03, b8 7.86 and b16 15.85 LSB on the master edge, 30.76 LSB together, with an LSB of 1.353 ps (the mean unary cell over 32). On the other edge b1 adds 1.29 LSB, because a single loaded stage slows its falling output more than its rising one.
 
@@ -119,7 +119,7 @@ The duty error therefore does not meet the architecture's gate. The best figure 
 
 A loaded stage slows its output edge, which slows the next stage, so an increment measured with one cell on is not exactly what that cell adds when its neighbour is on too. `python3 analysis/interaction.py` measures, for each pair of neighbouring cells, the delay with both on less each alone plus all off, on the master edge. The sum over all pairs is what the summed code 255 misses against the simulated one.
 
-The interaction depends on the direction of the master edge through the pair. Before b1 the master edge leaves each cell on its fast direction and pairs interact by 0.03 ps or less, even two unary cells next to each other. After b1 it leaves each cell on its slow direction, and every pair there interacted by 0.1 to 0.85 ps. In the first cell order the three pairs after b1 (u2 b16, b16 u4, u4 u6) added 2.6 ps at tt, 2.1 LSB, and code_sweep failed its code 255 check by 2.3 LSB. Moving b16 before b1 and splitting the unary cells after it with the two spacers gives:
+The interaction depends on the direction of the master edge through the pair. Before b1 the master edge leaves each cell on its fast direction and pairs interact by 0.03 ps or less, even two unary cells next to each other. After b1 it leaves each cell on its slow direction, and every pair there interacted by 0.1 to 0.85 ps. In the first cell order, with the line's earlier loads (0.8 µm capacitors), the three pairs after b1 (u2 b16, b16 u4, u4 u6) added 2.6 ps at tt, 2.1 LSB, and code_sweep failed its code 255 check by 2.3 LSB. Moving b16 before b1 and splitting the unary cells after it with the two spacers gives:
 
 | Corner | Sum over the 11 pairs | In LSB of that corner | Largest pair |
 |---|---|---|---|
@@ -139,9 +139,9 @@ The rule that consecutive unary cells sit on opposite sides of b1 puts three una
 |---|---|---|---|---|---|---|---|---|---|
 | dnl_min_lsb | -0.60 | -0.65 | -0.38 | -0.57 | -0.70 | fails the code 255 check | -0.39 | -0.42 | -0.24 |
 
-The least DNL falls at code 192, the carry into u6, at every corner but one, as the position of the unary cells predicts. ff_hot gives no figure, because its summed code 255 is 1.66 LSB from the simulated one (see the interaction above).
+The least DNL falls at code 192, the carry into u6, at all eight corners that give a figure, as the position of the unary cells predicts. ff_hot gives no figure, because its summed code 255 is 1.66 LSB from the simulated one (see the interaction above).
 
-Over the 30 samples, 20 miss -0.8 LSB, and the least DNL runs from -1.59 to -0.35 LSB. The spread agrees with the step σ of 0.52 LSB from `python3 analysis/sizing.py layout/sizes.tcl` (30 samples of codes 31 and 32 at tt): each of the seven carries into a unary cell has a σ of about 0.5 LSB, and those into u2, u4 and u6 start 0.35 to 0.6 LSB short. The row dnl_min_mismatch therefore fails by a wide margin. At the architecture's budget of 0.2 LSB, with the carries centred, 30 samples would pass. The best figure within 8 mA is about 0.4 LSB (w24_l13_s8 at 6.0 mA for the line alone, which leaves 2.0 mA for the divider, corrector, swap and loads), and even there most sets of 30 samples would fail.
+Over the 30 samples, 20 miss -0.8 LSB, and the least DNL runs from -1.59 to -0.35 LSB. The spread agrees with the step σ of 0.52 LSB from `python3 analysis/sizing.py layout/sizes.tcl` (30 samples of codes 31 and 32 at tt): each of the seven carries into a unary cell has a σ of about 0.5 LSB, and those into u2, u4 and u6 start 0.35 to 0.6 LSB short. The row dnl_min_mismatch therefore fails by a wide margin. At the architecture's budget of 0.2 LSB, 30 samples would pass only with the carries centred, which the position split of the unary cells prevents here. The best figure within 8 mA is about 0.4 LSB (w24_l13_s8 at 6.0 mA for the line alone, which leaves 2.0 mA for the divider, corrector, swap and loads), and even there most sets of 30 samples would fail.
 
 ## Duty error over mismatch and over the code
 
@@ -188,14 +188,14 @@ Halving 2 ps changes no increment by more than the 0.02 LSB that the architectur
 
 ## Run time and the CI budget
 
-One state of the chosen line at the 2 ps step to 2.4 ns takes 8.6 s of one core at tt and 5.3 s at ss_cold, measured alone on the CI machine with the endpoints deck (`Total analysis time` of 17.2 s and 10.6 s for its two states). The slow corner is faster to simulate because its edges are slower and the step control takes fewer points.
+One state of the chosen line at the 2 ps step to 2.4 ns takes 8.6 s of one core at tt and 5.3 s at ss_cold, measured alone on the CI machine with the endpoints deck (`Total analysis time` of 17.2 s and 10.6 s for its two states).
 
 | Bench | States | Runs in CI | Core time per run | Core-minutes | Budget of the architecture |
 |---|---|---|---|---|---|
 | endpoints | 2 | 9 corners | 11 to 17 s | 2.2 | 9 core-minutes for 18 runs with msb_cap_halved |
 | code_sweep | 28 | 9 corners and 30 samples at tt | 2.5 to 4.0 core-minutes | about 150 | 144 core-minutes for 48 runs with lsb_switch_open |
 
-code_sweep alone already takes the budget of its row before its fault is added, and a run at tt takes 4.0 core-minutes against the 3 of the table. The whole `signoff run signoff/phase_shifter.toml` took 32.5 minutes of wall time and 145 core-minutes on 8 cores, while the sizing study's own runs shared the machine. Extraction will add to each run. The levers are shorter states (the last output edge of the slowest state comes at about 2.1 ns) and states that no row reads, such as the single unary cells u2 to u7, whose increments only the summed DNL uses. The 2 ps step itself stays, since the convergence run rules out 4 ps.
+code_sweep alone already takes the budget of its row before its fault is added, and a run at tt takes 4.0 core-minutes against the 3 of the table. The whole `signoff run signoff/phase_shifter.toml` took 1166 s of wall time on 8 cores in the CI run of the commit that brought the study, 1164 s of it in the spec benches, and the whole .ci/run 1364 s. Extraction will add to each run. The levers are shorter states (the last output edge of the slowest state comes at about 2.1 ns) and states that no row reads, such as the single unary cells u2 to u7, whose increments only the summed DNL uses. The 2 ps step itself stays, since the convergence run rules out 4 ps.
 
 ## What stays open
 

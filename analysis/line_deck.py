@@ -1,5 +1,6 @@
 # Delay-line decks for the sizing study
 
+import functools
 import json
 import math
 import os
@@ -14,15 +15,26 @@ CELLS = BINARY + UNARY
 WEIGHT = {"b1": 1, "b2": 2, "b4": 4, "b8": 8, "b16": 16}
 WEIGHT.update({name: 32 for name in UNARY})
 
-CORNERS = {
-    "tt": ("mos_tt", 27), "tt_cold": ("mos_tt", -40), "tt_hot": ("mos_tt", 125),
-    "ff": ("mos_ff", 27), "ff_cold": ("mos_ff", -40), "ff_hot": ("mos_ff", 125),
-    "ss": ("mos_ss", 27), "ss_cold": ("mos_ss", -40), "ss_hot": ("mos_ss", 125),
-}
 
 
 class PointError(Exception):
     pass
+
+
+@functools.lru_cache(maxsize=None)
+def corner_of(name):
+    """A corner of the locked limits, with its process, supply and temperature."""
+    import common
+    corners = {corner.name: corner for corner in common.read_corners()}
+    if name not in corners:
+        raise PointError("unknown corner %s, expected one of %s" % (name, " ".join(corners)))
+    return corners[name]
+
+
+def at_supply(lines, corner):
+    """Fill in the corner's supply (SUPPLY) and the crossing level at half of it (HALF)."""
+    vdd = corner_of(corner).vdd
+    return [line.replace("SUPPLY", "%g" % vdd).replace("HALF", "%g" % (vdd / 2)) for line in lines]
 
 
 def cell_sizes(point):
@@ -86,11 +98,12 @@ def subckts(point):
 
 def netlist(point, corner, mismatch=False):
     """Line between a driving stage and an unloaded end stage, with nodes n0 (input) to nN."""
-    library, temp = CORNERS[corner]
+    spec = corner_of(corner)
+    library, temp = "mos_" + spec.process, spec.temp
     stages = line_stages(point)
     text = ["* delay line of the sizing study at %s" % corner,
             ".lib cornerMOSlv.lib %s%s" % (library, "_mismatch" if mismatch else ""),
-            ".temp %g" % temp, ".param vdd=1.2"]
+            ".temp %g" % temp, ".param vdd=%g" % spec.vdd]
     text += subckts(point)
     text.append("vdd vdd 0 {vdd}")
     text.append("vzero zero 0 0")
@@ -180,7 +193,7 @@ def quiet_deck(point, corner, states, step, mismatch_seeds=None):
     text, last = netlist(point, corner, mismatch=bool(mismatch_seeds))
     text.append(clock("quiet"))
     stop = point.get("stop_ns", 3.0)
-    control = [".control", "set num_threads=1", "set numdgt=10", "let vdd_value = 1.2"]
+    control = [".control", "set num_threads=1", "set numdgt=10", "let vdd_value = SUPPLY"]
     samples = mismatch_seeds or [None]
     for seed in samples:
         if seed is not None:
@@ -189,16 +202,16 @@ def quiet_deck(point, corner, states, step, mismatch_seeds=None):
             tag = state_tag(state) if seed is None else "%s_s%d" % (state_tag(state), seed)
             control += alter_lines(state)
             control += ["tran %gp %gn" % (step * 1e12, stop),
-                        "meas tran tin_rise when v(lo2_p)=0.6 rise=1",
-                        "meas tran tin_fall when v(lo2_p)=0.6 fall=1",
-                        "meas tran tout_fall when v(n%d)=0.6 fall=1" % last,
-                        "meas tran tout_rise when v(n%d)=0.6 rise=1" % last,
+                        "meas tran tin_rise when v(lo2_p)=HALF rise=1",
+                        "meas tran tin_fall when v(lo2_p)=HALF fall=1",
+                        "meas tran tout_fall when v(n%d)=HALF fall=1" % last,
+                        "meas tran tout_rise when v(n%d)=HALF rise=1" % last,
                         "let %s_fall = (tout_fall - tin_rise) * 1e12" % tag,
                         "let %s_rise = (tout_rise - tin_fall) * 1e12" % tag,
                         "print %s_fall %s_rise" % (tag, tag),
                         "destroy all"]
     control.append(".endc")
-    return text + control
+    return text + at_supply(control, corner)
 
 
 def clock4_deck(point, corner, state, step, periods=24, probe_every=4):
@@ -210,14 +223,14 @@ def clock4_deck(point, corner, state, step, periods=24, probe_every=4):
     if probes[-1] != last:
         probes.append(last)
     pulse = periods // 2
-    control = [".control", "set num_threads=1", "let vdd_value = 1.2"] + alter_lines(state)
+    control = [".control", "set num_threads=1", "let vdd_value = SUPPLY"] + alter_lines(state)
     control += ["tran %gp %gn" % (step * 1e12, stop)]
     for node in probes:
-        control += ["meas tran r%d when v(n%d)=0.6 rise=%d" % (node, node, pulse),
-                    "meas tran f%d when v(n%d)=0.6 fall=%d" % (node, node, pulse)]
+        control += ["meas tran r%d when v(n%d)=HALF rise=%d" % (node, node, pulse),
+                    "meas tran f%d when v(n%d)=HALF fall=%d" % (node, node, pulse)]
     start = 0.1 + (periods - 4) * 0.25 - 1.0
     control += ["meas tran iavg avg i(vdd) from=%gn to=%gn" % (start, start + 1.0), ".endc"]
-    return text + control, probes
+    return text + at_supply(control, corner), probes
 
 
 def high_time(values, rise, fall):
@@ -239,7 +252,7 @@ def duty_deck(point, corner, states, step, seeds=None, periods=24):
     text.append(clock("clock4", high=point.get("input_high_ps", 125)))
     stop = 0.1 + periods * 0.25
     pulse = periods // 2
-    control = [".control", "set num_threads=1", "let vdd_value = 1.2"]
+    control = [".control", "set num_threads=1", "let vdd_value = SUPPLY"]
     for seed in seeds or [None]:
         if seed is not None:
             control += ["setseed %d" % seed, "mc_source"]
@@ -247,11 +260,11 @@ def duty_deck(point, corner, states, step, seeds=None, periods=24):
             tag = state if seed is None else "%s_s%d" % (state, seed)
             control += alter_lines(state)
             control += ["tran %gp %gn" % (step * 1e12, stop),
-                        "meas tran r_%s when v(n%d)=0.6 rise=%d" % (tag, last, pulse),
-                        "meas tran f_%s when v(n%d)=0.6 fall=%d" % (tag, last, pulse),
+                        "meas tran r_%s when v(n%d)=HALF rise=%d" % (tag, last, pulse),
+                        "meas tran f_%s when v(n%d)=HALF fall=%d" % (tag, last, pulse),
                         "destroy all"]
     control.append(".endc")
-    return text + control
+    return text + at_supply(control, corner)
 
 
 def return_deck(point, corner, step, change=3.0, back=6.0, stop=8.5):
@@ -265,12 +278,12 @@ def return_deck(point, corner, step, change=3.0, back=6.0, stop=8.5):
     text.append("vin lo2_p 0 pulse(0 {vdd} 100p 40p 40p 210p 500p)")
     control = [".control", "set num_threads=1", "set numdgt=10", "tran %gp %gn" % (step * 1e12, stop)]
     for k in range(1, 15):
-        control += ["meas tran in%d when v(lo2_p)=0.6 fall=%d" % (k, k),
-                    "meas tran out%d when v(n%d)=0.6 rise=%d" % (k, last, k),
+        control += ["meas tran in%d when v(lo2_p)=HALF fall=%d" % (k, k),
+                    "meas tran out%d when v(n%d)=HALF rise=%d" % (k, last, k),
                     "let delay_%d = (out%d - in%d) * 1e12" % (k, k, k),
                     "print delay_%d" % k]
     control.append(".endc")
-    return text + control
+    return text + at_supply(control, corner)
 
 
 def spread(values):

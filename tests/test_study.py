@@ -74,6 +74,16 @@ def missing_ngspice_fails():
         os.environ["PATH"] = path
 
 
+def corners_from_limits():
+    # The study takes its corners from the locked limits, not a table of its own
+    point = line.load_point(SIZES)
+    text = line.quiet_deck(point, "ss_cold", ["off"], 2e-12)
+    ok = ".lib cornerMOSlv.lib mos_ss" in text and ".temp -40" in text and ".param vdd=1.2" in text \
+        and "meas tran tin_rise when v(lo2_p)=0.6 rise=1" in text \
+        and not any("HALF" in entry or "SUPPLY" in entry for entry in text)
+    return ok and fails(line.corner_of, "nokit")
+
+
 def spread_by_hand():
     # Mean of 1, 2, 3, 4 is 2.5; squares about it sum to 5, so the sample
     # sigma is sqrt(5 / 3) = 1.2910; the value farthest from zero is 4

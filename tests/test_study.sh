@@ -36,5 +36,6 @@ check "study-8 mean, sigma and worst against a hand calculation, in both orders"
 check "study-9 the endpoints bench runs at tt" bench_range
 check "study-10 the study's range is within 1% of the endpoints bench" run range_against_bench
 check "study-11 the high time of a 40% input against a hand value" run high_time_by_hand
+check "study-12 the corners, supply and crossing level come from the locked limits" run corners_from_limits
 
 finish

@@ -25,7 +25,7 @@ Here u1 to u7 are the unary cells in thermometer order, so code 32 turns on u1 a
 
 ## How the figures were made
 
-Every figure below names the command that made it. The study scripts in analysis/ write one ngspice deck per run into build/study/, with the kit's corner models and, for mismatch, mos_tt_mismatch with seeds 1 to 30. Their line is the schematic line of layout/sizes.tcl (or of a study point in JSON), driven from a source with 40 ps edges and loaded by two unloaded inverters. The benches endpoints and code_sweep hold the xschem schematic of delay_line and run through signoff. At tt the study's range and the endpoints bench agree within 1% (unit test study-10).
+Every figure below names the command that made it. The study scripts in analysis/ write one ngspice deck per run into build/study/, with the corners, supply and temperature of the locked limits, the kit's corner models and, for mismatch, mos_tt_mismatch with seeds 1 to 30. Their line is the schematic line of layout/sizes.tcl (or of a study point in JSON), driven from a source with 40 ps edges and loaded by two unloaded inverters. The benches endpoints and code_sweep hold the xschem schematic of delay_line and run through signoff. At tt the study's range and the endpoints bench agree within 1% (unit test study-10).
 
 | Command | What it runs |
 |---|---|

@@ -18,21 +18,21 @@ XSCHEM_BENCH := $(XSCHEM) --tcl '$(XSCHEM_PATH); set top_is_subckt 0; set undo_t
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
 DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary
-SCHEMATIC_CELLS := delay_line
+LINE_CELLS := delay_line
 TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
 	tap_strap_test matched_pair_test dummy_row_test
-CELLS := $(DELAY_CELLS) $(TEST_CELLS)
-BENCHES := load_ratio endpoints code_sweep
+CELLS := $(DELAY_CELLS) $(LINE_CELLS) $(TEST_CELLS)
+BENCHES := load_ratio endpoints code_sweep line_4g
 CONFIGS := primitives phase_shifter
 PYTHON_EXE ?= python3
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 SYMBOLS := $(wildcard cells/*.sym)
 
-.PHONY: all build layouts netlists decks signoff check-rings test unit clean fit hand generate
+.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate
 
 all: build signoff
 
@@ -85,8 +85,15 @@ signoff: build
 		echo "signoff: $$config"; \
 		signoff run signoff/$$config.toml || status=1; \
 		echo "time: signoff $$config $$(( $$(date +%s) - start )) s"; \
+		tclsh benches/run_times.tcl build/signoff/$$config || status=1; \
 	done; \
 	exit $$status
+
+# Second source for the range: code_sweep's cell increments summed against
+# the endpoints range at tt, from the last sign-off run of phase_shifter
+range-check:
+	tclsh benches/range_check.tcl build/signoff/phase_shifter/spec/endpoints/tt/post.log \
+		build/signoff/phase_shifter/spec/code_sweep/tt/post.log
 
 # Hand analysis: alpha-power fits at the nine corners, and the hand figures of the 8 LSB stage beside its transient
 fit:
@@ -99,6 +106,7 @@ hand:
 # Rewrite the delay-line schematics and benches after a change of layout/sizes.tcl
 generate:
 	tclsh cells/generate.tcl
+	tclsh cells/stage_table.tcl > doc/delay_line.md
 	tclsh benches/generate.tcl
 
 unit:
@@ -113,6 +121,7 @@ test: unit
 	@status=0; \
 	$(MAKE) --no-print-directory check-rings || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory range-check || status=1; \
 	exit $$status
 
 clean:

@@ -36,4 +36,5 @@ let ratio = q_on / q_off
 echo charge_on_fc = $&q_on
 echo charge_off_fc = $&q_off
 echo on_off_ratio = $&ratio
+rusage time
 .endc"}

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the phase shifter plan (rows 1 to 16) and of the second review of the plan (rows 17 and 18) into this project. The step numbers refer to the order of work of the architecture. Where the test or run is a later step, its row in ``signoff/pending`` is named and stays there until that step lands.
+This table follows each finding of the design review of the phase shifter plan (rows 1 to 16), of the second reading and the review of the reset (rows 17 to 23) and of the review of the control wave, the divider target and the budgets (rows 24 to 28) into this project. The step numbers refer to the order of work of the architecture. Where the test or run is a later step, its row in ``signoff/pending`` is named and stays there until that step lands.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ This table follows each finding of the design review of the phase shifter plan (
      - Single-stage cells lengthen one half period each, so the duty cycle drifts until the output stops at 2 GHz, ss, -40 °C.
      - high
      - Multi-stage cells have an even number of equal stages; only b1 has one (doc/sizing.md).
-     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the schematic now, on the extracted line in step 4 (``phase_shifter:spec:dnl_min``).
+     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the extracted line at nine corners and 30 samples; the extracted line all on at 2LO 4 GHz, ss_cold, in the bench line_4g (``phase_shifter:spec:dnl_min``, ``phase_shifter:spec:line_duty``).
    * - 3
      - Increments of neighbouring cells do not add; a loaded cell slows the next one.
      - high
      - Cell order chosen in the sizing study from the measured interaction of every pair of neighbours, with unloaded spacers where the master edge leaves cells on its slow direction (doc/sizing.md). code_sweep fails when summed and simulated code 255 differ by more than 1 LSB.
-     - Transistor-level carry codes in code_sweep on the schematic now and extracted in step 4 (``release2:bench:major_carry``), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
+     - Transistor-level carry codes in code_sweep on the extracted line at nine corners, which issue 9's code sweep closes (``release2:bench:major_carry``), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
    * - 4
      - Rows named a cell that the bench did not hold, and edges paired across a wrapped period gave a negative range.
      - high
      - The locked rows name delay_line. Benches start each state from a quiet DC state, and benches/delay_post.tcl pairs edges by count and fails on an output edge before the first input edge, on unequal counts and on rise and fall delays more than a quarter period apart.
-     - The post script's 63 tests (tests/test_post.sh), and endpoints and code_sweep at nine corners on the schematic (``phase_shifter:spec:tuning_range``).
+     - The post script's 63 tests (tests/test_post.sh), and endpoints and code_sweep at nine corners on the extracted line, where tuning_range and lsb_mean hold (doc/notes.md), with the fault msb_cap_halved and ``make range-check``.
    * - 5
      - Random rise-to-fall skew gives an I/Q error of σ = 3.7°, so 30 samples almost never pass 3°.
      - high
@@ -41,16 +41,16 @@ This table follows each finding of the design review of the phase shifter plan (
      - A floating capacitor plate keeps its last voltage, so the all-off delay depends on history.
      - high
      - The switched_load primitive has a PMOS plate tie to vdd on the switch's control, and LVS of the seven delay cells checks that it is drawn.
-     - The return-to-code-0 run of the sizing study: code 0 returns within RETURN_LSB LSB after a visit to code 255 (doc/sizing.md). The settling bench's return check, step 5. The locked row ``settling`` is a stretch row, which signoff prints as not measured and which therefore has no pending row.
+     - The return-to-code-0 run of the sizing study: code 0 returns within 0.009 LSB (0.012 ps) after a visit to code 255, on the schematic at tt (doc/sizing.md, Plate tie). The settling bench's return check, step 5. The locked row ``settling`` is a stretch row, which signoff prints as not measured and which therefore has no pending row.
    * - 7
      - A step from code 255 to 0 squeezes edges in the line into half periods the divider can miss, leaving the phase wrong by 90°.
      - high
      - Slew-limited drivers spread a full-scale change over 3 ns or more.
-     - The settling bench from 255 to 0, 0 to 255 and 128 to 127 at ss_cold, step 5, printed by the stretch row ``settling``; the drivers come with the line, step 4 (``phase_shifter:spec:tuning_range``).
+     - Superseded by row 19: the plan no longer has slew-limited drivers, and the code change runs as one backward strobe over the line (rows 19 and 25).
    * - 8
      - The DNL step σ with the kit's full mismatch model is 0.42 LSB at the planned size.
      - high
-     - The sizing study's table of points; the chosen line has a step σ of FINAL_SIGMA LSB, the best within 8 mA, against a budget of 0.2 LSB (doc/sizing.md).
+     - The sizing study's table of points; the chosen line has a master-edge step σ of 0.52 LSB at the 31 to 32 carry, the best within 8 mA, against a budget of 0.2 LSB (doc/sizing.md).
      - 30-sample runs of every point of the study, and code_sweep over 30 samples in CI (``phase_shifter:spec:dnl_min_mismatch``), and ``make mc300``, step 6.
    * - 9
      - A stopped line draws less current, so the supply bench would pass a dead design.
@@ -61,7 +61,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - The CI budget did not add up.
      - medium
      - Budget in core-minutes, each run timed.
-     - ``make test`` prints the time of the unit tests, the build and each signoff run in CI now; per-bench times follow with the benches, step 4.
+     - ``make test`` prints the time of the unit tests, the build and each signoff run in CI, and benches/run_times.tcl the core time of every bench run and their sums (doc/notes.md).
    * - 11
      - The locked pending row ``phase_shifter:*`` hid every item.
      - medium
@@ -71,12 +71,12 @@ This table follows each finding of the design review of the phase shifter plan (
      - The 37-stage line loses the clock at 2LO 4 GHz, all on, ss, -40 °C, as the duty error grows along the chain.
      - high
      - The sizing study gates on the whole line with a duty error that shrinks from stage to stage. No point studied meets it: the chosen line passes the clock at all nine corners but the duty error grows along it (doc/sizing.md).
-     - 4 GHz all-on runs with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``).
+     - 4 GHz all-on runs of the schematic line with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``); the bench line_4g on the extracted line at ss_cold, where the clock passes but the error grows from 5.9 ps to 44.4 ps at the output (doc/notes.md, ``phase_shifter:spec:line_duty``).
    * - 13
      - The CI budget still did not hold: states waited for the control slew and the time step was too fine.
      - high
      - Static benches start each state from DC; the time step comes from a convergence run on increments.
-     - The convergence run in doc/sizing.md sets the step at 2 ps; timed extracted runs follow in step 4.
+     - The convergence run in doc/sizing.md sets the step at 2 ps; the extracted runs are timed in every CI run (benches/run_times.tcl, doc/notes.md).
    * - 14
      - The corrector's operating-point search stopped on drift alone and could not set unlabelled nodes under a layout fault.
      - medium
@@ -102,3 +102,53 @@ This table follows each finding of the design review of the phase shifter plan (
      - high
      - Rule in doc/notes.md: a reset input stops the clock, sets both latches and restarts with a whole 2LO cycle. Row ``reset_phase`` in signoff/phase_shifter.toml.
      - Reset bench from both divider states, step 5 (``phase_shifter:spec:reset_phase``).
+   * - 19
+     - A 3 ns control ramp on a line of 32 stages of 8 LSB at 2LO 4 GHz stopped the output for 1.15 ns and lost five pulses; a control between the rails leaves the plate between the rails.
+     - high
+     - No slew-limited drivers. Each stage of delay_line has its own control input (doc/delay_line.md), driven from its own latch in line_control with an edge of at most 50 ps at ss_cold.
+     - line_control's row control_edge_ps and the code_step bench on the extracted line_control and delay_line, step 4, third part (``release2:fault:strobe_forward``, ``release2:run:code_step_phases``); the settling bench, step 5.
+   * - 20
+     - With lo2_p resting high through rst, a clock-gate latch that powered up enabled passes the high level, and that receiver ends 180° from another.
+     - high
+     - rst clears the gate latch asynchronously; the divider's reset state is stable at the quiet line's level.
+     - Reset bench with lo2_p held high through rst, from each gate latch and divider state, step 5 (``phase_shifter:spec:reset_phase``, ``release2:fault:gate_latch_wrong_level``).
+   * - 21
+     - Each unary cell slows its falling edge about 2 ps more than its rising one, so a step from code 0 to 255 moves the I-to-Q spacing by about 14 ps.
+     - medium
+     - Unary cells next to each other in thermometer order sit an odd number of inversions apart (u1, u3, u5 and u7 before b1, u2, u4 and u6 after it, doc/sizing.md). cells/stage_table.tcl refuses an order that breaks the rule.
+     - tests/test_build.sh build-6 (an order with b1 and u2 exchanged is refused), the code dependence of the duty error in doc/sizing.md, and the settling bench on lo_qp, step 5 (printed by the stretch row ``settling``).
+   * - 22
+     - rotation_order scored lo_ip against the divider's I+ to 3°, but the output path alone takes 23 to 43° at LO 2 GHz, so a correct swap failed.
+     - medium
+     - The delay from I+ to lo_ip is scored against rotation 00, whose own delay lies between 0 and a quarter LO period.
+     - Quadrature and rotation benches in all four rotations, with the fault rotation_swapped, step 5 (``phase_shifter:spec:rotation_order``, ``release2:fault:rotation_swapped``).
+   * - 23
+     - Two copies with the same rst edge read 0° whenever reset reaches the divider, so the reset bench saw neither a runt nor the setup and hold of rst.
+     - medium
+     - rst at three offsets within a 2LO period in CI, and ``make reset-sweep`` over a whole period at ss_cold and ff_hot.
+     - Reset bench with the fault gate_latch_wrong_level, and ``make reset-sweep``, step 5 (``release2:fault:gate_latch_wrong_level``, ``release2:run:reset_sweep``).
+   * - 24
+     - A transmission-gate divider toggled down to 90 ps at tt but failed at 100 ps at ss_cold, no margin at 2LO 4 GHz.
+     - high
+     - The divider study compares static, single-phase dynamic and current-mode latches and picks one that toggles at 75 ps at every corner.
+     - The divider_toggle bench at nine corners, step 5, first part; its own row is written with the divider. Until then the rows of the top cell that need a divider stand in ``signoff/pending`` (``phase_shifter:spec:iq_phase_error``).
+   * - 25
+     - Taps staggered within each cell move down the line with the edges and left half periods of 58 to 76 ps at 2LO 4 GHz, tt, with a lost pulse.
+     - high
+     - One backward strobe over the whole line, taps at least 40 ps apart at ff_hot, from line_control. delay_line takes one control per stage for it.
+     - The code_step bench at two phases in CI and ``make code-step-phases`` at four phases and nine corners, with the fault strobe_forward, step 4, third part (``release2:fault:strobe_forward``, ``release2:run:code_step_phases``).
+   * - 26
+     - The 75 ps divider target left 31 ps for squeeze and duty error together, and for up to 2 µs after rst the line's whole duty error reaches the divider.
+     - high
+     - Shortest half period budgeted at about 92 ps; the divider must toggle at 75 ps at every corner; the code stays still for 2 µs after rst.
+     - divider_toggle against the code_step bench's shortest half period, steps 4 and 5. The line's own part: the line_4g bench on the extracted delay_line at ss_cold (row ``line_duty``), whose duty error at the output is far larger than the budget assumed (doc/notes.md), so ``phase_shifter:spec:line_duty`` stands open.
+   * - 27
+     - Per-stage control chains in every netlist that holds the line would have made code_sweep take about 490 core-minutes.
+     - high
+     - line_control is a cell of its own that the static benches leave out; every bench prints its core time; the sum of all simulation is held to 190 core-minutes.
+     - endpoints, code_sweep and line_4g hold delay_line alone. ``make signoff`` prints the core time of every run and bench with benches/run_times.tcl (tests/test_checks.sh times-1 to 5), and doc/notes.md sums them against the budget.
+   * - 28
+     - The output path after the divider is outside the corrector's loop, and two output paths gave an I-to-Q skew of σ = 1.84 ps.
+     - medium
+     - The XOR senses lo_ip and lo_qp at the outputs with dummy sense loads, and all terms together are held to σ ≤ 0.8°.
+     - A 30-sample run of the output paths, then the quadrature rows in CI and ``make mc300``, step 5 and 6 (``phase_shifter:spec:iq_phase_error_mismatch``, ``release2:run:monte_carlo_300``).

@@ -1,4 +1,4 @@
-# Build delay cells to GDS
+# Build delay cells and the delay line to GDS
 
 set here [file dirname [file normalize [info script]]]
 
@@ -11,7 +11,19 @@ if {[catch {
     source $here/instances.tcl
     foreach cell $env(DIGLAP_CELLS) {
         puts "layout: building $cell"
-        if {[info exists diglap::sizes($cell)]} {
+        if {$cell eq "delay_line"} {
+            set sizes [array get diglap::sizes]
+            lappend sizes spacer $diglap::spacer
+            set rows {}
+            foreach row $diglap::line_rows {
+                lappend rows [lmap instance $row {dict get $diglap::line_instances $instance}]
+            }
+            if {[concat {*}$diglap::line_rows] ne $diglap::line_order} {
+                error "the rows of sizes.tcl, [concat {*}$diglap::line_rows], are not the line order $diglap::line_order"
+            }
+            set line [diglap::delay_line $cell -rows $rows -sizes $sizes]
+            puts "layout: delay_line [dict get $line controls] controls in [dict get $line rows] rows"
+        } elseif {[info exists diglap::sizes($cell)]} {
             set arguments {}
             foreach {key value} $diglap::sizes($cell) {
                 lappend arguments -$key $value

@@ -1,17 +1,202 @@
-# Delay cells built from the primitives
+# Delay cells and the delay line, built from the primitives
 
-# Frame of a delay cell in internal units
-proc diglap::stage_frame {sizes} {
+# Finger widths of a stage's NMOS row and PMOS row: the inverter, and the
+# capacitor, switch and plate tie of a loaded stage
+proc diglap::stage_widths {sizes} {
     dict with sizes {}
+    set nwidths [list [expr {$wn / double($fingers)}]]
+    set pwidths [list [expr {$wn * $ratio / double($fingers)}]]
+    if {[dict exists $sizes cap_w]} {
+        lappend nwidths $cap_w $switch_w
+        lappend pwidths $tie_w
+    }
+    return [list $nwidths $pwidths]
+}
+
+# Frame of a row of stages in internal units, tall enough for the devices of
+# every stage size in sizes_list, inside rings ring um wide
+proc diglap::stage_frame {sizes_list ring} {
+    set nwidths {}
+    set pwidths {}
+    foreach sizes $sizes_list {
+        lassign [stage_widths $sizes] n p
+        lappend nwidths {*}$n
+        lappend pwidths {*}$p
+    }
     set r [u $ring]
-    set nrow [row_for [list [expr {$wn / double($fingers)}] $cap_w $switch_w]]
-    set prow [row_for [list [expr {$wn * $ratio / double($fingers)}] $tie_w]]
+    set nrow [row_for $nwidths]
+    set prow [row_for $pwidths]
     set band [u $diglap::frame(band)]
     set band_bottom [expr {2 * $r + $nrow}]
     return [dict create ring $r nrow $nrow prow $prow band $band \
         gap [expr {2 * $r + $band}] band_bottom $band_bottom \
         link_y [expr {$band_bottom + 66}] \
         height [expr {4 * $r + $nrow + $band + $prow}]]
+}
+
+# Check the sizes of a cell and the arguments of its parts. A cell with
+# capacitor sizes has loaded stages; one without them is a chain of inverters.
+proc diglap::core_args {proc_name name sizes f} {
+    set loaded [dict exists $sizes cap_w]
+    set keys {stages wn ratio l fingers}
+    if {$loaded} {
+        lappend keys cap_w cap_l switch_w tie_w
+    }
+    foreach key $keys {
+        if {![dict exists $sizes $key]} {
+            fail "$proc_name: missing argument -$key"
+        }
+    }
+    dict with sizes {}
+    check_count $proc_name stages $stages 1 16
+    check_count $proc_name fingers $fingers 1 16
+    foreach key [lsearch -all -inline -not -exact $keys stages] {
+        if {$key ni {ratio fingers}} {
+            check_grid $proc_name $key [set $key]
+        }
+    }
+    check_number $proc_name ratio $ratio
+    foreach cell [list $name ${name}_stage ${name}_inv ${name}_load] {
+        check_new $proc_name $cell
+    }
+    set rows [list -nrow [um [dict get $f nrow]] -prow [um [dict get $f prow]] -gap [um [dict get $f gap]]]
+    set kit [dict get $sizes kit]
+    set inverter [list -wn $wn -ratio $ratio -l $l -fingers $fingers -kit $kit {*}$rows]
+    inverter_args ${name}_inv $inverter
+    set load {}
+    if {$loaded} {
+        set load [list -cap_w $cap_w -cap_l $cap_l -switch_w $switch_w -tie_w $tie_w -kit $kit {*}$rows]
+        switched_load_args ${name}_load $load
+    }
+    return [dict create inverter $inverter load $load stages $stages]
+}
+
+# The core of a cell: its stages side by side without rings, each output
+# linked on metal1 in the wiring band to the next input, and each stage's
+# control taken on metal2 down through the substrate ring's side. The origin
+# is the inner corner of the rings, which stand f's ring width outside.
+proc diglap::cell_core {name parts f} {
+    dict with parts {}
+    set r [dict get $f ring]
+    set inv [diglap::inverter ${name}_inv {*}$inverter]
+    set stage_in [dict get $inv in]
+    set stage_out [lindex [dict get $inv out] 0]
+    set control ""
+    set cap_x ""
+    if {$load ne ""} {
+        set ld [diglap::switched_load ${name}_load {*}$load]
+        new_cell ${name}_stage
+        set load_x [dict get $inv width]
+        place ${name}_inv 0 0
+        place ${name}_load $load_x 0
+        set top_y [dict get $ld top_y]
+        rect m2 [expr {$stage_out - 20}] [expr {$top_y - 24}] \
+            [expr {$load_x + 40}] [expr {$top_y + 24}]
+        set pitch [expr {$load_x + [dict get $ld width]}]
+        set control [expr {$load_x + [dict get $ld control]}]
+        set cap_x [expr {$load_x + [dict get $ld cap_x]}]
+    } else {
+        new_cell ${name}_stage
+        place ${name}_inv 0 0
+        set pitch [dict get $inv width]
+    }
+    abutment $pitch [dict get $inv height]
+
+    new_cell $name
+    set link_y [expr {[dict get $f link_y] - $r}]
+    set controls {}
+    set caps {}
+    for {set k 0} {$k < $stages} {incr k} {
+        set offset [expr {$k * $pitch}]
+        place ${name}_stage $offset 0
+        if {$control ne ""} {
+            set x [expr {$offset + $control}]
+            rect m2 [expr {$x - 20}] [expr {-$r}] [expr {$x + 20}] 40
+            lappend controls $x
+            lappend caps [expr {$offset + $cap_x}]
+        }
+        if {$k + 1 < $stages} {
+            set out_x [expr {$offset + $stage_out}]
+            set next_in [expr {$offset + $pitch + $stage_in}]
+            via1 $out_x $link_y h
+            via1 $next_in $link_y h
+            rect m1 $out_x [expr {$link_y - 22}] $next_in [expr {$link_y + 22}]
+        }
+    }
+    # A chain of inverters keeps only half the diffusion spacing at its right
+    # edge, so a ring there stands further out (as in diglap::ringed)
+    set width [expr {$stages * $pitch}]
+    set tail [expr {$load eq "" ? [u 0.35] : 0}]
+    abutment $width [dict get $inv height]
+    return [dict create width $width tail $tail stages $stages pitch $pitch in $stage_in \
+        out [expr {($stages - 1) * $pitch + $stage_out}] controls $controls caps $caps]
+}
+
+# Paint a Via2 centred at x y on a metal2 pad, with the metal3 end caps along x
+proc diglap::via2 {x y} {
+    rect m2 [expr {$x - 50}] [expr {$y - 36}] [expr {$x + 50}] [expr {$y + 36}]
+    rect m3 [expr {$x - 29}] [expr {$y - 20}] [expr {$x + 29}] [expr {$y + 20}]
+    rect via2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+}
+
+# A row: the cores of several cells side by side inside one substrate ring
+# and one n-well ring, each core's output linked to the next core's input.
+# cores is a list of core names and their cell_core dicts. With straps, a
+# metal3 strap runs over the bottom and top ring sides, joined to each by a
+# via stack over every capacitor, where no metal2 comes near the ring.
+proc diglap::cell_row {name cores f kit straps} {
+    set r [dict get $f ring]
+    set inner 0
+    foreach {core c} $cores {
+        incr inner [dict get $c width]
+    }
+    incr inner [dict get $c tail]
+    substrate_ring ${name}_sub -width [um $inner] -height [um [dict get $f nrow]] \
+        -ring [um $r] -kit $kit
+    nwell_ring ${name}_well -width [um $inner] -height [um [dict get $f prow]] \
+        -ring [um $r] -kit $kit
+
+    new_cell $name
+    place ${name}_sub 0 0
+    place ${name}_well 0 [expr {[dict get $f band_bottom] + [dict get $f band]}]
+    set link_y [dict get $f link_y]
+    set height [dict get $f height]
+    set x $r
+    set controls {}
+    set caps {}
+    set previous_out ""
+    foreach {core c} $cores {
+        place $core $x $r
+        foreach control [dict get $c controls] {
+            lappend controls [expr {$x + $control}]
+        }
+        foreach cap [dict get $c caps] {
+            lappend caps [expr {$x + $cap}]
+        }
+        set core_in [expr {$x + [dict get $c in]}]
+        if {$previous_out ne ""} {
+            via1 $previous_out $link_y h
+            via1 $core_in $link_y h
+            rect m1 $previous_out [expr {$link_y - 22}] $core_in [expr {$link_y + 22}]
+        } else {
+            set in_x $core_in
+        }
+        set previous_out [expr {$x + [dict get $c out]}]
+        incr x [dict get $c width]
+    }
+    set width [expr {$inner + 2 * $r}]
+    if {$straps} {
+        foreach y [list [expr {$r / 2}] [expr {$height - $r / 2}]] {
+            rect m3 0 [expr {$y - $r / 2}] $width [expr {$y + $r / 2}]
+            foreach cap $caps {
+                via1 $cap $y h
+                via2 $cap $y
+            }
+        }
+    }
+    abutment $width $height
+    return [dict create width $width height $height in $in_x out $previous_out \
+        controls $controls link_y $link_y band_y [expr {[dict get $f band_bottom] + [dict get $f band] / 2}]]
 }
 
 # A delay cell: equal stages, each on its own control, each output driving
@@ -22,82 +207,199 @@ proc diglap::delay_cell {name args} {
         [list kit [tech name] ring $diglap::frame(ring)]]
     dict with sizes {}
     check_kit $proc_name $kit
-    check_count $proc_name stages $stages 1 16
-    check_count $proc_name fingers $fingers 1 16
-    foreach key {wn l cap_w switch_w tie_w ring} {
-        check_grid $proc_name $key [set $key]
-    }
-    check_number $proc_name ratio $ratio
+    check_grid $proc_name ring $ring
     check_min $proc_name ring $ring $diglap::rule(ring_min)
-    foreach cell [list $name ${name}_core ${name}_sub ${name}_well] {
+    foreach cell [list $name ${name}_sub ${name}_well] {
         check_new $proc_name $cell
     }
 
     # Check every part before anything is drawn
-    set f [stage_frame $sizes]
-    set rows [list -nrow [um [dict get $f nrow]] -prow [um [dict get $f prow]] -gap [um [dict get $f gap]]]
-    set inverter_args [list -wn $wn -ratio $ratio -l $l -fingers $fingers -kit $kit {*}$rows]
-    set load_args [list -cap_w $cap_w -cap_l $cap_l -switch_w $switch_w -tie_w $tie_w -kit $kit {*}$rows]
-    inverter_args ${name}_core_inv $inverter_args
-    switched_load_args ${name}_core_load $load_args
+    set f [stage_frame [list $sizes] $ring]
+    set parts [core_args $proc_name ${name}_core $sizes $f]
 
-    # Stage core: the inverter and its load side by side
-    set inv [inverter ${name}_core_inv {*}$inverter_args]
-    set load [switched_load ${name}_core_load {*}$load_args]
-    new_cell ${name}_core
-    set load_x [dict get $inv width]
-    place ${name}_core_inv 0 0
-    place ${name}_core_load $load_x 0
-    set top_y [dict get $load top_y]
-    rect m2 [expr {[lindex [dict get $inv out] end] - 20}] [expr {$top_y - 24}] \
-        [expr {$load_x + 40}] [expr {$top_y + 24}]
-    set pitch [expr {$load_x + [dict get $load width]}]
-    abutment $pitch [dict get $inv height]
-    set core_in [dict get $inv in]
-    set core_out [lindex [dict get $inv out] 0]
-    set core_control [expr {$load_x + [dict get $load control]}]
+    set c [cell_core ${name}_core $parts $f]
+    set row [cell_row $name [list ${name}_core $c] $f $kit 0]
 
-    # Rings around all stages
-    set r [dict get $f ring]
-    set inner [expr {$stages * $pitch}]
-    substrate_ring ${name}_sub -width [um $inner] -height [um [dict get $f nrow]] -ring $ring -kit $kit
-    nwell_ring ${name}_well -width [um $inner] -height [um [dict get $f prow]] -ring $ring -kit $kit
-
-    new_cell $name
-    place ${name}_sub 0 0
-    place ${name}_well 0 [expr {[dict get $f band_bottom] + [dict get $f band]}]
-    for {set k 0} {$k < $stages} {incr k} {
-        place ${name}_core [expr {$r + $k * $pitch}] $r
+    # Controls at the bottom edge, one pin per stage; in and out on metal2 in the band
+    set k 0
+    foreach x [dict get $row controls] {
+        pin ctrl[incr k] m2 [expr {$x - 20}] 0 [expr {$x + 20}] 40
     }
-
-    # Controls to the bottom edge, one pin per stage; links on metal1 in the band
-    set link_y [dict get $f link_y]
-    for {set k 0} {$k < $stages} {incr k} {
-        set offset [expr {$r + $k * $pitch}]
-        set control_x [expr {$offset + $core_control}]
-        rect m2 [expr {$control_x - 20}] 0 [expr {$control_x + 20}] [expr {$r + 40}]
-        pin ctrl[expr {$k + 1}] m2 [expr {$control_x - 20}] 0 [expr {$control_x + 20}] 40
-        if {$k + 1 < $stages} {
-            set out_x [expr {$offset + $core_out}]
-            set next_in [expr {$offset + $pitch + $core_in}]
-            via1 $out_x $link_y h
-            via1 $next_in $link_y h
-            rect m1 $out_x [expr {$link_y - 22}] $next_in [expr {$link_y + 22}]
-        }
-    }
-
-    # Pins, each over metal of this cell
-    set width [expr {$inner + 2 * $r}]
-    set height [dict get $f height]
-    set band_y [expr {[dict get $f band_bottom] + [dict get $f band] / 2}]
-    foreach {pin_name x} [list in [expr {$r + $core_in}] out [expr {$r + ($stages - 1) * $pitch + $core_out}]] {
+    set band_y [dict get $row band_y]
+    foreach pin_name {in out} {
+        set x [dict get $row $pin_name]
         rect m2 [expr {$x - 20}] [expr {$band_y - 20}] [expr {$x + 20}] [expr {$band_y + 20}]
         pin $pin_name m2 [expr {$x - 20}] [expr {$band_y - 20}] [expr {$x + 20}] [expr {$band_y + 20}]
     }
+    set width [dict get $row width]
+    set height [dict get $row height]
+    set r [dict get $f ring]
     rect m1 0 0 $width $r
     pin vss m1 0 0 $width $r
     rect m1 0 [expr {$height - $r}] $width $height
     pin vdd m1 0 [expr {$height - $r}] $width $height
-    abutment $width $height
-    return [dict create width $width height $height stages $stages stage_pitch $pitch]
+    return [dict create width $width height $height stages $stages stage_pitch [dict get $c pitch]]
+}
+
+# The delay line: the cells of rows (lists of names of sizes, in line order)
+# in one row or in two stacked rows. The second row is turned by 180
+# degrees, so its controls leave at the top edge as the first row's leave at
+# the bottom, the two n-well rings meet in the middle, and the first row's
+# output reaches the second row's input at the right end, beyond every
+# control line. in and out are on metal2 at the left edge, c1 to cN on
+# metal2 at the bottom and top edges in line order, vdd on the metal3 strap
+# in the middle and vss on the metal3 strap that joins both outer ring sides
+# round the right end.
+proc diglap::delay_line {name args} {
+    set proc_name "delay_line $name"
+    set a [parse $proc_name $args {rows sizes} [list kit [tech name] ring $diglap::frame(ring)]]
+    dict with a {}
+    check_kit $proc_name $kit
+    check_grid $proc_name ring $ring
+    check_min $proc_name ring $ring $diglap::rule(ring_min)
+    if {[llength $rows] ni {1 2}} {
+        fail "$proc_name: -rows has [llength $rows] rows, but the controls leave at the bottom and top edges only, so 1 or 2"
+    }
+    foreach row $rows {
+        if {[llength $row] == 0} {
+            fail "$proc_name: -rows holds an empty row"
+        }
+    }
+    if {[llength $sizes] % 2 != 0} {
+        fail "$proc_name: -sizes must be a list of cell names and their sizes"
+    }
+    set types [lsort -unique [concat {*}$rows]]
+    set sizes_list {}
+    foreach type $types {
+        if {![dict exists $sizes $type]} {
+            fail "$proc_name: no sizes for cell $type"
+        }
+        if {[llength [dict get $sizes $type]] % 2 != 0} {
+            fail "$proc_name: the sizes of $type must be name value pairs"
+        }
+        lappend sizes_list [dict get $sizes $type]
+    }
+    foreach cell [list $name ${name}_row1 ${name}_row2 ${name}_row1_sub ${name}_row1_well \
+            ${name}_row2_sub ${name}_row2_well] {
+        check_new $proc_name $cell
+    }
+
+    # Check every part before anything is drawn; all rows share one frame
+    set f [stage_frame $sizes_list $ring]
+    set parts {}
+    foreach type $types {
+        dict set parts $type [core_args "$proc_name: cell $type" ${name}_$type \
+            [dict merge [dict get $sizes $type] [list kit $kit]] $f]
+    }
+
+    set cores {}
+    foreach type $types {
+        dict set cores $type [cell_core ${name}_$type [dict get $parts $type] $f]
+    }
+    set row_cells $rows
+    set rows [llength $row_cells]
+    set row_dicts {}
+    set k 0
+    foreach cells $row_cells {
+        set list {}
+        foreach type $cells {
+            lappend list ${name}_$type [dict get $cores $type]
+        }
+        lappend row_dicts [cell_row ${name}_row[incr k] $list $f $kit 1]
+    }
+
+    # Rows: the second turned above the first, with the wells of both n-well
+    # rings meeting; a margin at the left holds the in and out pins
+    set r [dict get $f ring]
+    set h [dict get $f height]
+    set margin [u 1.0]
+    set g [expr {2 * [u $diglap::rule(nwell_tie_encl)]}]
+    set top [expr {$rows == 1 ? $h : 2 * $h + $g}]
+    set row1 [lindex $row_dicts 0]
+    set w1 [dict get $row1 width]
+    set widest $w1
+    if {$rows == 2} {
+        set row2 [lindex $row_dicts 1]
+        set w2 [dict get $row2 width]
+        set widest [expr {max($w1, $w2)}]
+    }
+    # Both rows end at the right, so that the turn between them is short
+    set right [expr {$margin + $widest}]
+    set x1 [expr {$right - $w1}]
+    new_cell $name
+    place ${name}_row1 $x1 0
+    set link1 [dict get $row1 link_y]
+    set in_x [expr {$x1 + [dict get $row1 in]}]
+    set controls {}
+    foreach x [dict get $row1 controls] {
+        lappend controls [list [expr {$x1 + $x}] bottom]
+    }
+    if {$rows == 1} {
+        set out_x [expr {$x1 + [dict get $row1 out]}]
+        set out_y $link1
+    } else {
+        box values 0 0 0 0
+        getcell ${name}_row2 180 child 0 0 parent ${right}i ${top}i
+        set link2 [expr {$top - [dict get $row2 link_y]}]
+        foreach x [dict get $row2 controls] {
+            lappend controls [list [expr {$right - $x}] top]
+        }
+        set out_x [expr {$right - [dict get $row2 out]}]
+        set out_y $link2
+
+        # First row's output to the second row's input, round the right end
+        set turn [expr {$right + [u 0.5]}]
+        set next_in [expr {$right - [dict get $row2 in]}]
+        set last_out [expr {$x1 + [dict get $row1 out]}]
+        via1 $last_out $link1 h
+        via1 $turn $link1 h
+        rect m1 $last_out [expr {$link1 - 22}] $turn [expr {$link1 + 22}]
+        rect m2 [expr {$turn - 20}] $link1 [expr {$turn + 20}] $link2
+        via1 $turn $link2 h
+        via1 $next_in $link2 h
+        rect m1 $next_in [expr {$link2 - 22}] $turn [expr {$link2 + 22}]
+
+        # vdd: the inner ring sides and their straps joined over the gap,
+        # with one well across it
+        set left [expr {$right - min($w1, $w2)}]
+        rect nwell $left [expr {$h - $r}] $right [expr {$h + $g + $r}]
+        rect m1 $left [expr {$h - $r}] $right [expr {$h + $g + $r}]
+        rect m3 $left [expr {$h - $r}] $right [expr {$h + $g + $r}]
+    }
+
+    # vss: both outer straps joined round the right end on metal3
+    set strap [expr {$right + [u 1.0]}]
+    set strap_w [u 0.6]
+    rect m3 $x1 0 [expr {$strap + $strap_w}] $r
+    if {$rows == 2} {
+        rect m3 [expr {$right - $w2}] [expr {$top - $r}] [expr {$strap + $strap_w}] $top
+        rect m3 $strap 0 [expr {$strap + $strap_w}] $top
+    }
+    set width [expr {$strap + $strap_w}]
+
+    # Pins
+    set pad [u 0.4]
+    foreach pin_name {in out} x [list $in_x $out_x] y [list $link1 $out_y] {
+        via1 $x $y h
+        via1 [expr {$pad / 2}] $y h
+        rect m1 [expr {$pad / 2}] [expr {$y - 22}] $x [expr {$y + 22}]
+        rect m2 0 [expr {$y - $pad / 2}] $pad [expr {$y + $pad / 2}]
+        pin $pin_name m2 0 [expr {$y - $pad / 2}] $pad [expr {$y + $pad / 2}]
+    }
+    set k 0
+    foreach control $controls {
+        lassign $control x edge
+        set y [expr {$edge eq "bottom" ? 0 : $top - 40}]
+        rect m2 [expr {$x - 20}] $y [expr {$x + 20}] [expr {$y + 40}]
+        pin c[incr k] m2 [expr {$x - 20}] $y [expr {$x + 20}] [expr {$y + 40}]
+    }
+    if {$rows == 2} {
+        pin vdd m3 [expr {$right - [u 1.0]}] $h $right [expr {$h + $g}]
+    } else {
+        rect m3 [expr {$right - [u 1.0]}] [expr {$h - $r}] $right $h
+        pin vdd m3 [expr {$right - [u 1.0]}] [expr {$h - $r}] $right $h
+    }
+    pin vss m3 $strap 0 [expr {$strap + $strap_w}] [expr {$top / 4}]
+    abutment $width $top
+    return [dict create width $width height $top controls [llength $controls] rows $rows]
 }

@@ -533,7 +533,7 @@ proc diglap::switched_load {name args} {
     pin vdd m1 [expr {$tie_source - 26}] [expr {[dict get $f top] - 32}] \
         [expr {$tie_source + 26}] [dict get $f top]
     abutment $width [dict get $f top]
-    return [dict create width $width height [dict get $f top] pitch $width top_y $top_y control $ctrl]
+    return [dict create width $width height [dict get $f top] pitch $width top_y $top_y control $ctrl cap_x $top_x]
 }
 
 # Taps and rings

@@ -27,3 +27,11 @@ set diglap::line_instances {
     b1 b1 b2 b2 b4 b4 b8 b8 b16 b16 sp1 spacer sp2 spacer sp3 spacer
 }
 set diglap::line_order {u1 b2 u3 b4 u5 b8 u7 b16 b1 u2 sp1 u4 sp2 u6 sp3}
+
+# The line in two stacked rows, whose controls leave at the bottom and the
+# top edge (layout/cells.tcl, delay_line). The split after b8 keeps the
+# wider row narrowest: 92.5 and 112.8 um of cores.
+set diglap::line_rows {
+    {u1 b2 u3 b4 u5 b8}
+    {u7 b16 b1 u2 sp1 u4 sp2 u6 sp3}
+}

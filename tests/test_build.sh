@@ -46,4 +46,32 @@ present_symbol() {
 }
 check "build-4 a cell with its symbols is netlisted" present_symbol
 
+# The committed ports table is what its generator prints from the sizes
+stage_table_current() {
+    tclsh "$root/cells/stage_table.tcl" > "$work/delay_line.md" && cmp -s "$work/delay_line.md" "$root/doc/delay_line.md"
+}
+check "build-5 doc/delay_line.md is the generator's output" stage_table_current
+
+# b1 and u2 exchanged put u1 and u2 an even number of inversions apart
+even_order() {
+    sed 's/\(set diglap::line_order {.*\)b1 u2/\1u2 b1/; s/{u7 b16 b1 u2 /{u7 b16 u2 b1 /' \
+        "$root/layout/sizes.tcl" > "$work/sizes_even.tcl"
+    ! cmp -s "$work/sizes_even.tcl" "$root/layout/sizes.tcl" \
+        && ! tclsh "$root/cells/stage_table.tcl" "$work/sizes_even.tcl" > /dev/null 2> "$work/even.err" \
+        && grep -q "u1 and u2 are 24 inversions apart, an even number" "$work/even.err"
+}
+check "build-6 unary cells an even number of inversions apart are refused" even_order
+
+missing_sizes() {
+    ! tclsh "$root/cells/stage_table.tcl" "$work/no_such_sizes.tcl" > /dev/null 2>&1
+}
+check "build-7 a missing sizes file fails the ports table" missing_sizes
+
+garbled_sizes() {
+    printf 'set diglap::line_order {u1\n' > "$work/garbled.tcl"
+    ! tclsh "$root/cells/stage_table.tcl" "$work/garbled.tcl" > /dev/null 2> "$work/garbled.err" \
+        && grep -q "stage_table: .*garbled.tcl" "$work/garbled.err"
+}
+check "build-8 a garbled sizes file fails the ports table" garbled_sizes
+
 finish

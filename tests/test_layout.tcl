@@ -325,6 +325,72 @@ test cell-1.7 {a missing capacitor length is refused} \
     -body {refused delay_cell [without $stage -cap_l]} \
     -match glob -result {*missing argument -cap_l*}
 
+# delay_line
+
+set loaded {stages 2 wn 1.2 ratio 2 l 0.13 fingers 1 cap_w 0.85 cap_l 0.8 switch_w 1.0 tie_w 0.3}
+set light {stages 1 wn 1.2 ratio 2 l 0.13 fingers 1 cap_w 0.3 cap_l 0.5 switch_w 0.3 tie_w 0.3}
+set chain {stages 2 wn 1.2 ratio 2 l 0.13 fingers 1}
+set line_sizes [list a $loaded b $light s $chain]
+
+test line-1.1 {a line of two rows with a chain of inverters at the end is drawn clean} \
+    -body {drawn delay_line [list -rows {{a b} {a s}} -sizes $line_sizes]} -result {drc 0}
+test line-1.2 {a line of one row is drawn clean} \
+    -body {drawn delay_line [list -rows {{b a s}} -sizes $line_sizes]} -result {drc 0}
+test line-1.3 {three rows are refused, since the controls leave at two edges only} \
+    -body {refused delay_line [list -rows {{a} {b} {a}} -sizes $line_sizes]} \
+    -match glob -result {*-rows has 3 rows*1 or 2*}
+test line-1.4 {a cell with no sizes is refused} \
+    -body {refused delay_line [list -rows {{a x}} -sizes $line_sizes]} \
+    -match glob -result {*no sizes for cell x*}
+test line-1.5 {an empty row is refused} \
+    -body {refused delay_line [list -rows {{a} {}} -sizes $line_sizes]} \
+    -match glob -result {*-rows holds an empty row*}
+test line-1.6 {another kit is refused} \
+    -body {refused delay_line [list -rows {{a}} -sizes $line_sizes -kit nokit]} \
+    -match glob -result {*-kit nokit is not supported*}
+test line-1.7 {sizes that are not name and value pairs are refused} \
+    -body {refused delay_line [list -rows {{a}} -sizes [list a $loaded b]]} \
+    -match glob -result {*-sizes must be a list of cell names and their sizes*}
+test line-1.8 {a missing row list is refused} \
+    -body {refused delay_line [list -sizes $line_sizes]} -match glob -result {*missing argument -rows*}
+test line-1.9 {a bad size in one cell stops the line before any part is drawn} \
+    -body {refused delay_line [list -rows {{a} {b}} -sizes [list a $loaded b [dict replace $light tie_w 0.295]]]} \
+    -match glob -result {switched_load *-tie_w 0.295 um is below the minimum of 0.3 um*}
+test line-1.10 {a cell without its capacitor length is refused} \
+    -body {refused delay_line [list -rows {{a}} -sizes [list a [dict remove $loaded cap_l]]]} \
+    -match glob -result {*cell a: missing argument -cap_l*}
+
+# Pins of a two-row line: in and out at the left edge, one control per
+# loaded stage, bottom row first, and both supplies on metal3
+test line-2.1 {a two-row line has its pins on the documented layers} -body {
+    set name [fresh]
+    diglap::delay_line $name -rows {{a b} {s a}} -sizes $line_sizes
+    lindex [readback $name] 2
+} -result [lsort {{c1 metal2} {c2 metal2} {c3 metal2} {c4 metal2} {c5 metal2} {in metal2} {out metal2} {vdd metal3} {vss metal3}}]
+
+# The controls leave in line order: the first row's at the bottom edge from
+# left to right, the second row's at the top edge from right to left
+proc control_edges {name count} {
+    load $name
+    set places {}
+    for {set k 1} {$k <= $count} {incr k} {
+        findlabel c$k
+        lassign [box values] x1 y1 x2 y2
+        lappend places [list [expr {$y1 == 0 ? "bottom" : "top"}] $x1]
+    }
+    select clear
+    return $places
+}
+test line-2.2 {controls run along the bottom edge, then back along the top edge} -body {
+    set name [fresh]
+    diglap::delay_line $name -rows {{a b} {a}} -sizes $line_sizes
+    set places [control_edges $name 5]
+    set edges [lmap place $places {lindex $place 0}]
+    set x [lmap place $places {lindex $place 1}]
+    list $edges [expr {[lindex $x 0] < [lindex $x 1] && [lindex $x 1] < [lindex $x 2]}] \
+        [expr {[lindex $x 3] > [lindex $x 4]}]
+} -result {{bottom bottom bottom top top} 1 1}
+
 # matched_pair
 
 set pair {-type sg13_lv_nmos -w 2.0 -l 0.5 -fingers 4}

@@ -1,0 +1,168 @@
+# Post script of line_4g: the high time at every cell boundary of the line
+# at 2LO 4 GHz with every stage on
+#
+#   tclsh benches/duty_post.tcl [-dir DIR] [-period 250e-12] [-pulse 24]
+#
+# Reads DIR/line_4g.txt (DIR defaults to $SIGNOFF_DIR), whose columns are
+# time, v(vdd), v(lo2_p), then the cell boundaries in line order and v(out).
+# For each boundary it takes the high time of the given pulse, counted from
+# the first rising crossing of vdd/2, against half the 2LO period. It prints
+# high_time_ps (the output), high_time_<net>_ps, duty_error_first_ps (the
+# first boundary's error), duty_error_max_ps and duty_error_max_boundary
+# (the boundary's place in line order, 1 for the first), and
+# duty_growth_ps, the largest error anywhere after the first boundary less
+# the first boundary's: zero or below when the error shrinks along the line.
+# A run fails when the input or any boundary has fewer pulses than that,
+# which is a lost clock, or when the file is missing or garbled.
+
+proc stop {reason} {
+    puts stderr "duty_post: $reason"
+    exit 1
+}
+
+proc read_options {arguments} {
+    global env
+    array set options {-dir "" -period 250e-12 -pulse 24}
+    if {[llength $arguments] % 2} {
+        stop "option [lindex $arguments end] has no value"
+    }
+    foreach {name value} $arguments {
+        if {![info exists options($name)]} {
+            stop "unknown option $name, expected -dir, -period or -pulse"
+        }
+        set options($name) $value
+    }
+    if {$options(-dir) eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            stop "no -dir given and SIGNOFF_DIR is not set"
+        }
+        set options(-dir) $env(SIGNOFF_DIR)
+    }
+    if {![string is double -strict $options(-period)] || $options(-period) <= 0} {
+        stop "-period $options(-period) must be a positive number of seconds"
+    }
+    if {![string is integer -strict $options(-pulse)] || $options(-pulse) < 1} {
+        stop "-pulse $options(-pulse) must be a positive whole number"
+    }
+    return [array get options]
+}
+
+# Columns of the file by name; every value must be a number
+proc read_waves {path} {
+    if {![file exists $path]} {
+        stop "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        stop "$path holds no waveform"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 5 || [lindex $names 1] ne "v(vdd)"
+            || [lindex $names 2] ne "v(lo2_p)" || [lindex $names end] ne "v(out)"} {
+        stop "$path: header [lindex $lines 0] is not time, v(vdd), v(lo2_p), the boundaries and v(out)"
+    }
+    foreach name $names {
+        set data($name) {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            stop "$path: line $row has [llength $values] values, expected [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                stop "$path: line $row: $value is not a number"
+            }
+            lappend data($name) $value
+        }
+    }
+    return [list $names [array get data]]
+}
+
+# Times at which a wave crosses level, rising (1) or falling (0)
+proc crossings {times wave level} {
+    set result {}
+    set previous_t ""
+    foreach t $times v $wave {
+        if {$previous_t ne ""} {
+            if {$previous_v < $level && $v >= $level} {
+                lappend result [list [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}] 1]
+            } elseif {$previous_v >= $level && $v < $level} {
+                lappend result [list [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}] 0]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
+# High time of the pulse-th pulse: its rising crossing to the next falling one
+proc high_time {name times wave level pulse} {
+    set rises 0
+    set rise ""
+    foreach edge [crossings $times $wave $level] {
+        lassign $edge t direction
+        if {$direction == 1} {
+            incr rises
+            if {$rises == $pulse} {
+                set rise $t
+            }
+        } elseif {$rise ne ""} {
+            return [expr {$t - $rise}]
+        }
+    }
+    stop "clock lost at $name: [expr {$rise eq "" ? $rises : $rises - 1}] whole pulses, fewer than the $pulse measured"
+}
+
+proc figure {name value} {
+    return [format "%s = %.4f" $name $value]
+}
+
+proc main {arguments} {
+    array set options [read_options $arguments]
+    lassign [read_waves [file join $options(-dir) line_4g.txt]] names waves
+    array set data $waves
+    set times $data(time)
+    set vdd [lindex [set data(v(vdd))] end]
+    if {$vdd <= 0} {
+        stop "v(vdd) is $vdd at the end of the run"
+    }
+    set half [expr {$options(-period) / 2}]
+    high_time lo2_p $times [set data(v(lo2_p))] [expr {$vdd / 2}] $options(-pulse)
+    set lines {}
+    set first ""
+    set worst ""
+    set k 0
+    foreach name [lrange $names 3 end] {
+        incr k
+        regexp {^v\((?:xdut\.)?(.*)\)$} $name -> net
+        set high [high_time $net $times [set data($name)] [expr {$vdd / 2}] $options(-pulse)]
+        set error [expr {abs($high - $half)}]
+        lappend lines [figure high_time_${net}_ps [expr {$high * 1e12}]]
+        if {$first eq ""} {
+            set first $error
+        } elseif {$worst eq "" || $error > $worst} {
+            set worst $error
+            set worst_at $k
+        }
+    }
+    if {$worst eq ""} {
+        stop "only one cell boundary is written; the growth needs two"
+    }
+    lappend lines [figure high_time_ps [expr {$high * 1e12}]] \
+        [figure duty_error_first_ps [expr {$first * 1e12}]] \
+        [figure duty_error_max_ps [expr {$worst * 1e12}]] \
+        "duty_error_max_boundary = $worst_at" \
+        [figure duty_growth_ps [expr {($worst - $first) * 1e12}]]
+    puts [join $lines \n]
+}
+
+if {[catch {main $argv} reason]} {
+    stop "internal error: $reason"
+}

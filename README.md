@@ -2,7 +2,7 @@
 
 Diglap is a set of parameterised layout primitives for IHP SG13G2 and an LO phase shifter built from them. The phase shifter takes a 2LO clock of 2 to 4 GHz, delays it in a switched-load inverter line set by an 8-bit code, divides it into quadrature LO phases and rotates them in 90° steps, all from a 1.2 V supply. It is laid out once, to be placed unchanged on several receiver chips.
 
-The repository holds seven primitives (inverter, switched load, substrate ring, n-well ring, tap strap, matched pair and dummy row) and the cells of the delay line built from them: the binary cells `b1` to `b16`, the unary cell, and `delay_stage`, one 8 LSB stage alone. Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. The line itself, `delay_line`, exists as a schematic, and the benches `endpoints` and `code_sweep` run it at every corner. How to draw and tile the primitives is in doc/primitives.md, how the line was sized is in doc/sizing.md, and the cells' other figures are in doc/notes.md.
+The repository holds seven primitives (inverter, switched load, substrate ring, n-well ring, tap strap, matched pair and dummy row) and the cells of the delay line built from them: the binary cells `b1` to `b16`, the unary cell, and `delay_stage`, one 8 LSB stage alone. Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. The line itself, `delay_line`, holds these cells in two stacked rows drawn by the row generator of layout/cells.tcl, and signoff runs the benches `endpoints`, `code_sweep` and `line_4g` on its extracted netlist. How to draw and tile the primitives is in doc/primitives.md, how the line was sized is in doc/sizing.md, its ports and stage controls are in doc/delay_line.md, and the cells' other figures are in doc/notes.md.
 
 Release 1 (the primitives, their test instances, the guard-ring check and its two planted faults) is tagged `release-1`. It is cut from a commit whose CI run gave SIGNOFF PASS for `signoff/primitives.toml` with no release1 row left in signoff/pending.
 
@@ -15,7 +15,8 @@ make              # draw every layout, netlist every schematic and bench, run si
 make test         # unit tests first, then the same build, the guard-ring check and sign-off
 make check-rings  # the guard-ring check on every layout that sign-off judges
 make fit hand     # the alpha-power fits and the hand analysis of the 8 LSB stage
-make generate     # rewrite the delay-line schematics and benches after a change of layout/sizes.tcl
+make generate     # rewrite the delay-line schematics, benches and ports table after a change of layout/sizes.tcl
+make range-check  # code_sweep's summed increments against the endpoints range at tt, after a sign-off run
 ```
 
 `make` leaves everything in build/, which is never committed:
@@ -48,13 +49,13 @@ The last line of every `signoff run` is its verdict, and only SIGNOFF PASS is si
 
 | Folder | Contents |
 |---|---|
-| cells | xschem schematics and symbols of the cells, and the generator of the delay-line cells |
+| cells | xschem schematics and symbols of the cells, the generator of the delay-line cells and the generator of the ports table |
 | layout | Magic Tcl primitives (diglap.tcl), cell generators (cells.tcl), test instances of the primitives (instances.tcl), sizes and the build script |
-| benches | xschem testbenches, their generator and the delay post script |
+| benches | xschem testbenches, their generator, the post scripts, the range check and the run-time report |
 | analysis | alpha-power fit, hand analysis and the sizing study |
 | checks | the guard-ring presence check |
 | signoff | configurations, the locked limits and the pending list |
 | tests | unit tests; cases/ for inputs written here, fixtures/ for files from elsewhere, faults/ for planted patches |
-| doc | primitives guide, design notes and the design review table |
+| doc | primitives guide, design notes, sizing study, the delay line's ports and the design review table |
 
 The locked limits in signoff/*.limits.toml are copies of the specification and are never edited here.

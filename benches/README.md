@@ -4,9 +4,9 @@ The benches are xschem testbenches, netlisted into ngspice decks at build time. 
 
 ## Delay-line benches
 
-endpoints and code_sweep hold the schematic of delay_line with its 37 stage controls set from the bench, one source per cell (`Vctl_u1` and so on). They are written by benches/generate.tcl from the line order and stage counts in layout/sizes.tcl, so run `make generate` after a change there.
+endpoints and code_sweep hold delay_line with its 37 stage controls set from the bench, one source per cell (`Vctl_u1` and so on), and line_4g holds it with every control at vdd. signoff runs them on the line's extracted netlist, and `signoff sim ... --schematic` on its schematic. They are written by benches/generate.tcl from the line order and stage counts in layout/sizes.tcl, so run `make generate` after a change there.
 
-Each state starts from its own DC operating point with its controls already set. lo2_p and lo2_n then give one period of 2LO at 2 GHz with 40 ps edges (rising at 100 ps, falling at 350 ps) and stay quiet, and the transient runs at a 2 ps step to 3 ns, past the last output edge of the slowest state at ss, -40 °C. The line input is driven from lo2_p, and its output drives two inverters of real devices (2 µm and 4 µm at 0.13 µm), which stand in for the divider's clock input until the divider exists. Each state writes its waveforms to `<state>.txt` in the run folder, and the deck ends with the core time of the run (`Total analysis time`).
+Each state starts from its own DC operating point with its controls already set. lo2_p and lo2_n then give one period of 2LO at 2 GHz with 40 ps edges (rising at 100 ps, falling at 350 ps) and stay quiet, and the transient runs at a 2 ps step to 2.8 ns, 160 ps past the last output edge of the slowest state, the extracted line all on at ss_hot. The line input is driven from lo2_p, and its output drives two inverters of real devices (2 µm and 4 µm at 0.13 µm), which stand in for the divider's clock input until the divider exists. Each state writes its waveforms to `<state>.txt` in the run folder, and the deck ends with the core time of the run (`Total analysis time`).
 
 | Bench | States | Figures |
 |---|---|---|
@@ -14,6 +14,14 @@ Each state starts from its own DC operating point with its controls already set.
 | code_sweep | off, on, each cell alone, and the codes 15, 31, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224 | dnl_min_lsb, dnl_abs_max_lsb, inl_abs_max_lsb |
 
 The line inverts, and the master latch of the divider is taken to be clocked by the rising edge of the line output. Both are options of the post script, which signoff runs after each deck.
+
+line_4g clocks the line with every stage on at 2LO 4 GHz (a 250 ps period from lo2_p with 40 ps edges and a 125 ps high time at half supply) for 11 ns, and writes v(vdd), v(lo2_p), the net after each cell instance (`xdut.line1` to `xdut.line14`) and v(out) to line_4g.txt. benches/duty_post.tcl takes the high time of the 24th pulse at each boundary and prints high_time_<net>_ps, high_time_ps (the output), duty_error_first_ps, duty_error_max_ps with duty_error_max_boundary (1 for line1, 15 for out), and duty_growth_ps, the largest error after the first boundary less the first boundary's. The own row line_duty holds the growth to 0 at ss_cold. The script fails when the input or a boundary has fewer pulses than the one measured, which is a lost clock, and on a missing or garbled file.
+
+## Range check and run times
+
+`make range-check` runs benches/range_check.tcl on the post script outputs of endpoints and code_sweep at tt from the last sign-off run. It sums the twelve cell increments of code_sweep and fails when the sum lies more than 0.5 LSB from the endpoints range, which catches a range on the wrong edge (1.267 LSB away at tt) and a factor of 2.
+
+`make signoff` runs benches/run_times.tcl after each configuration. It prints the core time of every run (the `Total analysis time` that each deck's `rusage time` leaves in run.log), of the main run and of each fault that simulates a bench, the sum for each bench and for all, and fails when a run's log has no such line.
 
 ## Delay post script
 
@@ -64,4 +72,4 @@ The script prints no figures and exits with status 1 when any of these fails, wi
 - the first output pulse lasts less than 40% or more than 60% of the period
 - on code_sweep, the summed and simulated code 255 master delays differ by more than 1 LSB, or the range is not positive
 
-The script's tests run with `bash tests/test_post.sh`.
+The delay post script's tests run with `bash tests/test_post.sh`, and those of the line_4g post script, the range check and the run-time report with `bash tests/test_checks.sh`.

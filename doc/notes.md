@@ -14,7 +14,87 @@ The cells of the delay line (b1, b2, b4, b8, b16, unary, and delay_stage, the 8 
 | b16 | 2 | 100.0 µm² |
 | unary | 4 | 190.4 µm² |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All seven cells pass DRC, LVS and extraction there. delay_line itself and its three spacers have no layout yet.
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All seven cells pass DRC, LVS and extraction there, and so does delay_line (below).
+
+## Delay line layout
+
+`diglap::delay_line` in layout/cells.tcl draws the line from the same sizes. Each cell of the line keeps its own core, the stages of one cell type side by side with their links and controls but no rings (`diglap::cell_core`). A row generator (`diglap::cell_row`) places the cores of several cells side by side inside one substrate ring and one n-well ring, links each core's output to the next core's input on Metal1 in the band between the rings, and lays a Metal3 strap over both ring sides, joined to each by a via stack over every capacitor, where no Metal2 comes near the ring. The delay cells b1 to unary are the same generator with one core and no straps.
+
+The line has two rows, split after b8 (layout/sizes.tcl): u1 b2 u3 b4 u5 b8 in the first, 92.5 µm of cores, and u7 b16 b1 u2 sp1 u4 sp2 u6 sp3 in the second, 112.8 µm. The second row is turned by 180° above the first, so its n-well ring meets the first's in the middle on vdd, its controls leave at the top edge as the first row's leave at the bottom, and the first row's output turns up to the second row's input at the right end on Metal2, beyond every control line. Both rows end at the right, where the turn is short; in and out are on Metal2 at the left edge. The ports and the stage behind every control are in doc/delay_line.md, which cells/stage_table.tcl writes from the sizes and which refuses an order that puts two unary cells next to each other in thermometer order an even number of inversions apart.
+
+The line is 116.2 µm by 17.1 µm, 1988.7 µm² in signoff's `delay_line.area_um2`, against 5000 µm² for the line in the architecture's budget. It passes DRC, LVS with device sizes and extraction in `signoff run signoff/phase_shifter.toml`, and the guard-ring check (`make check-rings`). Its layout tests are line-1.1 to line-2.2 in tests/test_layout.tcl.
+
+### Wiring load and the extraction with capacitance only
+
+The wiring adds about 7 fF to every stage output: 7.1 fF on the unary stage outputs xu2_n1 to xu2_n3 and 5.3 fF on a spacer's (the capacitors on each net summed from the extracted netlist of the endpoints run at tt). Most of it is the two drain columns of each inverter, which run on Metal2 over the whole height of the cell, and the input track. That is about one more inverter input on each node, and the all-off delay at tt grows from 1099 ps on the schematic to 1427 ps after extraction, by 30%.
+
+signoff extracts delay_line with capacitance only (`parasitics = "c"` in signoff/phase_shifter.toml), because the extraction with wire resistance gives 2763 resistors and 2222 capacitors and takes 10 times as long to simulate. At tt `signoff sim signoff/phase_shifter.toml endpoints --corner tt` gives:
+
+| Netlist | Range | First output edge, all off | Core time of the two states |
+|---|---|---|---|
+| schematic (`--schematic`) | 345.08 ps | 1099.5 ps | 17 s |
+| extracted, capacitance only | 337.13 ps | 1427.2 ps | 18 s |
+| extracted with resistance (`parasitics = "rc"`) | 345.10 ps | 1472.9 ps | 182 s |
+
+code_sweep would take about 10 times its present core time with resistance, past the CI limit. Capacitance only puts the range 2.3% below the extraction with resistance at tt, so tuning_range is judged on the smaller figure, and lsb_mean's upper limit, 2.5 ps against 1.64 ps, holds with room for the other 2.3%. The DNL rows take differences of delays in LSB of the same run, where a scale error of 2.3% moves a step by about 0.02 LSB. The resistance extraction is not run in CI.
+
+## Endpoints after extraction
+
+`signoff run signoff/phase_shifter.toml` runs endpoints on the extracted line at nine corners. The stop time of each state is 2.8 ns, 160 ps past the second output edge of the slowest state, all on at ss_hot, which ends at about 2.64 ns; at the 2.4 ns of the schematic benches the slow corners lost that edge.
+
+| Corner | tuning_range_ps | lsb_mean_ps |
+|---|---|---|
+| tt | 337.13 | 1.322 |
+| tt_cold | 328.69 | 1.289 |
+| tt_hot | 354.58 | 1.390 |
+| ff | 283.76 | 1.113 |
+| ff_cold | 277.72 | 1.089 |
+| ff_hot | 296.89 | 1.164 |
+| ss | 394.03 | 1.545 |
+| ss_cold | 378.60 | 1.485 |
+| ss_hot | 417.96 | 1.639 |
+
+Both rows hold at every corner: the least range is 277.7 ps at ff_cold, 6.8% over 260 ps, and the LSB stays between 1.089 and 1.639 ps. The fault msb_cap_halved, which halves W of the unary capacitors in the schematic and the layout sizes, must fail tuning_range (tests/faults/msb_cap_halved.patch).
+
+The second source for the range is `make range-check` (benches/range_check.tcl): code_sweep's twelve cell increments at tt sum to 336.884 ps, 0.183 LSB below the endpoints range of 337.126 ps, and the check fails past 0.5 LSB. The range of the other output edge of the same run, twice the average range less the master one, is 338.566 ps, 1.267 LSB from the sum, and a halved or doubled range lies hundreds of LSB away, so the check tells both from the master edge (tests/test_checks.sh range-1 to range-8).
+
+## The line at 2LO 4 GHz after extraction
+
+The bench line_4g clocks the line at 2LO 4 GHz with every stage on and prints the high time of the 24th pulse at every cell boundary (benches/README.md). The row line_duty holds the growth of the duty error along the line to 0 at ss_cold. `signoff sim signoff/phase_shifter.toml line_4g --corner ss_cold` on the extracted line, and the same with `--schematic`:
+
+| Boundary | After | Stage | Schematic | Extracted |
+|---|---|---|---|---|
+| line1 | u1 | 4 | 131.05 | 130.95 |
+| line2 | b2 | 6 | 128.16 | 127.84 |
+| line3 | u3 | 10 | 131.95 | 130.85 |
+| line4 | b4 | 12 | 128.62 | 128.02 |
+| line5 | u5 | 16 | 132.55 | 130.78 |
+| line6 | b8 | 18 | 130.08 | 128.96 |
+| line7 | u7 | 22 | 132.93 | 130.77 |
+| line8 | b16 | 24 | 133.52 | 131.22 |
+| line9 | b1 | 25 | 122.22 | 125.15 |
+| line10 | u2 | 29 | 125.43 | 127.32 |
+| line11 | sp1 | 31 | 122.66 | 123.29 |
+| line12 | u4 | 35 | 125.15 | 121.85 |
+| line13 | sp2 | 37 | 122.41 | 116.64 |
+| line14 | u6 | 41 | 124.83 | 102.02 |
+| out | sp3 | 43 | 122.35 | 80.59 |
+
+High times are in ps against a 125 ps half period. The clock passes the extracted line, but its duty error grows along it: 5.9 ps at the first boundary and 44.4 ps at the output, a growth of 38.5 ps, where the schematic grows by 2.5 ps. Over the last three cells the error roughly doubles at each boundary, the mark of a chain whose transitions fill nearly the whole half period: the 7 fF of wiring on each node slows every edge at ss_cold. An 80.6 ps high time reaches the duty-adjust stage, which the corrector would have to widen by 44 ps, and the divider after it must toggle on it. The row line_duty stands in signoff/pending with this figure, and the corner stays. Less wiring in the inverter primitive (drains joined in the band instead of two full-height Metal2 columns) is the next lever; the sizing study's levers (doc/sizing.md) come after it.
+
+## Run time against the budget
+
+Every deck ends with `rusage time`, and `make signoff` prints the core time of each run, of each bench and of all runs with benches/run_times.tcl, in CI too. These figures come from one `signoff run signoff/phase_shifter.toml` on the 8-core CI machine with no other load, on the extracted line:
+
+| Bench | Runs | Core time per run | Core-minutes | Budget of the architecture |
+|---|---|---|---|---|
+| endpoints | 9 corners | 27 to 31 s | 4.3 | 9 core-minutes for 18 runs with msb_cap_halved |
+| endpoints under msb_cap_halved | 9 corners | 21 to 33 s | 4.4 | (in the row above) |
+| code_sweep | 9 corners and 30 samples at tt | 5.2 to 6.6 core-minutes, 5.8 on average | 224.9 | 144 core-minutes for 48 runs with lsb_switch_open |
+| line_4g | ss_cold | 67 s | 1.1 | not in the table |
+| all benches and faults | 58 | | 234.7 | 190 core-minutes for all simulation, 327 in the table's sum |
+
+The whole run took 1882 s of wall time, 1813 s of it in the spec benches. endpoints with its fault stays within its 9 core-minutes. code_sweep takes 1.6 times its budget before lsb_switch_open is added, and its runs cost 5.8 core-minutes against the table's 3: each of its 28 states now runs to 2.8 ns, and 8 runs at once each take longer than one alone (the two states of endpoints at tt took 18 s alone and 28 s in the full run). The sum of 235 core-minutes is 45 over the 190-minute target, all of it code_sweep; on 8 cores it fits the 60 minutes of CI, on 2 it would not fit the 120-minute cut-off. Making code_sweep cheaper is the next issue's task (shorter states per code, states that no row reads); the corners, states and samples stay.
 
 ## Rules for blocks not built yet
 

@@ -195,7 +195,7 @@ One state of the chosen line at the 2 ps step to 2.4 ns takes 8.6 s of one core 
 | endpoints | 2 | 9 corners | 11 to 17 s | 2.2 | 9 core-minutes for 18 runs with msb_cap_halved |
 | code_sweep | 28 | 9 corners and 30 samples at tt | 2.5 to 4.0 core-minutes | about 150 | 144 core-minutes for 48 runs with lsb_switch_open |
 
-code_sweep alone already takes the budget of its row before its fault is added, and a run at tt takes 4.0 core-minutes against the 3 of the table. The whole `signoff run signoff/phase_shifter.toml` took 1166 s of wall time on 8 cores in the CI run of the commit that brought the study, 1164 s of it in the spec benches, and the whole .ci/run 1364 s. Extraction will add to each run. The levers are shorter states (the last output edge of the slowest state comes at about 2.1 ns) and states that no row reads, such as the single unary cells u2 to u7, whose increments only the summed DNL uses. The 2 ps step itself stays, since the convergence run rules out 4 ps.
+code_sweep alone already takes the budget of its row before its fault is added, and a run at tt takes 4.0 core-minutes against the 3 of the table. The whole `signoff run signoff/phase_shifter.toml` took 1166 s of wall time on 8 cores in the CI run of the commit that brought the study, 1164 s of it in the spec benches, and the whole .ci/run 1364 s. Extraction will add to each run. The levers are shorter states (the last output edge of the slowest state comes at about 2.1 ns) and states that no row reads, such as the single unary cells u2 to u7, whose increments only the summed DNL uses. The 2 ps step itself stays, since the convergence run rules out 4 ps. The runs on the extracted line, with a stop time of 2.8 ns, are timed in doc/notes.md (Run time against the budget).
 
 ## What stays open
 

@@ -1,3 +1,9 @@
 # Planted faults
 
 Patches that a test applies to a copy of the project. The first lines of each say that it is a deliberate test bug.
+
+| Patch | Fault in signoff/ | Must fail |
+|---|---|---|
+| well_spacing_cut.patch | primitives.toml | drc |
+| guard_ring_deleted.patch | primitives.toml | the guard-ring check (`make check-rings`) |
+| msb_cap_halved.patch | phase_shifter.toml | spec:tuning_range: the unary capacitors' W halved in cells/unary.sch and layout/sizes.tcl |

@@ -17,7 +17,7 @@ XSCHEM_CELL := $(XSCHEM) --tcl '$(XSCHEM_PATH); set top_is_subckt 1; set undo_ty
 XSCHEM_BENCH := $(XSCHEM) --tcl '$(XSCHEM_PATH); set top_is_subckt 0; set undo_type memory'
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary
+DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary spacer
 LINE_CELLS := delay_line
 TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
 	tap_strap_test matched_pair_test dummy_row_test

@@ -23,9 +23,9 @@ if {[catch {
             }
             set line [diglap::delay_line $cell -rows $rows -sizes $sizes]
             puts "layout: delay_line [dict get $line controls] controls in [dict get $line rows] rows"
-        } elseif {[info exists diglap::sizes($cell)]} {
+        } elseif {[info exists diglap::sizes($cell)] || $cell eq "spacer"} {
             set arguments {}
-            foreach {key value} $diglap::sizes($cell) {
+            foreach {key value} [expr {$cell eq "spacer" ? $diglap::spacer : $diglap::sizes($cell)}] {
                 lappend arguments -$key $value
             }
             diglap::delay_cell $cell {*}$arguments

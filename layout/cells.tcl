@@ -35,9 +35,14 @@ proc diglap::stage_frame {sizes_list ring} {
 }
 
 # Check the sizes of a cell and the arguments of its parts. A cell with
-# capacitor sizes has loaded stages; one without them is a chain of inverters.
+# load sizes has loaded stages; one without any is a chain of inverters.
 proc diglap::core_args {proc_name name sizes f} {
-    set loaded [dict exists $sizes cap_w]
+    set loaded 0
+    foreach key {cap_w cap_l switch_w tie_w} {
+        if {[dict exists $sizes $key]} {
+            set loaded 1
+        }
+    }
     set keys {stages wn ratio l fingers}
     if {$loaded} {
         lappend keys cap_w cap_l switch_w tie_w
@@ -83,11 +88,14 @@ proc diglap::cell_core {name parts f} {
     set stage_out [lindex [dict get $inv out] 0]
     set control ""
     set cap_x ""
+    set pitch [dict get $inv width]
     if {$load ne ""} {
         set ld [diglap::switched_load ${name}_load {*}$load]
-        new_cell ${name}_stage
-        set load_x [dict get $inv width]
-        place ${name}_inv 0 0
+    }
+    new_cell ${name}_stage
+    place ${name}_inv 0 0
+    if {$load ne ""} {
+        set load_x $pitch
         place ${name}_load $load_x 0
         set top_y [dict get $ld top_y]
         rect m2 [expr {$stage_out - 20}] [expr {$top_y - 24}] \
@@ -95,10 +103,6 @@ proc diglap::cell_core {name parts f} {
         set pitch [expr {$load_x + [dict get $ld width]}]
         set control [expr {$load_x + [dict get $ld control]}]
         set cap_x [expr {$load_x + [dict get $ld cap_x]}]
-    } else {
-        new_cell ${name}_stage
-        place ${name}_inv 0 0
-        set pitch [dict get $inv width]
     }
     abutment $pitch [dict get $inv height]
 
@@ -200,11 +204,18 @@ proc diglap::cell_row {name cores f kit straps} {
 }
 
 # A delay cell: equal stages, each on its own control, each output driving
-# the next input, all NMOS in one substrate ring and all PMOS in one n-well ring
+# the next input, all NMOS in one substrate ring and all PMOS in one n-well
+# ring. Without load sizes it is a chain of unloaded inverters (the spacer),
+# which has no controls.
 proc diglap::delay_cell {name args} {
     set proc_name "delay_cell $name"
-    set sizes [parse $proc_name $args {stages wn ratio l fingers cap_w cap_l switch_w tie_w} \
-        [list kit [tech name] ring $diglap::frame(ring)]]
+    set sizes [parse $proc_name $args {stages wn ratio l fingers} \
+        [list kit [tech name] ring $diglap::frame(ring) cap_w "" cap_l "" switch_w "" tie_w ""]]
+    foreach key {cap_w cap_l switch_w tie_w} {
+        if {[dict get $sizes $key] eq ""} {
+            set sizes [dict remove $sizes $key]
+        }
+    }
     dict with sizes {}
     check_kit $proc_name $kit
     check_grid $proc_name ring $ring

@@ -324,6 +324,16 @@ test cell-1.6 {another kit is refused} \
 test cell-1.7 {a missing capacitor length is refused} \
     -body {refused delay_cell [without $stage -cap_l]} \
     -match glob -result {*missing argument -cap_l*}
+test cell-1.8 {a cell without load sizes is a chain of inverters, drawn clean} \
+    -body {drawn delay_cell {-stages 2 -wn 1.2 -ratio 2 -l 0.13 -fingers 1}} -result {drc 0}
+test cell-1.9 {a chain of inverters has no control pins} -body {
+    set name [fresh]
+    diglap::delay_cell $name -stages 2 -wn 1.2 -ratio 2 -l 0.13 -fingers 1
+    lindex [readback $name] 2
+} -result [lsort {{in metal2} {out metal2} {vdd metal1} {vss metal1}}]
+test cell-1.10 {a switch width without the other load sizes is refused} \
+    -body {refused delay_cell {-stages 2 -wn 1.2 -ratio 2 -l 0.13 -fingers 1 -switch_w 1.0}} \
+    -match glob -result {*missing argument -cap_w*}
 
 # delay_line
 

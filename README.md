@@ -2,7 +2,7 @@
 
 Diglap is a set of parameterised layout primitives for IHP SG13G2 and an LO phase shifter built from them. The phase shifter takes a 2LO clock of 2 to 4 GHz, delays it in a switched-load inverter line set by an 8-bit code, divides it into quadrature LO phases and rotates them in 90° steps, all from a 1.2 V supply. It is laid out once, to be placed unchanged on several receiver chips.
 
-The repository holds seven primitives (inverter, switched load, substrate ring, n-well ring, tap strap, matched pair and dummy row) and the cells of the delay line built from them: the binary cells `b1` to `b16`, the unary cell, and `delay_stage`, one 8 LSB stage alone. Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. The line itself, `delay_line`, holds these cells in two stacked rows drawn by the row generator of layout/cells.tcl, and signoff runs the benches `endpoints`, `code_sweep` and `line_4g` on its extracted netlist. How to draw and tile the primitives is in doc/primitives.md, how the line was sized is in doc/sizing.md, its ports and stage controls are in doc/delay_line.md, and the cells' other figures are in doc/notes.md.
+The repository holds seven primitives (inverter, switched load, substrate ring, n-well ring, tap strap, matched pair and dummy row) and the cells of the delay line built from them: the binary cells `b1` to `b16`, the unary cell, the `spacer` of two unloaded inverters, and `delay_stage`, one 8 LSB stage alone. Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. The line itself, `delay_line`, holds these cells in two stacked rows drawn by the row generator of layout/cells.tcl, and signoff runs the benches `endpoints`, `code_sweep` and `line_4g` on its extracted netlist. How to draw and tile the primitives is in doc/primitives.md, how the line was sized is in doc/sizing.md, its ports and stage controls are in doc/delay_line.md, and the cells' other figures are in doc/notes.md.
 
 Release 1 (the primitives, their test instances, the guard-ring check and its two planted faults) is tagged `release-1`. It is cut from a commit whose CI run gave SIGNOFF PASS for `signoff/primitives.toml` with no release1 row left in signoff/pending.
 

@@ -2,7 +2,7 @@
 
 ## Delay cells
 
-The cells of the delay line (b1, b2, b4, b8, b16, unary, and delay_stage, the 8 LSB stage alone) are drawn from the primitives by `diglap::delay_cell` in layout/cells.tcl, with the sizes of layout/sizes.tcl. Each cell puts all its NMOS devices in one substrate ring and all its PMOS devices in one n-well ring. The stages of a multi-stage cell sit side by side in the same rings, each output linked to the next input on Metal1 in the band between the rings. Every stage has its own control pin, `ctrl1` to `ctrlN` from the input end, on Metal2 at the bottom edge. Their schematics and symbols, and the schematic of delay_line, are written by cells/generate.tcl from the same sizes. doc/sizing.md gives the sizes, the order of the cells in the line and the study that chose them.
+The cells of the delay line (b1, b2, b4, b8, b16, unary, the spacer of two unloaded inverters, and delay_stage, the 8 LSB stage alone) are drawn from the primitives by `diglap::delay_cell` in layout/cells.tcl, with the sizes of layout/sizes.tcl. Each cell puts all its NMOS devices in one substrate ring and all its PMOS devices in one n-well ring. The stages of a multi-stage cell sit side by side in the same rings, each output linked to the next input on Metal1 in the band between the rings. Every loaded stage has its own control pin, `ctrl1` to `ctrlN` from the input end, on Metal2 at the bottom edge; the spacer has none. Their schematics and symbols, and the schematic of delay_line, are written by cells/generate.tcl from the same sizes. doc/sizing.md gives the sizes, the order of the cells in the line and the study that chose them.
 
 | Cell | Stages | Area |
 |---|---|---|
@@ -13,12 +13,13 @@ The cells of the delay line (b1, b2, b4, b8, b16, unary, and delay_stage, the 8 
 | b8 | 2 | 91.6 µm² |
 | b16 | 2 | 100.0 µm² |
 | unary | 4 | 190.4 µm² |
+| spacer | 2, unloaded | 47.8 µm² |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All seven cells pass DRC, LVS and extraction there, and so does delay_line (below).
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All eight cells pass DRC, LVS and extraction there, and so does delay_line (below).
 
 ## Delay line layout
 
-`diglap::delay_line` in layout/cells.tcl draws the line from the same sizes. Each cell of the line keeps its own core, the stages of one cell type side by side with their links and controls but no rings (`diglap::cell_core`). A row generator (`diglap::cell_row`) places the cores of several cells side by side inside one substrate ring and one n-well ring, links each core's output to the next core's input on Metal1 in the band between the rings, and lays a Metal3 strap over both ring sides, joined to each by a via stack over every capacitor, where no Metal2 comes near the ring. The delay cells b1 to unary are the same generator with one core and no straps.
+`diglap::delay_line` in layout/cells.tcl draws the line from the same sizes. Each cell of the line keeps its own core, the stages of one cell type side by side with their links and controls but no rings (`diglap::cell_core`). A row generator (`diglap::cell_row`) places the cores of several cells side by side inside one substrate ring and one n-well ring, links each core's output to the next core's input on Metal1 in the band between the rings, and lays a Metal3 strap over both ring sides, joined to each by a via stack over every capacitor, where no Metal2 comes near the ring. The delay cells b1 to unary and the spacer are the same generator with one core and no straps.
 
 The line has two rows, split after b8 (layout/sizes.tcl): u1 b2 u3 b4 u5 b8 in the first, 92.5 µm of cores, and u7 b16 b1 u2 sp1 u4 sp2 u6 sp3 in the second, 112.8 µm. The second row is turned by 180° above the first, so its n-well ring meets the first's in the middle on vdd, its controls leave at the top edge as the first row's leave at the bottom, and the first row's output turns up to the second row's input at the right end on Metal2, beyond every control line. Both rows end at the right, where the turn is short; in and out are on Metal2 at the left edge. The ports and the stage behind every control are in doc/delay_line.md, which cells/stage_table.tcl writes from the sizes and which refuses an order that puts two unary cells next to each other in thermometer order an even number of inversions apart.
 

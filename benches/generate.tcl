@@ -11,11 +11,18 @@ namespace eval diglap {}
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout sizes.tcl]
 
-# Time step from the convergence run (doc/sizing.md), and a stop time 160 ps
-# after the last output edge of the slowest state, the extracted line all on
-# at ss_hot (doc/notes.md)
+# Time step from the convergence run (doc/sizing.md). The off state, which
+# runs first, stops at 2.8 ns, after the last output edge of the slowest
+# state, the extracted line all on at ss_hot, at about 2.7 ns (doc/notes.md).
+# Every later state stops when the off state's master edge (after the
+# input's falling crossing at 370 ps) plus 30% of its delay and 100 ps have
+# passed: all on, the line's delay is 1.23 to 1.24 times the all-off delay
+# at every corner, so each state's second output edge comes before that. A
+# state that outlasts it fails the post script on its count of output edges.
 set step 2p
 set stop 2.8n
+set stretch 0.3
+set margin 1e-10
 
 set carry_codes {15 31 63 64 95 96 127 128 159 160 191 192 223 224}
 set binary {b1 b2 b4 b8 b16}
@@ -81,7 +88,7 @@ proc stand_in {x} {
 }
 
 proc bench {name title} {
-    global states step stop label_count
+    global states step stop stretch margin label_count
     set label_count 0
     set lines [header $title]
 
@@ -137,13 +144,19 @@ proc bench {name title} {
         }
         lappend control "compose set_$instance values $row"
     }
-    lappend control "let k = 0" "foreach file [lmap state $states($name) {string cat $state .txt}]"
+    lappend control "let half = on / 2" "set stop_time = $stop" "let k = 0" \
+        "foreach file [lmap state $states($name) {string cat $state .txt}]"
     foreach instance $loaded {
         lappend control "  let level = on * set_$instance\[k\]" "  alter vctl_$instance = \$&level"
     }
-    lappend control "  tran $step $stop" \
+    lappend control "  tran $step \$stop_time" \
         "  wrdata \$file v(vdd) v(lo2_p) v(lo2_n) v(out)" \
         "  echo wrote \$file" \
+        "  if k = 0" \
+        "    meas tran off_master when v(out)=\$&half rise=1" \
+        "    let next_stop = off_master + $stretch * (off_master - 3.7e-10) + $margin" \
+        "    set stop_time = \$&next_stop" \
+        "  end" \
         "  destroy all" "  let k = k + 1" "end" "rusage time" ".endc"
     set text [string map {\" \\\" \{ \\\{ \} \\\}} [join $control \n]]
     lappend lines "C {code_shown.sym} -500 900 0 0 {name=control only_toplevel=false value=\"$text\"}"

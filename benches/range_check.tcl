@@ -9,8 +9,9 @@
 # range, the simulated one and their difference in LSB of the simulated
 # range (range / 255), and fails when the difference is larger than the
 # tolerance, 0.5 LSB unless given. At tt on the extracted line the two
-# differ by 0.18 LSB, while the range of the other edge lies 1.267 LSB from
-# the sum and a halved or doubled range hundreds of LSB, so the tolerance
+# differ by 0.10 LSB (0.18 LSB before the fourth spacer), while in that
+# earlier run the range of the other edge lay 1.267 LSB from the sum and a
+# halved or doubled range lies hundreds of LSB away, so the tolerance
 # catches an edge taken for the other and a factor of 2 (doc/notes.md).
 
 set cells {b1 b2 b4 b8 b16 u1 u2 u3 u4 u5 u6 u7}

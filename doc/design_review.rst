@@ -21,12 +21,12 @@ This table follows each finding of the design review of the phase shifter plan (
      - Single-stage cells lengthen one half period each, so the duty cycle drifts until the output stops at 2 GHz, ss, -40 °C.
      - high
      - Multi-stage cells have an even number of equal stages; only b1 has one (doc/sizing.md).
-     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the extracted line at nine corners and 30 samples; the extracted line all on at 2LO 4 GHz, ss_cold, in the bench line_4g (``phase_shifter:spec:dnl_min``, ``phase_shifter:spec:line_duty``).
+     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the extracted line at nine corners and 30 samples; the extracted line all on at 2LO 4 GHz, ss_cold, in the bench line_4g (``phase_shifter:spec:line_duty``).
    * - 3
      - Increments of neighbouring cells do not add; a loaded cell slows the next one.
      - high
-     - Cell order chosen in the sizing study from the measured interaction of every pair of neighbours, with unloaded spacers where the master edge leaves cells on its slow direction (doc/sizing.md). code_sweep fails when summed and simulated code 255 differ by more than 1 LSB.
-     - Transistor-level carry codes in code_sweep on the extracted line at nine corners, which issue 9's code sweep closes (``release2:bench:major_carry``), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
+     - Cell order chosen in the sizing study from the measured interaction of every pair of neighbours, with unloaded spacers where the master edge leaves cells on its slow direction, and a fourth spacer between u7 and b16 for ff_hot on the extracted line (doc/sizing.md). code_sweep fails when summed and simulated code 255 differ by more than 1 LSB.
+     - Transistor-level carry codes in code_sweep on the extracted line at nine corners and 30 samples, where dnl_min holds at every corner and the summed code 255 lies within 0.86 LSB of the simulated one (doc/notes.md), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
    * - 4
      - Rows named a cell that the bench did not hold, and edges paired across a wrapped period gave a negative range.
      - high
@@ -71,7 +71,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - The 37-stage line loses the clock at 2LO 4 GHz, all on, ss, -40 °C, as the duty error grows along the chain.
      - high
      - The sizing study gates on the whole line with a duty error that shrinks from stage to stage. No point studied meets it: the chosen line passes the clock at all nine corners but the duty error grows along it (doc/sizing.md).
-     - 4 GHz all-on runs of the schematic line with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``); the bench line_4g on the extracted line at ss_cold, where the clock passes but the error grows from 5.9 ps to 44.4 ps at the output (doc/notes.md, ``phase_shifter:spec:line_duty``).
+     - 4 GHz all-on runs of the schematic line with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``); the bench line_4g on the extracted line at ss_cold, where the clock passes but the error grows from 5.9 ps to 26.5 ps at the output (doc/notes.md, ``phase_shifter:spec:line_duty``).
    * - 13
      - The CI budget still did not hold: states waited for the control slew and the time step was too fine.
      - high
@@ -86,7 +86,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - DNL on the average of both edges hides the master-clock edge, whose step σ is √2 larger.
      - medium
      - Delay, range, LSB and DNL on the master-clock edge, taken as the rising edge of the line output, with the average printed beside it. The binary loads are sized on the master edge; b1 adds 1.00 LSB there and 1.29 LSB on the other edge.
-     - code_sweep printing both (``phase_shifter:spec:dnl_min``).
+     - code_sweep printing both; dnl_min holds on the master edge at nine corners after extraction (doc/notes.md).
    * - 16
      - The line's duty error depends on the code, so after a code step lo_qp stays off until the corrector settles.
      - medium

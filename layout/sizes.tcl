@@ -24,14 +24,14 @@ set diglap::spacer {stages 2 wn 2.0 ratio 2.05 l 0.13 fingers 2}
 set diglap::line_cells {delay_stage b1 b2 b4 b8 b16 unary}
 set diglap::line_instances {
     u1 unary u2 unary u3 unary u4 unary u5 unary u6 unary u7 unary
-    b1 b1 b2 b2 b4 b4 b8 b8 b16 b16 sp1 spacer sp2 spacer sp3 spacer
+    b1 b1 b2 b2 b4 b4 b8 b8 b16 b16 sp1 spacer sp2 spacer sp3 spacer sp4 spacer
 }
-set diglap::line_order {u1 b2 u3 b4 u5 b8 u7 b16 b1 u2 sp1 u4 sp2 u6 sp3}
+set diglap::line_order {u1 b2 u3 b4 u5 b8 u7 sp4 b16 b1 u2 sp1 u4 sp2 u6 sp3}
 
 # The line in two stacked rows, whose controls leave at the bottom and the
 # top edge (layout/cells.tcl, delay_line). The split after b8 keeps the
 # wider row narrowest: 92.5 and 112.8 um of cores.
 set diglap::line_rows {
     {u1 b2 u3 b4 u5 b8}
-    {u7 b16 b1 u2 sp1 u4 sp2 u6 sp3}
+    {u7 sp4 b16 b1 u2 sp1 u4 sp2 u6 sp3}
 }

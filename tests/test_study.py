@@ -45,7 +45,7 @@ def project_line():
     stages = line.line_stages(point)
     controlled = [cell for cell, _ in stages if cell != "spacer"]
     print("%d stages, %d with a control" % (len(stages), len(controlled)))
-    return len(stages) == 43 and len(controlled) == 37 and stages[0] == ("u1", "unary") and stages[-1] == ("spacer", "bare")
+    return len(stages) == 45 and len(controlled) == 37 and stages[0] == ("u1", "unary") and stages[-1] == ("spacer", "bare")
 
 
 def bad_orders_fail():

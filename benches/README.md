@@ -6,7 +6,7 @@ The benches are xschem testbenches, netlisted into ngspice decks at build time. 
 
 endpoints and code_sweep hold delay_line with its 37 stage controls set from the bench, one source per cell (`Vctl_u1` and so on), and line_4g holds it with every control at vdd. signoff runs them on the line's extracted netlist, and `signoff sim ... --schematic` on its schematic. They are written by benches/generate.tcl from the line order and stage counts in layout/sizes.tcl, so run `make generate` after a change there.
 
-Each state starts from its own DC operating point with its controls already set. lo2_p and lo2_n then give one period of 2LO at 2 GHz with 40 ps edges (rising at 100 ps, falling at 350 ps) and stay quiet, and the transient runs at a 2 ps step to 2.8 ns, 160 ps past the last output edge of the slowest state, the extracted line all on at ss_hot. The line input is driven from lo2_p, and its output drives two inverters of real devices (2 µm and 4 µm at 0.13 µm), which stand in for the divider's clock input until the divider exists. Each state writes its waveforms to `<state>.txt` in the run folder, and the deck ends with the core time of the run (`Total analysis time`).
+Each state starts from its own DC operating point with its controls already set. lo2_p and lo2_n then give one period of 2LO at 2 GHz with 40 ps edges (rising at 100 ps, falling at 350 ps) and stay quiet, and the transient runs at a 2 ps step. The off state, which runs first, stops at 2.8 ns, past the last output edge of the slowest state, the extracted line all on at ss_hot; every later state stops once the off state's master edge plus 30% of its delay and 100 ps have passed, since all on the line's delay is 1.23 to 1.24 times the all-off delay at every corner. The deck prints that edge's time as off_master. The line input is driven from lo2_p, and its output drives two inverters of real devices (2 µm and 4 µm at 0.13 µm), which stand in for the divider's clock input until the divider exists. Each state writes its waveforms to `<state>.txt` in the run folder, and the deck ends with the core time of the run (`Total analysis time`).
 
 | Bench | States | Figures |
 |---|---|---|
@@ -19,7 +19,7 @@ line_4g clocks the line with every stage on at 2LO 4 GHz (a 250 ps period from l
 
 ## Range check and run times
 
-`make range-check` runs benches/range_check.tcl on the post script outputs of endpoints and code_sweep at tt from the last sign-off run. It sums the twelve cell increments of code_sweep and fails when the sum lies more than 0.5 LSB from the endpoints range, which catches a range on the wrong edge (1.267 LSB away at tt) and a factor of 2.
+`make range-check` runs benches/range_check.tcl on the post script outputs of endpoints and code_sweep at tt from the last sign-off run. It sums the twelve cell increments of code_sweep and fails when the sum lies more than 0.5 LSB from the endpoints range, which catches a range on the wrong edge (1.267 LSB away at tt in the run that its test cases come from) and a factor of 2.
 
 `make signoff` runs benches/run_times.tcl after each configuration. It prints the core time of every run (the `Total analysis time` that each deck's `rusage time` leaves in run.log), of the main run and of each fault that simulates a bench, the sum for each bench and for all, and fails when a run's log has no such line.
 

@@ -42,18 +42,18 @@ Stage counts every inverter from `in`, the spacers' unloaded ones too; `code7..5
 | c20 | u7 | unary | 2 of 4 | 8 | code7..5 >= 7 | 20 | top, row 2 |
 | c21 | u7 | unary | 3 of 4 | 8 | code7..5 >= 7 | 21 | top, row 2 |
 | c22 | u7 | unary | 4 of 4 | 8 | code7..5 >= 7 | 22 | top, row 2 |
-| c23 | b16 | b16 | 1 of 2 | 8 | code4 | 23 | top, row 2 |
-| c24 | b16 | b16 | 2 of 2 | 8 | code4 | 24 | top, row 2 |
-| c25 | b1 | b1 | 1 of 1 | 1 | code0 | 25 | top, row 2 |
-| c26 | u2 | unary | 1 of 4 | 8 | code7..5 >= 2 | 26 | top, row 2 |
-| c27 | u2 | unary | 2 of 4 | 8 | code7..5 >= 2 | 27 | top, row 2 |
-| c28 | u2 | unary | 3 of 4 | 8 | code7..5 >= 2 | 28 | top, row 2 |
-| c29 | u2 | unary | 4 of 4 | 8 | code7..5 >= 2 | 29 | top, row 2 |
-| c30 | u4 | unary | 1 of 4 | 8 | code7..5 >= 4 | 32 | top, row 2 |
-| c31 | u4 | unary | 2 of 4 | 8 | code7..5 >= 4 | 33 | top, row 2 |
-| c32 | u4 | unary | 3 of 4 | 8 | code7..5 >= 4 | 34 | top, row 2 |
-| c33 | u4 | unary | 4 of 4 | 8 | code7..5 >= 4 | 35 | top, row 2 |
-| c34 | u6 | unary | 1 of 4 | 8 | code7..5 >= 6 | 38 | top, row 2 |
-| c35 | u6 | unary | 2 of 4 | 8 | code7..5 >= 6 | 39 | top, row 2 |
-| c36 | u6 | unary | 3 of 4 | 8 | code7..5 >= 6 | 40 | top, row 2 |
-| c37 | u6 | unary | 4 of 4 | 8 | code7..5 >= 6 | 41 | top, row 2 |
+| c23 | b16 | b16 | 1 of 2 | 8 | code4 | 25 | top, row 2 |
+| c24 | b16 | b16 | 2 of 2 | 8 | code4 | 26 | top, row 2 |
+| c25 | b1 | b1 | 1 of 1 | 1 | code0 | 27 | top, row 2 |
+| c26 | u2 | unary | 1 of 4 | 8 | code7..5 >= 2 | 28 | top, row 2 |
+| c27 | u2 | unary | 2 of 4 | 8 | code7..5 >= 2 | 29 | top, row 2 |
+| c28 | u2 | unary | 3 of 4 | 8 | code7..5 >= 2 | 30 | top, row 2 |
+| c29 | u2 | unary | 4 of 4 | 8 | code7..5 >= 2 | 31 | top, row 2 |
+| c30 | u4 | unary | 1 of 4 | 8 | code7..5 >= 4 | 34 | top, row 2 |
+| c31 | u4 | unary | 2 of 4 | 8 | code7..5 >= 4 | 35 | top, row 2 |
+| c32 | u4 | unary | 3 of 4 | 8 | code7..5 >= 4 | 36 | top, row 2 |
+| c33 | u4 | unary | 4 of 4 | 8 | code7..5 >= 4 | 37 | top, row 2 |
+| c34 | u6 | unary | 1 of 4 | 8 | code7..5 >= 6 | 40 | top, row 2 |
+| c35 | u6 | unary | 2 of 4 | 8 | code7..5 >= 6 | 41 | top, row 2 |
+| c36 | u6 | unary | 3 of 4 | 8 | code7..5 >= 6 | 42 | top, row 2 |
+| c37 | u6 | unary | 4 of 4 | 8 | code7..5 >= 6 | 43 | top, row 2 |

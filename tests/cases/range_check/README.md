@@ -1,6 +1,6 @@
 # Cases of benches/range_check.tcl
 
-endpoints_tt.txt and code_sweep_tt.txt are the post script outputs of endpoints and code_sweep at tt on the extracted line, from a sign-off run of this project (capacitance-only extraction of delay_line). The summed increments are 336.884 ps against a range of 337.126 ps, -0.183 LSB apart.
+endpoints_tt.txt and code_sweep_tt.txt are the post script outputs of endpoints and code_sweep at tt on the extracted line with three spacers, from a sign-off run of this project (capacitance-only extraction of delay_line). The summed increments are 336.884 ps against a range of 337.126 ps, -0.183 LSB apart.
 
 The other endpoints files change only tuning_range_ps:
 

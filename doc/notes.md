@@ -133,7 +133,7 @@ Every deck ends with `rusage time`, and `make signoff` prints the core time of e
 | line_4g | ss_cold | 47 s | 0.8 | not in the table |
 | all benches and faults | 58 | | 190.0 | 190 core-minutes for all simulation, 327 in the table's sum |
 
-The whole run took 1575 s of wall time, 1503 s of it in the spec benches. endpoints with its fault stays within its 9 core-minutes. code_sweep takes 1.26 times its budget, and its runs cost 4.65 core-minutes against the table's 3: 8 runs at once each take longer than one alone (code_sweep at tt took 263 s alone and 284 s in the full run). lsb_switch_open adds no simulation, since LVS catches it (signoff/pending says why). The sum of all simulation meets the 190-minute target with nothing to spare.
+The whole run took 1575 s of wall time, 1503 s of it in the spec benches. endpoints with its fault stays within its 9 core-minutes. code_sweep takes 1.26 times its budget, and its runs cost 4.65 core-minutes against the table's 3: 8 runs at once each take longer than one alone (code_sweep at tt took 263 s alone and 284 s in the full run). lsb_switch_open adds no simulation, since LVS catches it (signoff/pending says why). The sum of all simulation meets the 190-minute target with nothing to spare in this run, but not in the CI run of the same line (the commit that brought the fourth spacer): there every run took about 1.3 times as long (code_sweep at tt 378 s against 284 s), code_sweep took 251.5 core-minutes and all simulation 262.5, in 2228 s of wall time for the whole sign-off and 2469 s for the whole .ci/run. The core time of a run on this machine moves by that much from one run to the next, so the target is not met with any margin, and the per-run figure of the table is missed in both.
 
 The stop time of each state after the first is what brought code_sweep from 224.9 core-minutes (every state to 2.8 ns, in the CI run that brought the layout) to 181.5. The corners, states and samples are those of the architecture.
 

@@ -18,7 +18,7 @@ XSCHEM_BENCH := $(XSCHEM) --tcl '$(XSCHEM_PATH); set top_is_subckt 0; set undo_t
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
 DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary spacer
-LINE_CELLS := delay_line
+LINE_CELLS := delay_line delay_line_loaded
 TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
 	tap_strap_test matched_pair_test dummy_row_test
 CELLS := $(DELAY_CELLS) $(LINE_CELLS) $(TEST_CELLS)
@@ -32,7 +32,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 SYMBOLS := $(wildcard cells/*.sym)
 
-.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate
+.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate line-4g-mc
 
 all: build signoff
 
@@ -94,6 +94,12 @@ signoff: build
 range-check:
 	tclsh benches/range_check.tcl build/signoff/phase_shifter/spec/endpoints/tt/post.log \
 		build/signoff/phase_shifter/spec/code_sweep/tt/post.log
+
+# The extracted line at 2LO 4 GHz over 30 mismatch samples at tt at codes 0,
+# 128 and 255, and at the corners, outside CI; its table is in doc/notes.md
+line-4g-mc: layouts netlists
+	signoff extract signoff/phase_shifter.toml delay_line
+	$(PYTHON_EXE) analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice
 
 # Hand analysis: alpha-power fits at the nine corners, and the hand figures of the 8 LSB stage beside its transient
 fit:

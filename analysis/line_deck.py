@@ -4,6 +4,7 @@ import functools
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -98,6 +99,8 @@ def subckts(point):
 
 def netlist(point, corner, mismatch=False):
     """Line between a driving stage and an unloaded end stage, with nodes n0 (input) to nN."""
+    if "extracted" in point:
+        return extracted_netlist(point, corner, mismatch)
     spec = corner_of(corner)
     library, temp = "mos_" + spec.process, spec.temp
     stages = line_stages(point)
@@ -114,6 +117,39 @@ def netlist(point, corner, mismatch=False):
     last = len(stages)
     text.append("xend n%d nend zero vdd 0 stage_bare" % last)
     text.append("xend2 nend nend2 zero vdd 0 stage_bare")
+    for cell in CELLS:
+        text.append("vc_%s c_%s 0 0" % (cell, cell))
+    return text, last
+
+
+def stand_in(node):
+    """The benches' load of real devices: two inverters of 2 um NMOS and 4 um PMOS."""
+    text = []
+    for name, source in (("load1", node), ("load2", "load1")):
+        text.append("xmp%s %s %s vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1" % (name, name, source))
+        text.append("xmn%s %s %s 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1" % (name, name, source))
+    return text
+
+
+def extracted_netlist(point, corner, mismatch=False):
+    """The extracted delay_line between lo2_p (n0) and nN, loaded as on the benches."""
+    spec = corner_of(corner)
+    extracted = point["extracted"]
+    last = len(line_stages(point))
+    text = ["* extracted delay line at %s" % corner,
+            ".lib cornerMOSlv.lib mos_%s%s" % (spec.process, "_mismatch" if mismatch else ""),
+            ".temp %g" % spec.temp, ".param vdd=%g" % spec.vdd,
+            ".include %s" % extracted["path"],
+            "vdd vdd 0 {vdd}",
+            "vlink lo2_p n0 0"]
+
+    # Ports in the order of the subcircuit line
+    nodes = {"in": "n0", "out": "n%d" % last, "vdd": "vdd", "vss": "0"}
+    nodes.update(("c%d" % number, "c_" + instance) for number, instance in enumerate(extracted["controls"], 1))
+    text.append("xdut %s delay_line" % " ".join(nodes[port] for port in extracted["ports"]))
+    text += stand_in("n%d" % last)
+
+    # One control source per cell instance
     for cell in CELLS:
         text.append("vc_%s c_%s 0 0" % (cell, cell))
     return text, last
@@ -216,6 +252,8 @@ def quiet_deck(point, corner, states, step, mismatch_seeds=None):
 
 def clock4_deck(point, corner, state, step, periods=24, probe_every=4):
     """Running 4 GHz clock: high time at every fourth stage, and the mean supply current."""
+    if "extracted" in point:
+        raise PointError("the extracted line has no stage nodes to probe, only its output")
     text, last = netlist(point, corner)
     text.append(clock("clock4", high=point.get("input_high_ps", 125)))
     stop = 0.1 + periods * 0.25
@@ -241,13 +279,9 @@ def high_time(values, rise, fall):
     return high + 250 if high < 0 else high
 
 
-if __name__ == "__main__":
-    point = json.load(open(sys.argv[1]))
-    print("\n".join(quiet_deck(point, "tt", ["off", "on"], 2e-12)))
-
-
 def duty_deck(point, corner, states, step, seeds=None, periods=24):
-    """Running 4 GHz clock: high time of the line output in steady state for each state and sample."""
+    """Running 4 GHz clock: high time of the line output in steady state for each state and sample,
+    with the rising crossing before it for the period."""
     text, last = netlist(point, corner, mismatch=bool(seeds))
     text.append(clock("clock4", high=point.get("input_high_ps", 125)))
     stop = 0.1 + periods * 0.25
@@ -260,6 +294,7 @@ def duty_deck(point, corner, states, step, seeds=None, periods=24):
             tag = state if seed is None else "%s_s%d" % (state, seed)
             control += alter_lines(state)
             control += ["tran %gp %gn" % (step * 1e12, stop),
+                        "meas tran p_%s when v(n%d)=HALF rise=%d" % (tag, last, pulse - 1),
                         "meas tran r_%s when v(n%d)=HALF rise=%d" % (tag, last, pulse),
                         "meas tran f_%s when v(n%d)=HALF fall=%d" % (tag, last, pulse),
                         "destroy all"]
@@ -298,7 +333,6 @@ def spread(values):
 
 def point_from_sizes(path):
     """The line of layout/sizes.tcl as a study point."""
-    import re
     import sizes
     cells = sizes.read_sizes(path)
     inverters = {(c.wn, c.ratio, c.l, c.fingers) for name, c in cells.items() if name in BINARY + ["unary"]}
@@ -315,7 +349,97 @@ def point_from_sizes(path):
             "order": order, "cells": table}
 
 
-def load_point(path):
+def sizes_list(text, name, path):
+    match = re.search(r"set\s+diglap::%s\s*\{([^}]*)\}" % name, text)
+    if match is None:
+        raise PointError("no diglap::%s in %s" % (name, path))
+    return match.group(1).split()
+
+
+def control_map(path):
+    """The cell instance of each stage control c1 to cN, walking the line order past the spacers."""
+    import sizes
+    try:
+        cells = sizes.read_sizes(path)
+    except sizes.AnalysisError as error:
+        raise PointError(str(error))
+    text = open(path).read()
+    order = sizes_list(text, "line_order", path)
+    pairs = sizes_list(text, "line_instances", path)
+    if len(pairs) % 2:
+        raise PointError("diglap::line_instances in %s does not pair instances with cells" % path)
+    instances = dict(zip(pairs[0::2], pairs[1::2]))
+
+    # Each loaded instance takes as many controls as its cell has stages
+    controls = []
+    for instance in order:
+        if instance not in instances:
+            raise PointError("line order instance %s has no cell in diglap::line_instances of %s" % (instance, path))
+        cell = instances[instance]
+        if cell == "spacer":
+            continue
+        if cell not in cells:
+            raise PointError("cell %s of instance %s has no sizes in %s" % (cell, instance, path))
+        controls += [instance] * cells[cell].stages
+
+    # The control sources are named after the study's cells
+    if sorted(set(controls)) != sorted(CELLS):
+        raise PointError("the loaded instances of %s are %s, the study expects %s" % (
+            path, " ".join(sorted(set(controls))), " ".join(CELLS)))
+    return controls
+
+
+def subckt_ports(path, name="delay_line"):
+    """Ports of a subcircuit in the order of its .subckt line, continuation lines included."""
+    if not os.path.isfile(path):
+        raise PointError("extracted netlist %s not found, signoff extract writes it" % path)
+    lines = open(path).read().splitlines()
+    for index, entry in enumerate(lines):
+        words = entry.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise PointError("%s has no .subckt %s line" % (path, name))
+
+
+def extracted_ports(path, controls):
+    """The ports of the extracted delay_line, checked against the line's controls."""
+    ports = subckt_ports(path)
+    expected = ["in", "out", "vdd", "vss"] + ["c%d" % number for number in range(1, len(controls) + 1)]
+    unknown = [port for port in ports if port not in expected]
+    if unknown:
+        raise PointError("%s: .subckt delay_line has port %s, which is not one of in, out, vdd, vss, c1 to c%d" % (
+            path, " ".join(unknown), len(controls)))
+    missing = [port for port in expected if port not in ports]
+    if missing:
+        raise PointError("%s: .subckt delay_line has no port %s, the line has %d stage controls" % (
+            path, " ".join(missing), len(controls)))
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise PointError("%s: .subckt delay_line names port %s twice" % (path, " ".join(repeated)))
+    return ports
+
+
+def load_point(path, extracted=None):
+    """A study point; with `extracted`, the extracted netlist of the line drawn from the sizes file."""
+    if extracted is not None:
+        if not path.endswith(".tcl"):
+            raise PointError("the extracted line takes the sizes file the layout was drawn from, not %s" % path)
+        point = point_from_sizes(path)
+        controls = control_map(path)
+        netlist_path = os.path.abspath(extracted)
+        point["extracted"] = {"path": netlist_path, "controls": controls,
+                              "ports": extracted_ports(netlist_path, controls)}
+        return point
     if path.endswith(".tcl"):
         return point_from_sizes(path)
     return json.load(open(path))
+
+
+if __name__ == "__main__":
+    point = json.load(open(sys.argv[1]))
+    print("\n".join(quiet_deck(point, "tt", ["off", "on"], 2e-12)))

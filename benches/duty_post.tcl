@@ -1,19 +1,22 @@
-# Post script of line_4g: the high time at every cell boundary of the line
-# at 2LO 4 GHz with every stage on
+# Post script of line_4g: pulses and high times along the line
 #
 #   tclsh benches/duty_post.tcl [-dir DIR] [-period 250e-12] [-pulse 24]
 #
 # Reads DIR/line_4g.txt (DIR defaults to $SIGNOFF_DIR), whose columns are
 # time, v(vdd), v(lo2_p), then the cell boundaries in line order and v(out).
-# For each boundary it takes the high time of the given pulse, counted from
-# the first rising crossing of vdd/2, against half the 2LO period. It prints
+# Every pulse of lo2_p from the quiet start must pass each boundary in turn:
+# the k-th crossing at a boundary follows the k-th at the one before it by
+# less than a period, with the same sense throughout, and every crossing
+# more than a period before the end of the run has its successor. A pulse
+# swallowed anywhere fails the run, the first one too. For each boundary it
+# then takes the high time of the given pulse, counted from the first
+# rising crossing of vdd/2, against half the 2LO period, and prints
 # high_time_ps (the output), high_time_<net>_ps, duty_error_first_ps (the
 # first boundary's error), duty_error_max_ps and duty_error_max_boundary
-# (the boundary's place in line order, 1 for the first), and
-# duty_growth_ps, the largest error anywhere after the first boundary less
-# the first boundary's: zero or below when the error shrinks along the line.
-# A run fails when the input or any boundary has fewer pulses than that,
-# which is a lost clock, or when the file is missing or garbled.
+# (the boundary's place in line order, 1 for the first), duty_growth_ps,
+# the largest error anywhere after the first boundary less the first
+# boundary's, and output_pulses, the whole pulses counted at the output.
+# A run fails on a missing or garbled file too.
 
 proc stop {reason} {
     puts stderr "duty_post: $reason"
@@ -120,6 +123,35 @@ proc high_time {name times wave level pulse} {
     stop "clock lost at $name: [expr {$rise eq "" ? $rises : $rises - 1}] whole pulses, fewer than the $pulse measured"
 }
 
+# Check that every crossing of the node before reaches this node: pairs in
+# order, each less than a period later, with one sense, and none missing
+proc follow {before name after end period} {
+    set count [llength $after]
+    if {$count > [llength $before]} {
+        stop "extra crossing at $name: [llength $before] crossings before it, $count at it"
+    }
+    set sense ""
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $before $k] t0 d0
+        lassign [lindex $after $k] t1 d1
+        set delay [expr {$t1 - $t0}]
+        if {$delay <= 0 || $delay >= $period} {
+            stop "pulse lost at $name: crossing [expr {$k + 1}] comes [format %.1f [expr {$delay * 1e12}]] ps after the one before it, not within a period"
+        }
+        set same [expr {$d0 == $d1}]
+        if {$sense eq ""} {
+            set sense $same
+        } elseif {$same != $sense} {
+            stop "pulse lost at $name: crossing [expr {$k + 1}] has the other sense"
+        }
+    }
+    foreach edge [lrange $before $count end] {
+        if {[lindex $edge 0] < $end - $period} {
+            stop "pulse lost at $name: [llength $before] crossings before it, only $count at it"
+        }
+    }
+}
+
 proc figure {name value} {
     return [format "%s = %.4f" $name $value]
 }
@@ -134,7 +166,20 @@ proc main {arguments} {
         stop "v(vdd) is $vdd at the end of the run"
     }
     set half [expr {$options(-period) / 2}]
-    high_time lo2_p $times [set data(v(lo2_p))] [expr {$vdd / 2}] $options(-pulse)
+    set level [expr {$vdd / 2}]
+    set end [lindex $times end]
+    set before [crossings $times [set data(v(lo2_p))] $level]
+    if {[llength $before] == 0} {
+        stop "lo2_p never crosses vdd/2"
+    }
+    foreach name [lrange $names 3 end] {
+        regexp {^v\((?:xdut\.)?(.*)\)$} $name -> net
+        set after [crossings $times [set data($name)] $level]
+        follow $before $net $after $end $options(-period)
+        set before $after
+    }
+    set output_pulses [llength [lsearch -all -index 1 $before 1]]
+    high_time lo2_p $times [set data(v(lo2_p))] $level $options(-pulse)
     set lines {}
     set first ""
     set worst ""
@@ -159,7 +204,8 @@ proc main {arguments} {
         [figure duty_error_first_ps [expr {$first * 1e12}]] \
         [figure duty_error_max_ps [expr {$worst * 1e12}]] \
         "duty_error_max_boundary = $worst_at" \
-        [figure duty_growth_ps [expr {($worst - $first) * 1e12}]]
+        [figure duty_growth_ps [expr {($worst - $first) * 1e12}]] \
+        "output_pulses = $output_pulses"
     puts [join $lines \n]
 }
 

@@ -9,6 +9,8 @@
 # the sum per bench and the sum of all, in seconds and core-minutes. Fails
 # when the folder holds no run, or when a run's log is missing or holds no
 # such line or more than one, so a run that crashed is never counted as free.
+# A run of a command bench, which leaves command.log and no run.log, runs no
+# simulation of its own and counts as none.
 
 proc stop {reason} {
     puts stderr "run_times: $reason"
@@ -43,18 +45,26 @@ proc bench_times {spec label} {
     set count 0
     foreach bench $benches {
         set sum 0.0
+        set simulated 0
         set runs [lsort -dictionary [glob -nocomplain -types d -directory $bench *]]
         if {[llength $runs] == 0} {
             stop "$bench holds no run"
         }
         foreach run $runs {
+            if {![file exists [file join $run run.log]] && [file exists [file join $run command.log]]} {
+                puts [format "time: %s%s %s, a command without a simulation" $label [file tail $bench] [file tail $run]]
+                continue
+            }
             set seconds [run_time [file join $run run.log]]
             puts [format "time: %s%s %s %.1f s" $label [file tail $bench] [file tail $run] $seconds]
             set sum [expr {$sum + $seconds}]
+            incr simulated
         }
-        puts [format "time: %s%s, %d runs, %.1f core-minutes" $label [file tail $bench] [llength $runs] [expr {$sum / 60}]]
+        if {$simulated > 0} {
+            puts [format "time: %s%s, %d runs, %.1f core-minutes" $label [file tail $bench] $simulated [expr {$sum / 60}]]
+        }
         set total [expr {$total + $sum}]
-        incr count [llength $runs]
+        incr count $simulated
     }
     return [list $count $total]
 }

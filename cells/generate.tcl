@@ -43,6 +43,9 @@ foreach key {stages wn ratio l fingers} {
     if {![dict exists $diglap::spacer $key]} {
         error "generate: the spacer has no $key in layout/sizes.tcl"
     }
+    if {![dict exists $diglap::stand_in $key]} {
+        error "generate: the stand-in has no $key in layout/sizes.tcl"
+    }
 }
 
 # Symbol: in and out at the sides, controls along the bottom, supplies on top
@@ -156,38 +159,60 @@ proc spacer_schematic {sizes} {
 write_file [file join $root cells spacer.sch] [spacer_schematic $diglap::spacer]
 write_file [file join $root cells spacer.sym] [symbol {}]
 
-# The line: cells in line order, controls c1 to cN in line order
-set label_count 0
-set lines [list $header "T {delay_line: the cells in line order, one control per stage} -200 -430 0 0 0.4 0.4 {}" \
-    "T {$note} -200 -380 0 0 0.25 0.25 {}"]
-lappend lines "C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}" "C {opin.sym} -200 -200 0 0 {name=p2 lab=out}" \
-    "C {iopin.sym} -200 -160 0 0 {name=p3 lab=vdd}" "C {iopin.sym} -200 -120 0 0 {name=p4 lab=vss}"
-set stage 0
-set line_controls {}
-set x 0
-set count [llength $diglap::line_order]
-for {set i 0} {$i < $count} {incr i} {
-    set instance [lindex $diglap::line_order $i]
-    set cell [dict get $diglap::line_instances $instance]
-    set stages [expr {$cell eq "spacer" ? 0 : [dict get $diglap::sizes($cell) stages]}]
-    set half [expr {max(40, 10 * ($stages + 1))}]
-    set x [expr {$x + $half + 100}]
-    set in [expr {$i == 0 ? "in" : "line$i"}]
-    set out [expr {$i == $count - 1 ? "out" : "line[expr {$i + 1}]"}]
-    lappend lines "C {$cell.sym} $x 0 0 0 {name=x$instance}" \
-        [label [expr {$x - $half - 20}] 0 $in 0] [label [expr {$x + $half + 20}] 0 $out 1] \
-        [label [expr {$x - 20}] -60 vdd 0] [label [expr {$x + 20}] -60 vss 1]
-    for {set k 1} {$k <= $stages} {incr k} {
-        incr stage
-        lappend line_controls c$stage
-        lappend lines [label [expr {$x - $half + 20 * $k}] 60 c$stage 0]
+# The line: cells in line order, controls c1 to cN in line order. The
+# loaded line adds the stand-in of the divider's clock input after out.
+proc line_schematic {name title stand_in} {
+    global header note label_count
+    set label_count 0
+    set lines [list $header "T {$name: $title} -200 -430 0 0 0.4 0.4 {}" \
+        "T {$note} -200 -380 0 0 0.25 0.25 {}"]
+    lappend lines "C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}" "C {opin.sym} -200 -200 0 0 {name=p2 lab=out}" \
+        "C {iopin.sym} -200 -160 0 0 {name=p3 lab=vdd}" "C {iopin.sym} -200 -120 0 0 {name=p4 lab=vss}"
+    set stage 0
+    set controls {}
+    set x 0
+    set count [llength $diglap::line_order]
+    for {set i 0} {$i < $count} {incr i} {
+        set instance [lindex $diglap::line_order $i]
+        set cell [dict get $diglap::line_instances $instance]
+        set stages [expr {$cell eq "spacer" ? 0 : [dict get $diglap::sizes($cell) stages]}]
+        set half [expr {max(40, 10 * ($stages + 1))}]
+        set x [expr {$x + $half + 100}]
+        set in [expr {$i == 0 ? "in" : "line$i"}]
+        set out [expr {$i == $count - 1 ? "out" : "line[expr {$i + 1}]"}]
+        lappend lines "C {$cell.sym} $x 0 0 0 {name=x$instance}" \
+            [label [expr {$x - $half - 20}] 0 $in 0] [label [expr {$x + $half + 20}] 0 $out 1] \
+            [label [expr {$x - 20}] -60 vdd 0] [label [expr {$x + 20}] -60 vss 1]
+        for {set k 1} {$k <= $stages} {incr k} {
+            incr stage
+            lappend controls c$stage
+            lappend lines [label [expr {$x - $half + 20 * $k}] 60 c$stage 0]
+        }
+        set x [expr {$x + $half + 100}]
     }
-    set x [expr {$x + $half + 100}]
+    if {$stand_in ne ""} {
+        dict with stand_in {}
+        set in out
+        for {set k 1} {$k <= $stages} {incr k} {
+            set x [expr {$x + 200}]
+            set node load$k
+            lappend lines [device pmos $x -100 MPload$k [expr {$wn * $ratio}] $l 1] \
+                [label [expr {$x - 20}] -100 $in 0] [label [expr {$x + 20}] -130 vdd 1] \
+                [label [expr {$x + 20}] -100 vdd 1] [label [expr {$x + 20}] -70 $node 1] \
+                [device nmos $x 100 MNload$k $wn $l 1] \
+                [label [expr {$x - 20}] 100 $in 0] [label [expr {$x + 20}] 70 $node 1] \
+                [label [expr {$x + 20}] 100 vss 1] [label [expr {$x + 20}] 130 vss 1]
+            set in $node
+        }
+    }
+    set k 0
+    foreach control $controls {
+        incr k
+        lappend lines "C {ipin.sym} -300 [expr {-200 + 40 * $k}] 0 0 {name=p[expr {$k + 4}] lab=$control}"
+    }
+    write_file [file join $::root cells $name.sch] "[join $lines \n]\n"
+    write_file [file join $::root cells $name.sym] [symbol $controls]
 }
-set k 0
-foreach control $line_controls {
-    incr k
-    lappend lines "C {ipin.sym} -300 [expr {-200 + 40 * $k}] 0 0 {name=p[expr {$k + 4}] lab=$control}"
-}
-write_file [file join $root cells delay_line.sch] "[join $lines \n]\n"
-write_file [file join $root cells delay_line.sym] [symbol $line_controls]
+
+line_schematic delay_line "the cells in line order, one control per stage" ""
+line_schematic delay_line_loaded "the line with the stand-in of the divider's clock input, two inverters of real devices after out" $diglap::stand_in

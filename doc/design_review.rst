@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the phase shifter plan (rows 1 to 16), of the second reading and the review of the reset (rows 17 to 23) and of the review of the control wave, the divider target and the budgets (rows 24 to 28) into this project. The step numbers refer to the order of work of the architecture. Where the test or run is a later step, its row in ``signoff/pending`` is named and stays there until that step lands.
+This table follows each finding of the design review of the phase shifter plan (rows 1 to 16), of the second reading and the review of the reset (rows 17 to 23), of the review of the control wave, the divider target and the budgets (rows 24 to 28) and of the review of the line after extraction, the corrector and the budgets (rows 29 to 35) into this project. The step numbers refer to the order of work of the architecture. Where the test or run is a later step, its row in ``signoff/pending`` is named and stays there until that step lands.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ This table follows each finding of the design review of the phase shifter plan (
      - Single-stage cells lengthen one half period each, so the duty cycle drifts until the output stops at 2 GHz, ss, -40 °C.
      - high
      - Multi-stage cells have an even number of equal stages; only b1 has one (doc/sizing.md).
-     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the extracted line at nine corners and 30 samples; the extracted line all on at 2LO 4 GHz, ss_cold, in the bench line_4g (``phase_shifter:spec:line_duty``).
+     - Every state of code_sweep at every corner fails outside a 40 to 60% duty cycle (benches/delay_post.tcl, tests post-29 to 34); runs on the extracted line at nine corners and 30 samples; delay_line_loaded all on at 2LO 4 GHz, ss_cold, extracted with wire resistance, in the bench line_4g (``phase_shifter:spec:line_duty``).
    * - 3
      - Increments of neighbouring cells do not add; a loaded cell slows the next one.
      - high
-     - Cell order chosen in the sizing study from the measured interaction of every pair of neighbours, with unloaded spacers where the master edge leaves cells on its slow direction, and a fourth spacer between u7 and b16 for ff_hot on the extracted line (doc/sizing.md). code_sweep fails when summed and simulated code 255 differ by more than 1 LSB.
-     - Transistor-level carry codes in code_sweep on the extracted line at nine corners and 30 samples, where dnl_min holds at every corner and the summed code 255 lies within 0.86 LSB of the simulated one (doc/notes.md), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
+     - Cell order chosen in the sizing study from the measured interaction of every pair of neighbours, with unloaded spacers where the master edge leaves cells on its slow direction, and a fourth spacer between u7 and b16 and a fifth between u5 and b8 for ff_hot on the extracted line (doc/sizing.md). code_sweep fails when summed and simulated code 255 differ by more than 1 LSB.
+     - Transistor-level carry codes in code_sweep on the extracted line at nine corners and 30 samples, where dnl_min holds at every corner and the summed code 255 lies within 0.92 LSB of the simulated one (doc/notes.md), and ``make full-sweep``, step 6 (``release2:run:full_sweep``).
    * - 4
      - Rows named a cell that the bench did not hold, and edges paired across a wrapped period gave a negative range.
      - high
@@ -71,7 +71,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - The 37-stage line loses the clock at 2LO 4 GHz, all on, ss, -40 °C, as the duty error grows along the chain.
      - high
      - The sizing study gates on the whole line with a duty error that shrinks from stage to stage. No point studied meets it: the chosen line passes the clock at all nine corners but the duty error grows along it (doc/sizing.md).
-     - 4 GHz all-on runs of the schematic line with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``); the bench line_4g on the extracted line at ss_cold, where the clock passes but the error grows from 5.9 ps to 26.5 ps at the output (doc/notes.md, ``phase_shifter:spec:line_duty``).
+     - 4 GHz all-on runs of the schematic line with the high time at every fourth stage at nine corners, and with a 5 ps input error (``release2:study:sizing``); the bench line_4g on the line extracted with wire resistance at ss_cold, where the first pulse after the quiet start is swallowed and the later pulses pass with an error that grows along the line (doc/notes.md, ``phase_shifter:spec:line_duty``).
    * - 13
      - The CI budget still did not hold: states waited for the control slew and the time step was too fine.
      - high
@@ -141,14 +141,49 @@ This table follows each finding of the design review of the phase shifter plan (
      - The 75 ps divider target left 31 ps for squeeze and duty error together, and for up to 2 µs after rst the line's whole duty error reaches the divider.
      - high
      - Shortest half period budgeted at about 92 ps; the divider must toggle at 75 ps at every corner; the code stays still for 2 µs after rst.
-     - divider_toggle against the code_step bench's shortest half period, steps 4 and 5. The line's own part: the line_4g bench on the extracted delay_line at ss_cold (row ``line_duty``), whose duty error at the output is far larger than the budget assumed (doc/notes.md), so ``phase_shifter:spec:line_duty`` stands open.
+     - divider_toggle against the code_step bench's shortest half period, steps 4 and 5. The line's own part: the line_4g bench on delay_line_loaded extracted with wire resistance at ss_cold (row ``line_duty``), where the first pulse after the quiet start is swallowed (doc/notes.md), so ``phase_shifter:spec:line_duty`` stands open, and ``make line-4g-mc`` for the line's duty error over 30 samples.
    * - 27
      - Per-stage control chains in every netlist that holds the line would have made code_sweep take about 490 core-minutes.
      - high
      - line_control is a cell of its own that the static benches leave out; every bench prints its core time; the sum of all simulation is held to 190 core-minutes.
-     - endpoints, code_sweep and line_4g hold delay_line alone. ``make signoff`` prints the core time of every run and bench with benches/run_times.tcl (tests/test_checks.sh times-1 to 5), and doc/notes.md sums them against the budget.
+     - endpoints and code_sweep hold delay_line alone and line_4g delay_line_loaded, with no control logic. ``make signoff`` prints the core time of every run and bench with benches/run_times.tcl (tests/test_checks.sh times-1 to 9), and doc/notes.md sums them against the budget.
    * - 28
      - The output path after the divider is outside the corrector's loop, and two output paths gave an I-to-Q skew of σ = 1.84 ps.
      - medium
      - The XOR senses lo_ip and lo_qp at the outputs with dummy sense loads, and all terms together are held to σ ≤ 0.8°.
      - A 30-sample run of the output paths, then the quadrature rows in CI and ``make mc300``, step 5 and 6 (``phase_shifter:spec:iq_phase_error_mismatch``, ``release2:run:monte_carlo_300``).
+   * - 29
+     - The slow corrector leaves the line's duty error at the divider after a code step and at start-up: with the stage wiring at 30%, the duty error changed by σ 11.7 ps from code 0 to 255 over 30 samples, and a half period at the divider could fall to about 53 ps against a divider built for 75 ps.
+     - high
+     - The I-to-Q spacing at the divider must not follow the line's duty cycle; a corrector study compares a falling edge made from the rising one by a delay locked to half the 2LO period with the falling-edge loop alone.
+     - The corrector study, step 5 (``release2:study:sizing`` holds the line's share). Its input from the line is ``make line-4g-mc`` on the redrawn line: the duty error changes by σ 9.6 ps from code 0 to 255 over the 28 samples that keep the clock, 33.7 ps at 3.5 σ (doc/notes.md).
+   * - 30
+     - Less wiring speeds the edges that hid the pair interaction at ff_hot, so the code 255 check there could pass 1 LSB, leave ff_hot without a DNL and fail the met row dnl_min.
+     - high
+     - The pair interaction was measured again on the redrawn line at ff_hot and a fifth spacer, sp5, put between u5 and b8.
+     - code_sweep's code 255 check at ff_hot in every CI run: 0.916 LSB with sp5, 1.25 LSB without it (doc/sizing.md, Cell order and interaction), and dnl_min holds at all nine corners (doc/notes.md).
+   * - 31
+     - The CI budget held only on a quiet machine; a CI run was 1.3 times slower than a local one.
+     - high
+     - Every bench is budgeted on a quiet machine within 294 core-minutes in all, and a fault points at the cheapest row that catches it.
+     - The run-time report of every CI run (benches/run_times.tcl, tests times-1 to 9), summed against the architecture's table in doc/notes.md (Run time against the budget).
+   * - 32
+     - The reset bench's 13 starts at three corners and their repeat under its fault cost about 39 core-minutes against 25.
+     - medium
+     - The reset bench and its fault are held to 18 core-minutes in CI, and ``make reset-corners`` runs every start at nine corners.
+     - The reset bench, step 5 (``phase_shifter:spec:reset_phase``, ``release2:fault:gate_latch_wrong_level``).
+   * - 33
+     - Setting every carry 0.5 to 0.9 LSB long cannot be done with the binary loads, since the unary cells before b1 add about 0.9 LSB more than those after it and the binary loads move all seven carries together.
+     - medium
+     - The binary loads are calibrated on the extracted line with the carries into u2, u4 and u6 about 0.7 LSB long and the other four about 1.7 LSB long, codes 8 and 16 long too; all seven unary cells keep one capacitor size (doc/sizing.md, Binary loads after extraction).
+     - code_sweep over 30 samples in CI, where dnl_min_mismatch now holds, the least sample at -0.377 LSB (doc/notes.md), and ``make mc300``, step 6 (``release2:run:monte_carlo_300``).
+   * - 34
+     - The extracted line carried 6.7 fF of wiring on each stage output, drew 6.17 mA at 2LO 4 GHz and lost the clock in 25 of 30 samples at code 255.
+     - high
+     - The stages are redrawn with their drains joined by one short bar across the band, the input on a Metal3 track, contacts on half of each finger and one gate contact, and the line is one row; an own row holds the wiring to 2.5 fF.
+     - The row stage_wiring on the netlist that signoff simulates (benches/stage_wiring.tcl, tests wiring-1 to 16): 2.58 fF at most and 2.35 fF on average (``phase_shifter:spec:stage_wiring``); line_4g's line_current_ma at tt (stretch row line_current, 5.0 mA); and ``make line-4g-mc``, which loses the clock in 2 of 30 samples at code 255 (doc/notes.md).
+   * - 35
+     - From a quiet start at 2LO 4 GHz and ss_cold the extracted line swallowed pulses, and with wire resistance it lost the clock, while the sign-off ran line_4g on the capacitance-only line and read only one late pulse.
+     - high
+     - line_4g holds delay_line_loaded, the line with its stand-in inverters, extracted with wire resistance, and its post script follows every pulse from the first through each cell boundary and fails on any one missing.
+     - line_4g at ss_cold and tt in CI (benches/duty_post.tcl, tests duty-11 to 15), where the first pulse after the quiet start is still swallowed at ss_cold (``phase_shifter:spec:line_duty``); the reset bench, step 5 (``phase_shifter:spec:reset_phase``).

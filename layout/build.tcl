@@ -11,7 +11,7 @@ if {[catch {
     source $here/instances.tcl
     foreach cell $env(DIGLAP_CELLS) {
         puts "layout: building $cell"
-        if {$cell eq "delay_line"} {
+        if {$cell in {delay_line delay_line_loaded}} {
             set sizes [array get diglap::sizes]
             lappend sizes spacer $diglap::spacer
             set rows {}
@@ -21,7 +21,8 @@ if {[catch {
             if {[concat {*}$diglap::line_rows] ne $diglap::line_order} {
                 error "the rows of sizes.tcl, [concat {*}$diglap::line_rows], are not the line order $diglap::line_order"
             }
-            set line [diglap::delay_line $cell -rows $rows -sizes $sizes]
+            set tail [expr {$cell eq "delay_line_loaded" ? [list -tail $diglap::stand_in] : {}}]
+            set line [diglap::delay_line $cell -rows $rows -sizes $sizes {*}$tail]
             puts "layout: delay_line [dict get $line controls] controls in [dict get $line rows] rows"
         } elseif {[info exists diglap::sizes($cell)] || $cell eq "spacer"} {
             set arguments {}

@@ -30,7 +30,7 @@ proc diglap::stage_frame {sizes_list ring} {
     set band_bottom [expr {2 * $r + $nrow}]
     return [dict create ring $r nrow $nrow prow $prow band $band \
         gap [expr {2 * $r + $band}] band_bottom $band_bottom \
-        link_y [expr {$band_bottom + 66}] \
+        link_y [expr {$r + $nrow - [u $diglap::frame(edge_margin)] - [u $diglap::frame(gate_reach)] + [u $diglap::frame(gate_pad)]}] \
         height [expr {4 * $r + $nrow + $band + $prow}]]
 }
 
@@ -86,6 +86,7 @@ proc diglap::cell_core {name parts f} {
     set inv [diglap::inverter ${name}_inv {*}$inverter]
     set stage_in [dict get $inv in]
     set stage_out [lindex [dict get $inv out] 0]
+    set link_from $stage_out
     set control ""
     set cap_x ""
     set pitch [dict get $inv width]
@@ -97,12 +98,12 @@ proc diglap::cell_core {name parts f} {
     if {$load ne ""} {
         set load_x $pitch
         place ${name}_load $load_x 0
-        set top_y [dict get $ld top_y]
-        rect m2 [expr {$stage_out - 20}] [expr {$top_y - 24}] \
-            [expr {$load_x + 40}] [expr {$top_y + 24}]
         set pitch [expr {$load_x + [dict get $ld width]}]
         set control [expr {$load_x + [dict get $ld control]}]
         set cap_x [expr {$load_x + [dict get $ld cap_x]}]
+        set link_from $cap_x
+        set y [dict get $inv gate_y]
+        rect m2 [expr {$stage_out - 20}] [expr {$y - 21}] [expr {$cap_x + 20}] [expr {$y + 21}]
     }
     abutment $pitch [dict get $inv height]
 
@@ -120,11 +121,7 @@ proc diglap::cell_core {name parts f} {
             lappend caps [expr {$offset + $cap_x}]
         }
         if {$k + 1 < $stages} {
-            set out_x [expr {$offset + $stage_out}]
-            set next_in [expr {$offset + $pitch + $stage_in}]
-            via1 $out_x $link_y h
-            via1 $next_in $link_y h
-            rect m1 $out_x [expr {$link_y - 22}] $next_in [expr {$link_y + 22}]
+            link [expr {$offset + $link_from}] [expr {$offset + $pitch + $stage_in}] $link_y
         }
     }
     # A chain of inverters keeps only half the diffusion spacing at its right
@@ -132,8 +129,22 @@ proc diglap::cell_core {name parts f} {
     set width [expr {$stages * $pitch}]
     set tail [expr {$load eq "" ? [u 0.35] : 0}]
     abutment $width [dict get $inv height]
+    set last [expr {($stages - 1) * $pitch}]
     return [dict create width $width tail $tail stages $stages pitch $pitch in $stage_in \
-        out [expr {($stages - 1) * $pitch + $stage_out}] controls $controls caps $caps]
+        out [expr {$last + $stage_out}] link_from [expr {$last + $link_from}] controls $controls caps $caps]
+}
+
+# Link a stage's drain bar on metal2 at x1 to the next stage's input track
+# on metal3 at x2, on metal3 at the height y of the NMOS gates, where it also
+# passes over the capacitor's top contact. Metal3 crosses the controls and
+# plates on metal2.
+proc diglap::link {x1 x2 y} {
+    set half [expr {[u $diglap::rule(via2)] / 2}]
+    set side [expr {$half + [u $diglap::rule(via2_side)]}]
+    set end [expr {$half + [u $diglap::rule(via2_end)]}]
+    rect m2 [expr {$x1 - $side}] [expr {$y - $end}] [expr {$x1 + $side}] [expr {$y + $end}]
+    rect via2 [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x1 + $half}] [expr {$y + $half}]
+    rect m3 [expr {min($x1, $x2) - $end}] [expr {$y - $side}] [expr {max($x1, $x2) + $end}] [expr {$y + $side}]
 }
 
 # Paint a Via2 centred at x y on a metal2 pad, with the metal3 end caps along x
@@ -169,6 +180,7 @@ proc diglap::cell_row {name cores f kit straps} {
     set controls {}
     set caps {}
     set previous_out ""
+    set outs {}
     foreach {core c} $cores {
         place $core $x $r
         foreach control [dict get $c controls] {
@@ -179,13 +191,13 @@ proc diglap::cell_row {name cores f kit straps} {
         }
         set core_in [expr {$x + [dict get $c in]}]
         if {$previous_out ne ""} {
-            via1 $previous_out $link_y h
-            via1 $core_in $link_y h
-            rect m1 $previous_out [expr {$link_y - 22}] $core_in [expr {$link_y + 22}]
+            link $previous_link $core_in $link_y
         } else {
             set in_x $core_in
         }
         set previous_out [expr {$x + [dict get $c out]}]
+        set previous_link [expr {$x + [dict get $c link_from]}]
+        lappend outs $previous_out
         incr x [dict get $c width]
     }
     set width [expr {$inner + 2 * $r}]
@@ -199,7 +211,7 @@ proc diglap::cell_row {name cores f kit straps} {
         }
     }
     abutment $width $height
-    return [dict create width $width height $height in $in_x out $previous_out \
+    return [dict create width $width height $height in $in_x out $previous_out outs $outs link_from $previous_link \
         controls $controls link_y $link_y band_y [expr {[dict get $f band_bottom] + [dict get $f band] / 2}]]
 }
 
@@ -237,10 +249,10 @@ proc diglap::delay_cell {name args} {
         pin ctrl[incr k] m2 [expr {$x - 20}] 0 [expr {$x + 20}] 40
     }
     set band_y [dict get $row band_y]
-    foreach pin_name {in out} {
+    foreach pin_name {in out} layer {m3 m2} half {21 20} {
         set x [dict get $row $pin_name]
-        rect m2 [expr {$x - 20}] [expr {$band_y - 20}] [expr {$x + 20}] [expr {$band_y + 20}]
-        pin $pin_name m2 [expr {$x - 20}] [expr {$band_y - 20}] [expr {$x + 20}] [expr {$band_y + 20}]
+        rect $layer [expr {$x - $half}] [expr {$band_y - $half}] [expr {$x + $half}] [expr {$band_y + $half}]
+        pin $pin_name $layer [expr {$x - $half}] [expr {$band_y - $half}] [expr {$x + $half}] [expr {$band_y + $half}]
     }
     set width [dict get $row width]
     set height [dict get $row height]
@@ -263,7 +275,7 @@ proc diglap::delay_cell {name args} {
 # round the right end.
 proc diglap::delay_line {name args} {
     set proc_name "delay_line $name"
-    set a [parse $proc_name $args {rows sizes} [list kit [tech name] ring $diglap::frame(ring)]]
+    set a [parse $proc_name $args {rows sizes} [list kit [tech name] ring $diglap::frame(ring) tail ""]]
     dict with a {}
     check_kit $proc_name $kit
     check_grid $proc_name ring $ring
@@ -290,8 +302,21 @@ proc diglap::delay_line {name args} {
         }
         lappend sizes_list [dict get $sizes $type]
     }
+    # An optional tail of unloaded inverters after the line's output, such as
+    # the stand-in for the divider's clock input, ends the last row
+    if {$tail ne ""} {
+        if {[llength $tail] % 2 != 0} {
+            fail "$proc_name: -tail must be name value pairs of an unloaded stage chain"
+        }
+        foreach key {cap_w cap_l switch_w tie_w} {
+            if {[dict exists $tail $key]} {
+                fail "$proc_name: -tail takes unloaded stages only, not -$key"
+            }
+        }
+        lappend sizes_list $tail
+    }
     foreach cell [list $name ${name}_row1 ${name}_row2 ${name}_row1_sub ${name}_row1_well \
-            ${name}_row2_sub ${name}_row2_well] {
+            ${name}_row2_sub ${name}_row2_well ${name}_tail] {
         check_new $proc_name $cell
     }
 
@@ -301,6 +326,9 @@ proc diglap::delay_line {name args} {
     foreach type $types {
         dict set parts $type [core_args "$proc_name: cell $type" ${name}_$type \
             [dict merge [dict get $sizes $type] [list kit $kit]] $f]
+    }
+    if {$tail ne ""} {
+        set tail_parts [core_args "$proc_name: tail" ${name}_tail [dict merge $tail [list kit $kit]] $f]
     }
 
     set cores {}
@@ -316,6 +344,9 @@ proc diglap::delay_line {name args} {
         foreach type $cells {
             lappend list ${name}_$type [dict get $cores $type]
         }
+        if {$tail ne "" && $k + 1 == $rows} {
+            lappend list ${name}_tail [cell_core ${name}_tail $tail_parts $f]
+        }
         lappend row_dicts [cell_row ${name}_row[incr k] $list $f $kit 1]
     }
 
@@ -325,7 +356,11 @@ proc diglap::delay_line {name args} {
     set h [dict get $f height]
     set margin [u 1.0]
     set g [expr {2 * [u $diglap::rule(nwell_tie_encl)]}]
-    set top [expr {$rows == 1 ? $h : 2 * $h + $g}]
+
+    # One row carries vss and vdd on wide metal3 straps outside its rings,
+    # with the pins in the middle, because the row is some 200 um long
+    set wide [expr {$rows == 1 ? [u $diglap::frame(supply_strap)] : 0}]
+    set top [expr {$rows == 1 ? $h + 2 * $wide : 2 * $h + $g}]
     set row1 [lindex $row_dicts 0]
     set w1 [dict get $row1 width]
     set widest $w1
@@ -338,16 +373,18 @@ proc diglap::delay_line {name args} {
     set right [expr {$margin + $widest}]
     set x1 [expr {$right - $w1}]
     new_cell $name
-    place ${name}_row1 $x1 0
-    set link1 [dict get $row1 link_y]
+    place ${name}_row1 $x1 $wide
+    set link1 [expr {$wide + [dict get $row1 link_y]}]
     set in_x [expr {$x1 + [dict get $row1 in]}]
     set controls {}
     foreach x [dict get $row1 controls] {
         lappend controls [list [expr {$x1 + $x}] bottom]
     }
+    set last_out [expr {$tail eq "" ? "end" : "end-1"}]
     if {$rows == 1} {
-        set out_x [expr {$x1 + [dict get $row1 out]}]
+        set out_x [expr {$x1 + [lindex [dict get $row1 outs] $last_out]}]
         set out_y $link1
+        set band_out [expr {$wide + [dict get $row1 band_y]}]
     } else {
         box values 0 0 0 0
         getcell ${name}_row2 180 child 0 0 parent ${right}i ${top}i
@@ -355,20 +392,17 @@ proc diglap::delay_line {name args} {
         foreach x [dict get $row2 controls] {
             lappend controls [list [expr {$right - $x}] top]
         }
-        set out_x [expr {$right - [dict get $row2 out]}]
+        set out_x [expr {$right - [lindex [dict get $row2 outs] $last_out]}]
         set out_y $link2
+        set band_out [expr {$top - [dict get $row2 band_y]}]
 
         # First row's output to the second row's input, round the right end
+        # on metal3
         set turn [expr {$right + [u 0.5]}]
         set next_in [expr {$right - [dict get $row2 in]}]
-        set last_out [expr {$x1 + [dict get $row1 out]}]
-        via1 $last_out $link1 h
-        via1 $turn $link1 h
-        rect m1 $last_out [expr {$link1 - 22}] $turn [expr {$link1 + 22}]
-        rect m2 [expr {$turn - 20}] $link1 [expr {$turn + 20}] $link2
-        via1 $turn $link2 h
-        via1 $next_in $link2 h
-        rect m1 $next_in [expr {$link2 - 22}] $turn [expr {$link2 + 22}]
+        link [expr {$x1 + [dict get $row1 link_from]}] $turn $link1
+        rect m3 [expr {$turn - 21}] $link1 [expr {$turn + 21}] $link2
+        rect m3 $next_in [expr {$link2 - 21}] [expr {$turn + 21}] [expr {$link2 + 21}]
 
         # vdd: the inner ring sides and their straps joined over the gap,
         # with one well across it
@@ -378,39 +412,54 @@ proc diglap::delay_line {name args} {
         rect m3 $left [expr {$h - $r}] $right [expr {$h + $g + $r}]
     }
 
-    # vss: both outer straps joined round the right end on metal3
-    set strap [expr {$right + [u 1.0]}]
-    set strap_w [u 0.6]
-    rect m3 $x1 0 [expr {$strap + $strap_w}] $r
+    # vss: both outer straps joined round the right end on metal3 (two
+    # rows), or the wide straps of one row
     if {$rows == 2} {
+        set strap [expr {$right + [u 1.0]}]
+        set strap_w [u 0.6]
+        rect m3 $x1 0 [expr {$strap + $strap_w}] $r
         rect m3 [expr {$right - $w2}] [expr {$top - $r}] [expr {$strap + $strap_w}] $top
         rect m3 $strap 0 [expr {$strap + $strap_w}] $top
+        set width [expr {$strap + $strap_w}]
+    } else {
+        rect m3 $x1 0 $right [expr {$wide + $r}]
+        rect m3 $x1 [expr {$top - $wide - $r}] $right $top
+        set width [expr {$right + [u 1.0]}]
     }
-    set width [expr {$strap + $strap_w}]
 
-    # Pins
+    # Pins: in on metal3 from the first input track to the left edge, out on
+    # metal2 from the last drain bar to the left edge, or past the vss strap
+    # to the right edge when the line is one row and ends there
     set pad [u 0.4]
-    foreach pin_name {in out} x [list $in_x $out_x] y [list $link1 $out_y] {
-        via1 $x $y h
-        via1 [expr {$pad / 2}] $y h
-        rect m1 [expr {$pad / 2}] [expr {$y - 22}] $x [expr {$y + 22}]
-        rect m2 0 [expr {$y - $pad / 2}] $pad [expr {$y + $pad / 2}]
-        pin $pin_name m2 0 [expr {$y - $pad / 2}] $pad [expr {$y + $pad / 2}]
+    set half [expr {$pad / 2}]
+    rect m3 0 [expr {$link1 - 21}] $in_x [expr {$link1 + 21}]
+    rect m3 0 [expr {$link1 - $half}] $pad [expr {$link1 + $half}]
+    pin in m3 0 [expr {$link1 - $half}] $pad [expr {$link1 + $half}]
+    if {$tail ne ""} {
+        rect m2 [expr {$out_x - 20}] [expr {$band_out - 20}] [expr {$out_x + 20}] [expr {$band_out + 20}]
+        pin out m2 [expr {$out_x - 20}] [expr {$band_out - 20}] [expr {$out_x + 20}] [expr {$band_out + 20}]
+    } else {
+        set edge [expr {$rows == 1 ? $width - $pad : 0}]
+        rect m2 [expr {min($edge, $out_x)}] [expr {$out_y - 20}] [expr {max($edge + $pad, $out_x)}] [expr {$out_y + 20}]
+        rect m2 $edge [expr {$out_y - $half}] [expr {$edge + $pad}] [expr {$out_y + $half}]
+        pin out m2 $edge [expr {$out_y - $half}] [expr {$edge + $pad}] [expr {$out_y + $half}]
     }
     set k 0
     foreach control $controls {
         lassign $control x edge
         set y [expr {$edge eq "bottom" ? 0 : $top - 40}]
-        rect m2 [expr {$x - 20}] $y [expr {$x + 20}] [expr {$y + 40}]
+        rect m2 [expr {$x - 20}] $y [expr {$x + 20}] [expr {$edge eq "bottom" ? $wide + 40 : $y + 40}]
         pin c[incr k] m2 [expr {$x - 20}] $y [expr {$x + 20}] [expr {$y + 40}]
     }
     if {$rows == 2} {
         pin vdd m3 [expr {$right - [u 1.0]}] $h $right [expr {$h + $g}]
+        pin vss m3 $strap 0 [expr {$strap + $strap_w}] [expr {$top / 4}]
     } else {
-        rect m3 [expr {$right - [u 1.0]}] [expr {$h - $r}] $right $h
-        pin vdd m3 [expr {$right - [u 1.0]}] [expr {$h - $r}] $right $h
+        set middle [expr {($x1 + $right) / 2}]
+        set reach [u 0.5]
+        pin vss m3 [expr {$middle - $reach}] 0 [expr {$middle + $reach}] $wide
+        pin vdd m3 [expr {$middle - $reach}] [expr {$top - $wide}] [expr {$middle + $reach}] $top
     }
-    pin vss m3 $strap 0 [expr {$strap + $strap_w}] [expr {$top / 4}]
     abutment $width $top
     return [dict create width $width height $top controls [llength $controls] rows $rows]
 }

@@ -11,10 +11,20 @@ namespace eval diglap {
         cont           0.16
         cont_act_encl  0.07
         cont_gate      0.11
+        cont_space     0.18
+        cont_m1_end    0.05
+        poly_cont_encl 0.07
+        poly_act_space 0.07
+        poly_width     0.13
         m1_space       0.18
         via1           0.20
         via1_m1_end    0.05
         via1_m1_side   0.01
+        via2           0.20
+        via2_end       0.05
+        via2_side      0.01
+        metal_area     0.144
+        m1_area        0.09
         nwell_tie_encl 0.24
         nwell_space    0.62
         pmos_well      0.31
@@ -30,9 +40,9 @@ namespace eval diglap {
     variable frame
     array set frame {
         ring           0.36
-        band           1.10
+        band           0.48
         row_margin     0.45
-        edge_margin    0.33
+        edge_margin    0.50
         track_offset   0.55
         gate_reach     0.37
         gate_pad       0.22
@@ -40,6 +50,7 @@ namespace eval diglap {
         segment_gap    0.30
         level_pitch    0.52
         level_edge     0.40
+        supply_strap   1.50
     }
 }
 
@@ -82,6 +93,30 @@ proc diglap::via1 {x y {m1_dir h}} {
     rect m2 [expr {$x - $half}] [expr {$y - $half - $end}] \
         [expr {$x + $half}] [expr {$y + $half + $end}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Paint a Via1 and a Via2 stacked at x y, from metal1 to metal3. The metal2
+# pad between them is square, the least edge for the minimum metal area.
+# The metal3 pad runs along dir (h or v), where the metal3 wire that lands
+# on it goes, and is long enough for the minimum area unless that wire
+# gives the area (alone 0).
+proc diglap::via_stack {x y {dir v} {alone 1}} {
+    via1 $x $y $dir
+    set half [expr {[u $diglap::rule(via2)] / 2}]
+    set area [expr {$diglap::rule(metal_area) / $diglap::grid / $diglap::grid}]
+    set square [expr {max($half + [u $diglap::rule(via2_side)], int(ceil(sqrt($area) / 2)))}]
+    rect m2 [expr {$x - $square}] [expr {$y - $square}] [expr {$x + $square}] [expr {$y + $square}]
+    set side [expr {$half + [u $diglap::rule(via2_side)]}]
+    set along [expr {$half + [u $diglap::rule(via2_end)]}]
+    if {$alone} {
+        set along [expr {max($along, int(ceil($area / (2 * $side) / 2)))}]
+    }
+    if {$dir eq "h"} {
+        rect m3 [expr {$x - $along}] [expr {$y - $side}] [expr {$x + $along}] [expr {$y + $side}]
+    } else {
+        rect m3 [expr {$x - $side}] [expr {$y - $along}] [expr {$x + $side}] [expr {$y + $along}]
+    }
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Label a pin on a metal rectangle and make it a port
@@ -237,7 +272,9 @@ proc diglap::column_margin {} {
 # Place a kit MOS device with its diffusion's lower-left corner at x y and the
 # gate contacts on the top or bottom side. Returns the x of each source/drain
 # column (drain first), the x of each gate and the y of the gate contacts.
-proc diglap::device {instance type x y w l fingers gate_side} {
+# keep may give, for each column, the end whose contacts stay (top, bottom
+# or all) and the length of contact that stays there, as in trim_contacts.
+proc diglap::device {instance type x y w l fingers gate_side {keep {}} {gate_contact {}}} {
     variable frame
     set finger_w [expr {$w / double($fingers)}]
     set endcap [u $frame(endcap)]
@@ -264,7 +301,7 @@ proc diglap::device {instance type x y w l fingers gate_side} {
     box values ${box_x}i ${box_y}i ${box_x}i ${box_y}i
     magic::gencell sg13g2::$type $instance w $finger_w l $l nf $fingers m 1 \
         topc $topc botc $botc conn_gates 1 guard 0 full_metal 1 \
-        viasrc 0 viadrn 0 viagate 0
+        viasrc 0 viadrn 0 viagate 0 {*}$gate_contact
 
     # Stop if the kit generator drew a box other than the one expected
     select cell $instance
@@ -287,20 +324,130 @@ proc diglap::device {instance type x y w l fingers gate_side} {
             lappend gates [expr {$x + $margin + $k * $pitch + $pitch / 2}]
         }
     }
-    return [dict create columns $columns gates $gates gate_y $gate_y \
+    set result [dict create columns $columns gates $gates gate_y $gate_y \
         bottom $y top [expr {$y + $height}] right [expr {$x + $width}]]
+    if {$keep ne ""} {
+        trim_contacts $instance $type $result $keep
+    }
+    return $result
 }
 
-# Extend the metal1 of a source/drain column from the diffusion to y
-proc diglap::column_to {column device y} {
+# Shorten the contact strips of a device's source/drain columns. keep holds
+# for each column its end (top, bottom or all) and the length of contact
+# strip that stays at that end; the rest of the strip becomes bare
+# diffusion, and the metal1 over it goes too. The device is flattened into
+# the cell for this. A source strip at the rail end and a drain strip at the
+# band end face each other over no length, which takes most of the metal1
+# coupling between drain and sources off the stage output.
+proc diglap::trim_contacts {instance type device keep} {
+    set diffusion [expr {$type eq "sg13_lv_pmos" ? "pdiff" : "ndiff"}]
+    set contact [expr {$type eq "sg13_lv_pmos" ? "pdc" : "ndc"}]
     set inset [u $diglap::rule(cont_act_encl)]
     set bottom [expr {[dict get $device bottom] + $inset}]
     set top [expr {[dict get $device top] - $inset}]
+    set half [expr {[u $diglap::rule(cont)] / 2}]
+    flatten -doinplace $instance
+    foreach column [dict get $device columns] {end length} $keep {
+        if {$end eq "all"} {
+            continue
+        }
+        set length [u $length]
+        if {$length < 2 * $half || $length > $top - $bottom} {
+            error "device $instance: a contact strip of [um $length] um does not fit a column of [um [expr {$top - $bottom}]] um"
+        }
+        if {$length == $top - $bottom} {
+            continue
+        }
+        set end_cap [u $diglap::rule(cont_m1_end)]
+        if {$end eq "top"} {
+            set cut [list [expr {$bottom - $end_cap}] [expr {$top - $length}]]
+            set cap [list [expr {$top - $length - $end_cap}] [expr {$top - $length}]]
+        } else {
+            set cut [list [expr {$bottom + $length}] [expr {$top + $end_cap}]]
+            set cap [list [expr {$bottom + $length}] [expr {$bottom + $length + $end_cap}]]
+        }
+
+        # Contacts off, diffusion back, metal1 off, and the metal1 end cap
+        # of the contacts that stay drawn again
+        lassign $cut y1 y2
+        box values [expr {$column - $half}]i ${y1}i [expr {$column + $half}]i ${y2}i
+        erase $contact
+        box values [expr {$column - $half}]i [expr {max($y1, $bottom)}]i [expr {$column + $half}]i [expr {min($y2, $top)}]i
+        paint $diffusion
+        box values [expr {$column - 26}]i ${y1}i [expr {$column + 26}]i ${y2}i
+        erase m1
+        lassign $cap y1 y2
+        box values [expr {$column - 26}]i ${y1}i [expr {$column + 26}]i ${y2}i
+        paint m1
+    }
+}
+
+# Extend the metal1 of a source/drain column from the diffusion to y. With a
+# length, the column holds only that much contact strip at the end facing y
+# (trim_contacts), and the metal1 stops just past it.
+proc diglap::column_to {column device y {length ""}} {
+    set inset [u $diglap::rule(cont_act_encl)]
+    set bottom [expr {[dict get $device bottom] + $inset}]
+    set top [expr {[dict get $device top] - $inset}]
+    if {$length ne ""} {
+        set reach [expr {[u $length] + [u $diglap::rule(cont_m1_end)]}]
+        set top [expr {min($top, $bottom + $reach)}]
+        set bottom [expr {max($bottom, [dict get $device top] - $inset - $reach)}]
+    }
     if {$y < $bottom} {
         rect m1 [expr {$column - 26}] $y [expr {$column + 26}] $top
     } else {
         rect m1 [expr {$column - 26}] $bottom [expr {$column + 26}] $y
     }
+}
+
+# Keep the gate contact of a flattened device's first finger only. The other
+# fingers lose their contact heads down to the end cap that the rules ask
+# for, a narrow poly bar just past the diffusion joins them to the first,
+# and the metal1 bar over the contacts goes. The wiring then neither runs
+# past the drain contacts nor lies beside the ring.
+proc diglap::first_gate_contact {device} {
+    set gates [dict get $device gates]
+    if {[llength $gates] < 2} {
+        return
+    }
+    set y [dict get $device gate_y]
+    set top_side [expr {$y > [dict get $device top]}]
+    set edge [dict get $device [expr {$top_side ? "top" : "bottom"}]]
+    set sign [expr {$top_side ? 1 : -1}]
+    set half [expr {[u $diglap::rule(cont)] / 2}]
+    set head [expr {$half + [u $diglap::rule(poly_cont_encl)]}]
+    set space [u $diglap::rule(poly_act_space)]
+    set bar [u $diglap::rule(poly_width)]
+    set gate_half [expr {([lindex $gates 1] - [lindex $gates 0] - 2 * [u $diglap::rule(cont_gate)] - 2 * $half) / 2}]
+    set width [expr {max($head, $gate_half)}]
+    foreach x [lrange $gates 1 end] {
+        set y1 [expr {$edge + $sign * $space}]
+        set y2 [expr {$y + $sign * $head}]
+        box values [expr {$x - $width}]i [expr {min($y1, $y2)}]i [expr {$x + $width}]i [expr {max($y1, $y2)}]i
+        erase pc
+        erase poly
+    }
+    set y1 [expr {$edge + $sign * $space}]
+    set y2 [expr {$edge + $sign * ($space + $bar)}]
+    box values [expr {[lindex $gates 0] - $head}]i [expr {min($y1, $y2)}]i \
+        [expr {[lindex $gates end] + $gate_half}]i [expr {max($y1, $y2)}]i
+    paint poly
+    set m1_half [expr {max($half, $gate_half - [u $diglap::rule(poly_cont_encl)]) + [u $diglap::rule(cont_m1_end)]}]
+    set from [expr {[lindex $gates 0] + $m1_half}]
+    set to [expr {[lindex $gates end] + [lindex $gates 1] - [lindex $gates 0]}]
+    box values ${from}i [expr {$y - $m1_half}]i ${to}i [expr {$y + $m1_half}]i
+    erase m1
+}
+
+# Length of contact strip, in microns, that holds about half the contacts of
+# a finger of width w, and at least one
+proc diglap::half_strip {w} {
+    set cont $diglap::rule(cont)
+    set pitch [expr {$cont + $diglap::rule(cont_space)}]
+    set strip [expr {$w - 2 * $diglap::rule(cont_act_encl)}]
+    set count [expr {max(1, round(($strip / 2 + $diglap::rule(cont_space)) / $pitch))}]
+    return [fmt [expr {min($strip, $cont + ($count - 1) * $pitch)}]]
 }
 
 # Row frame
@@ -398,26 +545,55 @@ proc diglap::inverter {name args} {
     dict with a {}
     set f $rows
 
+    # Both devices sit against the band, where their gates and drains leave
     new_cell $name
     set track [u $diglap::frame(edge_margin)]
     set left [expr {$track + [u $diglap::frame(track_offset)] - [column_margin]}]
-    set n [device n1 sg13_lv_nmos $left [dict get $f nbase] $wn $l $fingers top]
-    set p [device p1 sg13_lv_pmos $left [expr {[dict get $f ptop] - [u $wp_finger]}] \
-        [expr {$wn * $ratio}] $l $fingers bottom]
+    set reach [expr {[u $diglap::frame(edge_margin)] + [u $diglap::frame(gate_reach)]}]
+    set ntop [expr {[dict get $f nrow] - $reach}]
+    set pbottom [expr {[dict get $f nrow] + [dict get $f gap] + $reach}]
 
-    # Sources to the rails; drains through vias beside the rows to metal2
-    set nvia [via_level $f n]
-    set pvia [via_level $f p]
+    # Source contacts at the rail end and drain contacts at the band end
+    set nstrip [half_strip $wn_finger]
+    set pstrip [half_strip $wp_finger]
+    set nkeep {}
+    set pkeep {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {$k % 2 == 0} {
+            lappend nkeep bottom $nstrip
+            lappend pkeep top $pstrip
+        } else {
+            lappend nkeep top $nstrip
+            lappend pkeep bottom $pstrip
+        }
+    }
+    set n [device n1 sg13_lv_nmos $left [expr {$ntop - [u $wn_finger]}] $wn $l $fingers top $nkeep]
+    set p [device p1 sg13_lv_pmos $left $pbottom [expr {$wn * $ratio}] $l $fingers bottom $pkeep]
+    first_gate_contact $n
+    first_gate_contact $p
+
+    # Sources to the rails on metal1. Each drain takes a via at its band-side
+    # end, and one short metal2 bar crosses the band from the NMOS drain to
+    # the PMOS drain, because a full-height drain wire loads every stage.
+    set inset [u $diglap::rule(cont_act_encl)]
+    set via_reach [expr {$inset + [u $diglap::rule(via1_m1_end)] + [u $diglap::rule(via1)] / 2}]
+    set nvia [expr {[dict get $n top] - $via_reach}]
+    set pvia [expr {[dict get $p bottom] + $via_reach}]
+    set column_width 52
+    set drain_m1 [expr {int(ceil($diglap::rule(m1_area) / $diglap::grid / $diglap::grid / $column_width))}]
     set drains {}
     set k 0
     foreach column [dict get $n columns] {
-        if {$k % 2 == 1} {
-            column_to $column $n 0
-            column_to $column $p [dict get $f top]
+        if {$k % 2 == 0} {
+            column_to $column $n 0 $nstrip
+            column_to $column $p [dict get $f top] $pstrip
         } else {
             lappend drains $column
-            column_to $column $n $nvia
-            column_to $column $p $pvia
+            set n_end [expr {[dict get $n top] - $inset}]
+            set p_end [expr {[dict get $p bottom] + $inset}]
+            set half_width [expr {$column_width / 2}]
+            rect m1 [expr {$column - $half_width}] [expr {$n_end - $drain_m1}] [expr {$column + $half_width}] $n_end
+            rect m1 [expr {$column - $half_width}] $p_end [expr {$column + $half_width}] [expr {$p_end + $drain_m1}]
             via1 $column $nvia v
             via1 $column $pvia v
             rect m2 [expr {$column - 20}] $nvia [expr {$column + 20}] $pvia
@@ -430,25 +606,28 @@ proc diglap::inverter {name args} {
             [expr {[lindex $drains end] + 20}] [expr {$band_y + 20}]
     }
 
-    # Input track left of the devices, to both gate rows
+    # Input track on metal3 left of the devices, down to both gate rows. On
+    # metal3 it does not couple sideways to the drain bar or to a
+    # neighbour's control on metal2.
     set first_gate [lindex [dict get $n gates] 0]
     foreach device [list $n $p] {
         set y [dict get $device gate_y]
         rect m1 $track [expr {$y - 21}] $first_gate [expr {$y + 21}]
-        via1 $track $y h
+        via_stack $track $y v 0
     }
-    rect m2 [expr {$track - 20}] [dict get $n gate_y] [expr {$track + 20}] [dict get $p gate_y]
+    rect m3 [expr {$track - 21}] [dict get $n gate_y] [expr {$track + 21}] [dict get $p gate_y]
 
     # Pins and abutment box
     set width [expr {[dict get $n right] + [u $diglap::rule(act_space)] / 2}]
-    set source [lindex [dict get $n columns] 1]
+    set source [lindex [dict get $n columns] 0]
     set drain [lindex $drains 0]
-    pin in m2 [expr {$track - 20}] [expr {$band_y - 20}] [expr {$track + 20}] [expr {$band_y + 20}]
+    pin in m3 [expr {$track - 21}] [expr {$band_y - 21}] [expr {$track + 21}] [expr {$band_y + 21}]
     pin out m2 [expr {$drain - 20}] [expr {$band_y - 20}] [expr {$drain + 20}] [expr {$band_y + 20}]
     pin vss m1 [expr {$source - 26}] 0 [expr {$source + 26}] 32
     pin vdd m1 [expr {$source - 26}] [expr {[dict get $f top] - 32}] [expr {$source + 26}] [dict get $f top]
     abutment $width [dict get $f top]
-    return [dict create width $width height [dict get $f top] pitch $width in $track out $drains]
+    return [dict create width $width height [dict get $f top] pitch $width in $track out $drains \
+        gate_y [dict get $n gate_y]]
 }
 
 # switched_load: MOS capacitor, its switch to vss and its plate tie to vdd
@@ -484,9 +663,14 @@ proc diglap::switched_load {name args} {
     new_cell $name
     set base [dict get $f nbase]
     set space [u $diglap::rule(act_space)]
-    set cap [device c1 sg13_lv_nmos [expr {$space / 2}] $base $cap_w $cap_l 1 top]
+    # The plate's contacts stay at the bottom, away from the top terminal's gate contact
+    set strip [half_strip $cap_w]
+    set cap_bottom [expr {[dict get $f nrow] - [u $diglap::frame(edge_margin)] - [u $diglap::frame(gate_reach)] - [u $cap_w]}]
+    set cap [device c1 sg13_lv_nmos [expr {$space / 2}] $cap_bottom $cap_w $cap_l 1 top \
+        [list bottom $strip bottom $strip] {conn_gates 0 polycov 30}]
     set switch_left [expr {[dict get $cap right] + $space}]
-    set switch [device s1 sg13_lv_nmos $switch_left $base $switch_w $lmin 1 top]
+    set sstrip [half_strip $switch_w]
+    set switch [device s1 sg13_lv_nmos $switch_left $base $switch_w $lmin 1 top [list bottom $sstrip bottom $sstrip]]
     set tie [device p1 sg13_lv_pmos $switch_left [expr {[dict get $f ptop] - [u $tie_w]}] \
         $tie_w $plmin 1 bottom]
     lassign [dict get $cap columns] plate_a plate_b
@@ -497,9 +681,10 @@ proc diglap::switched_load {name args} {
     # Plate: both capacitor terminals and the switch drain, up to the tie drain
     set nvia [via_level $f n]
     set pvia [via_level $f p]
-    foreach column [list $plate_a $plate_b $plate_c] device [list $cap $cap $switch] {
-        column_to $column $device [expr {$nvia - 22}]
+    foreach column [list $plate_a $plate_b] {
+        column_to $column $cap [expr {$nvia - 22}] $strip
     }
+    column_to $plate_c $switch [expr {$nvia - 22}] $sstrip
     rect m1 [expr {$plate_a - 26}] [expr {$nvia - 22}] [expr {$plate_c + 30}] [expr {$nvia + 22}]
     column_to $tie_drain $tie $pvia
     via1 $plate_c $nvia h
@@ -507,7 +692,7 @@ proc diglap::switched_load {name args} {
     rect m2 [expr {$plate_c - 20}] $nvia [expr {$plate_c + 20}] $pvia
 
     # Sources to the rails
-    column_to $source $switch 0
+    column_to $source $switch 0 $sstrip
     column_to $tie_source $tie [dict get $f top]
 
     # Control: one track over the switch source, to both gates
@@ -518,16 +703,21 @@ proc diglap::switched_load {name args} {
     }
     rect m2 [expr {$ctrl - 20}] 0 [expr {$ctrl + 20}] [dict get $tie gate_y]
 
-    # Top plate contact, with a metal2 stub to the left edge for the driving inverter
+    # Top plate contact on a metal2 pad that reaches left towards the driving inverter
     set top_x [lindex [dict get $cap gates] 0]
     set top_y [dict get $cap gate_y]
     via1 $top_x $top_y h
-    rect m2 0 [expr {$top_y - 24}] [expr {$top_x + 29}] [expr {$top_y + 24}]
+    set m1_half [expr {int(ceil($diglap::rule(m1_area) / $diglap::grid / $diglap::grid / 44 / 2))}]
+    rect m1 [expr {$top_x - $m1_half}] [expr {$top_y - 22}] [expr {$top_x + $m1_half}] [expr {$top_y + 22}]
+    set pad_half [expr {[u $diglap::rule(via1)] / 2 + [u $diglap::rule(via1_m1_side)]}]
+    set pad_end [expr {[u $diglap::rule(via1)] / 2 + [u $diglap::rule(via1_m1_end)]}]
+    set pad_left [expr {$top_x + $pad_end - int(ceil($diglap::rule(metal_area) / $diglap::grid / $diglap::grid / (2 * $pad_half)))}]
+    rect m2 $pad_left [expr {$top_y - $pad_half}] [expr {$top_x + $pad_end}] [expr {$top_y + $pad_half}]
 
     # Pins and abutment box
     set right [expr {max([dict get $switch right], [dict get $tie right]) + [u $diglap::frame(row_margin)]}]
     set width [expr {max($right, $ctrl + [u $diglap::frame(edge_margin)])}]
-    pin top m2 0 [expr {$top_y - 24}] 40 [expr {$top_y + 24}]
+    pin top m2 $pad_left [expr {$top_y - 20}] [expr {$pad_left + 40}] [expr {$top_y + 20}]
     pin control m2 [expr {$ctrl - 20}] 0 [expr {$ctrl + 20}] 40
     pin vss m1 [expr {$source - 26}] 0 [expr {$source + 26}] 32
     pin vdd m1 [expr {$tie_source - 26}] [expr {[dict get $f top] - 32}] \

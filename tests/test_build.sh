@@ -54,11 +54,11 @@ check "build-5 doc/delay_line.md is the generator's output" stage_table_current
 
 # b1 and u2 exchanged put u1 and u2 an even number of inversions apart
 even_order() {
-    sed '/line_order\|{u7 /s/ b1 u2 / u2 b1 /' \
+    sed '/line_order\|{u1 /s/ b1 u2 / u2 b1 /' \
         "$root/layout/sizes.tcl" > "$work/sizes_even.tcl"
     ! cmp -s "$work/sizes_even.tcl" "$root/layout/sizes.tcl" \
         && ! tclsh "$root/cells/stage_table.tcl" "$work/sizes_even.tcl" > /dev/null 2> "$work/even.err" \
-        && grep -q "u1 and u2 are 26 inversions apart, an even number" "$work/even.err"
+        && grep -q "u1 and u2 are 28 inversions apart, an even number" "$work/even.err"
 }
 check "build-6 unary cells an even number of inversions apart are refused" even_order
 

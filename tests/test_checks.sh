@@ -22,8 +22,13 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 proc level {delay high pulses time} {
+    set missing ""
+    regexp {^([0-9]+)-([0-9]+)$} $pulses -> pulses missing
     set level 0.0
     for {set n 0} {$n < $pulses} {incr n} {
+        if {$n + 1 == $missing} {
+            continue
+        }
         set rise [expr {$delay + 250.0 * $n}]
         foreach {edge from to} [list $rise 0.0 1.2 [expr {$rise + $high}] 1.2 0.0] {
             if {$time >= $edge + 10} {
@@ -45,7 +50,11 @@ puts $out [join $header " "]
 for {set t 0} {$t <= 9000} {incr t} {
     set row [list [format %.4e [expr {$t * 1e-12}]] 1.2]
     foreach {net delay high pulses} $signals {
-        lappend row [format %.6f [level $delay $high $pulses $t]]
+        set value [level [string trimright $delay i] $high $pulses $t]
+        if {[string index $delay end] eq "i"} {
+            set value [expr {1.2 - $value}]
+        }
+        lappend row [format %.6f $value]
     }
     puts $out [join $row " "]
 }
@@ -102,9 +111,34 @@ duty_5() {
 check "duty-5 a growth of 0.01 ps, just past the row's limit of 0, is printed positive" duty_5
 
 duty_6() {
-    ! duty_case lost > /dev/null && grep -q "clock lost at line2: 10 whole pulses, fewer than the 24 measured" "$work/lost.err"
+    ! duty_case lost > /dev/null && grep -q "pulse lost at line2: 60 crossings before it, only 20 at it" "$work/lost.err"
 }
 check "duty-6 a clock lost inside the line fails the run" duty_6
+
+duty_11() {
+    ! duty_case first_swallowed > /dev/null && grep -q "pulse lost at line2: crossing 1 comes 450.0 ps after" "$work/first_swallowed.err"
+}
+check "duty-11 a first pulse swallowed after the quiet start fails, though every later pulse passes" duty_11
+
+duty_12() {
+    ! duty_case middle_missing > /dev/null && grep -q "pulse lost at out: crossing 19 comes" "$work/middle_missing.err"
+}
+check "duty-12 one pulse missing in the middle of the run fails at the boundary that lost it" duty_12
+
+duty_13() {
+    [ "$(duty_figure inverted output_pulses)" = 30 ] && near "$(duty_figure inverted duty_growth_ps)" -3
+}
+check "duty-13 a boundary of the other sense passes and the output pulses are counted" duty_13
+
+duty_14() {
+    ! duty_case extra > /dev/null && grep -q "extra crossing at out" "$work/extra.err"
+}
+check "duty-14 an extra pulse at a boundary fails" duty_14
+
+duty_15() {
+    ! duty_case slow_link > /dev/null && grep -q "pulse lost at line2: crossing 1 comes 260.0 ps after" "$work/slow_link.err"
+}
+check "duty-15 a boundary 10 ps more than a period after the one before it fails" duty_15
 
 duty_7() {
     mkdir -p "$work/empty" && ! tclsh "$duty" -dir "$work/empty" 2> "$work/empty.err" && grep -q "line_4g.txt is missing" "$work/empty.err"
@@ -248,5 +282,23 @@ times_7() {
     ! tclsh "$times" "$work/times" > /dev/null 2> "$work/times.err" && grep -q "holds 0 lines" "$work/times.err"
 }
 check "times-7 a fault run without its time fails" times_7
+
+times_8() {
+    times_folder
+    mkdir -p "$work/times/spec/gamma/tt"
+    printf 'stage_wiring_ff = 2.5\n' > "$work/times/spec/gamma/tt/command.log"
+    tclsh "$times" "$work/times" > "$work/times.out" || return 1
+    grep -q "^time: gamma tt, a command without a simulation$" "$work/times.out" \
+        && grep -q "^time: all benches and faults, 3 runs, 3.5 core-minutes$" "$work/times.out"
+}
+check "times-8 a command bench's run counts as no simulation" times_8
+
+times_9() {
+    times_folder
+    mkdir -p "$work/times/spec/gamma/tt"
+    printf 'stage_wiring_ff = 2.5\n' > "$work/times/spec/gamma/tt/command.txt"
+    ! tclsh "$times" "$work/times" > /dev/null 2> "$work/times.err" && grep -q "gamma/tt/run.log is missing" "$work/times.err"
+}
+check "times-9 a run with neither a deck log nor a command log fails" times_9
 
 finish

@@ -194,18 +194,18 @@ test inverter-6.2 {an argument without value is refused} \
     -body {refused inverter [concat $inverter -l]} \
     -match glob -result {*-name value pairs*}
 test inverter-7.1 {an NMOS row at the height the devices need is drawn clean} \
-    -body {drawn inverter [with $inverter -nrow 2.35 -prow 3.55]} -result {drc 0}
+    -body {drawn inverter [with $inverter -nrow 2.52 -prow 3.72]} -result {drc 0}
 test inverter-7.2 {an NMOS row lower than the devices need is refused} \
-    -body {refused inverter [with $inverter -nrow 2.345]} \
-    -match glob -result {*-nrow 2.345 um is below the 2.35 um that its NMOS devices need*}
+    -body {refused inverter [with $inverter -nrow 2.515]} \
+    -match glob -result {*-nrow 2.515 um is below the 2.52 um that its NMOS devices need*}
 test inverter-7.3 {a PMOS row lower than the devices need is refused} \
-    -body {refused inverter [with $inverter -prow 3.545]} \
-    -match glob -result {*-prow 3.545 um is below the 3.55 um that its PMOS devices need*}
+    -body {refused inverter [with $inverter -prow 3.715]} \
+    -match glob -result {*-prow 3.715 um is below the 3.72 um that its PMOS devices need*}
 test inverter-7.4 {a gap narrower than two rings and the band is refused} \
-    -body {refused inverter [with $inverter -gap 1.695]} \
-    -match glob -result {*-gap 1.695 um is below the minimum of 1.7 um*}
-test inverter-7.6 {a gap at its 1.7 um minimum is drawn clean} \
-    -body {drawn inverter [with $inverter -gap 1.7]} -result {drc 0}
+    -body {refused inverter [with $inverter -gap 1.075]} \
+    -match glob -result {*-gap 1.075 um is below the minimum of 1.08 um*}
+test inverter-7.6 {a gap at its 1.08 um minimum is drawn clean} \
+    -body {drawn inverter [with $inverter -gap 1.08]} -result {drc 0}
 test inverter-7.5 {a name in use is refused} -body {
     set name [fresh]
     diglap::inverter $name {*}$::inverter
@@ -330,7 +330,7 @@ test cell-1.9 {a chain of inverters has no control pins} -body {
     set name [fresh]
     diglap::delay_cell $name -stages 2 -wn 1.2 -ratio 2 -l 0.13 -fingers 1
     lindex [readback $name] 2
-} -result [lsort {{in metal2} {out metal2} {vdd metal1} {vss metal1}}]
+} -result [lsort {{in metal3} {out metal2} {vdd metal1} {vss metal1}}]
 test cell-1.10 {a switch width without the other load sizes is refused} \
     -body {refused delay_cell {-stages 2 -wn 1.2 -ratio 2 -l 0.13 -fingers 1 -switch_w 1.0}} \
     -match glob -result {*missing argument -cap_w*}
@@ -376,7 +376,7 @@ test line-2.1 {a two-row line has its pins on the documented layers} -body {
     set name [fresh]
     diglap::delay_line $name -rows {{a b} {s a}} -sizes $line_sizes
     lindex [readback $name] 2
-} -result [lsort {{c1 metal2} {c2 metal2} {c3 metal2} {c4 metal2} {c5 metal2} {in metal2} {out metal2} {vdd metal3} {vss metal3}}]
+} -result [lsort {{c1 metal2} {c2 metal2} {c3 metal2} {c4 metal2} {c5 metal2} {in metal3} {out metal2} {vdd metal3} {vss metal3}}]
 
 # The controls leave in line order: the first row's at the bottom edge from
 # left to right, the second row's at the top edge from right to left
@@ -400,6 +400,64 @@ test line-2.2 {controls run along the bottom edge, then back along the top edge}
     list $edges [expr {[lindex $x 0] < [lindex $x 1] && [lindex $x 1] < [lindex $x 2]}] \
         [expr {[lindex $x 3] > [lindex $x 4]}]
 } -result {{bottom bottom bottom top top} 1 1}
+
+# Pins of a one-row line: in at the left edge, out at the right edge, and
+# the supplies on the wide straps outside the rings, in the middle
+proc pin_box {name pin} {
+    load $name
+    findlabel $pin
+    units internal
+    set box [box values]
+    units microns
+    select clear
+    return $box
+}
+test line-3.1 {a one-row line has in at the left, out at the right and the supplies in the middle} -body {
+    set name [fresh]
+    diglap::delay_line $name -rows {{a b s}} -sizes $line_sizes
+    lassign [pin_box $name in] in_x1
+    units internal
+    lassign [lrange [property FIXED_BBOX] 2 3] width height
+    units microns
+    lassign [pin_box $name in] in_x1
+    lassign [pin_box $name out] - - out_x2
+    lassign [pin_box $name vss] vss_x1 vss_y1 vss_x2
+    lassign [pin_box $name vdd] vdd_x1 - vdd_x2 vdd_y2
+    set middle [expr {$width / 2.0}]
+    list $in_x1 [expr {$out_x2 == $width}] $vss_y1 [expr {$vdd_y2 == $height}] \
+        [expr {abs(($vss_x1 + $vss_x2) / 2.0 - $middle) < $width / 10.0}] \
+        [expr {abs(($vdd_x1 + $vdd_x2) / 2.0 - $middle) < $width / 10.0}]
+} -result {0 1 0 1 1 1}
+test line-3.2 {a line with a tail of unloaded inverters after it is drawn clean} \
+    -body {drawn delay_line [list -rows {{a b}} -sizes $line_sizes -tail $chain]} -result {drc 0}
+test line-3.3 {a tail with load sizes is refused} \
+    -body {refused delay_line [list -rows {{a}} -sizes $line_sizes -tail $loaded]} \
+    -match glob -result {*-tail takes unloaded stages only, not -cap_w*}
+test line-3.4 {a tail that is not name and value pairs is refused} \
+    -body {refused delay_line [list -rows {{a}} -sizes $line_sizes -tail {stages 2 wn}]} \
+    -match glob -result {*-tail must be name value pairs*}
+test line-3.5 {with a tail, out stays on the line's last stage, left of the tail} -body {
+    set plain [fresh]
+    diglap::delay_line $plain -rows {{a b}} -sizes $line_sizes
+    load $plain
+    units internal
+    set plain_width [lindex [property FIXED_BBOX] 2]
+    units microns
+    set name [fresh]
+    diglap::delay_line $name -rows {{a b}} -sizes $line_sizes -tail $chain
+    lassign [pin_box $name out] - - out_x2
+    expr {$out_x2 < $plain_width - [diglap::u 1.0]}
+} -result 1
+
+# Contact strips
+test strip-1.1 {a contact strip longer than its column is refused} -body {
+    set name [fresh]
+    diglap::new_cell $name
+    catch {diglap::device m1 sg13_lv_nmos 0 0 1.0 0.13 1 top {top 0.9 top 0.9}} message
+    set message
+} -match glob -result {*contact strip of 0.9 um does not fit a column of 0.86 um*}
+test strip-1.2 {a three-finger inverter, drain strips at both ends of the row, is drawn clean} \
+    -body {drawn inverter {-wn 1.2 -ratio 2 -l 0.13 -fingers 3}} -result {drc 0}
 
 # matched_pair
 

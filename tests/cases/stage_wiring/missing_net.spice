@@ -1,0 +1,7 @@
+* Stage wiring case missing_net
+.subckt delay_line in out vdd vss c1
+Cw0 xu1_n1 vss 1.0e-15
+Cw1 line1 vss 1.2e-15
+Cw2 xsp1_n1 vss 1.4e-15
+Cw3 out vss 1.9e-15
+.ends delay_line

@@ -98,9 +98,22 @@ The sizing study simulates whole lines rather than one stage. line_deck.py write
 | sizing.py | range at tt, ss_cold and ff_hot, the 4 GHz all-on run at ss_cold and tt, and the 31 to 32 step over 30 mismatch samples |
 | toggle.py | the 4 GHz all-on run of variants of a point, with the high time at every fourth stage |
 | interaction.py | the interaction of each pair of neighbouring cells |
-| line_runs.py | the duty error over mismatch and over the code, the time-step convergence and the plate-tie return |
+| line_runs.py | the duty error over mismatch and over the code, the time-step convergence and the plate-tie return, on the schematic or the extracted line |
 | calibrate.py | the binary loads sized against the unary cell |
 | spread.py | the mismatch spread of each cell's increment |
 | points.py | writes the JSON points of the first study table |
 
 A run that ngspice refuses stops the script with the run's folder, and a measurement that finds no edge (a lost clock) is reported as missing. doc/sizing.md holds the results and names the command of each figure. The study's tests run with `bash tests/test_study.sh`.
+
+## Extracted line
+
+With `--extracted NETLIST`, line_runs.py runs the extracted delay_line instead of the line that line_deck.py writes from the sizes. The point must then be layout/sizes.tcl, the file the layout was drawn from. The deck includes the netlist by its absolute path and instantiates its `.subckt delay_line` with the ports in the order of that line. The input is driven from lo2_p as on the schematic line, and the output is loaded by the benches' two inverters of 2 µm NMOS and 4 µm PMOS at L = 0.13 µm. The stage controls c1 to c37 follow the line order past the spacers, each loaded instance taking as many as its cell has stages, and each instance has one control source, so states and codes mean the same as on the schematic line. A port other than in, out, vdd, vss and c1 to cN, or a missing one, stops the script with its name. Only the line output can be measured, so the probes of toggle.py have no extracted form.
+
+`signoff extract signoff/phase_shifter.toml delay_line` writes the netlist to build/extracted/delay_line.spice. The script copies it to build/study/sizes_extracted/ under a name taken from its content before the first run, so that an extraction during a study cannot mix two layouts. The kit's mismatch models apply to the extracted devices as to the schematic ones, since both instantiate sg13_lv_nmos and sg13_lv_pmos as subcircuits. Two seeds give different output delays, and a seed gives the same delay alone as after another seed in the same deck.
+
+| Command | Prints | Time |
+|---|---|---|
+| `python3 analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice` | the duty error at the line output at 2LO 4 GHz, at codes 0, 128 and 255 over 30 mismatch samples at tt (seeds 1 to 30) and nominal at ss_cold and ff_hot, and at code 255 at ss_cold with an input high time of 120 and 130 ps, each as mean, sigma, worst and the count of samples that lose the clock, then the mean, sigma and 3.5 sigma of each sample's change from code 0 to code 255 | 16 min, 64 core-minutes |
+| `python3 analysis/line_runs.py layout/sizes.tcl converge --extracted build/extracted/delay_line.spice --corner tt` | the master-edge increment of each cell against the off state from a quiet start at steps of 3 and 1.5 ps (`--steps`), their difference in ps and in LSB, the LSB being the summed increments at the finer step over 255, and the largest difference | 2 min, 7 core-minutes |
+
+mc4g measures the high time of the 12th output pulse, as `duty` does, and the duty error is that high time less 125 ps. A run whose crossing is missing, or whose period before that pulse is more than 10% away from 250 ps, has lost the clock and is counted as such. Any other ngspice error stops the script. The line inverts, so an input high time of 120 ps alone gives +5 ps at the output, which the table shows beside the condition. mc4g uses 6 ngspice processes unless `--workers` says otherwise, with one run folder per sample and per corner. converge uses 4, with one run folder per state and step, and takes any corner of the locked limits. Both end with the core time, which is the processor time of the ngspice processes, beside the sum of their wall times and the elapsed time. ngspice prints no analysis time for runs started from a control section, and the wall time of a run grows when other work shares the machine. Without `--extracted`, mc4g runs the schematic line and converge keeps its steps of 4, 2 and 1 ps.

@@ -4,7 +4,7 @@ The benches are xschem testbenches, netlisted into ngspice decks at build time. 
 
 ## Delay-line benches
 
-endpoints and code_sweep hold delay_line with its 37 stage controls set from the bench, one source per cell (`Vctl_u1` and so on), and line_4g holds it with every control at vdd. signoff runs them on the line's extracted netlist, and `signoff sim ... --schematic` on its schematic. They are written by benches/generate.tcl from the line order and stage counts in layout/sizes.tcl, so run `make generate` after a change there.
+endpoints and code_sweep hold delay_line with its 37 stage controls set from the bench, one source per cell (`Vctl_u1` and so on), and signoff runs them on the line's netlist extracted with capacitance only. line_4g holds delay_line_loaded with every control at vdd, the line with the stand-in inverters drawn after it, which signoff extracts with wire resistance. `signoff sim ... --schematic` runs any of them on the schematic. They are written by benches/generate.tcl from the line order and stage counts in layout/sizes.tcl, so run `make generate` after a change there.
 
 Each state starts from its own DC operating point with its controls already set. lo2_p and lo2_n then give one period of 2LO at 2 GHz with 40 ps edges (rising at 100 ps, falling at 350 ps) and stay quiet, and the transient runs at a 2 ps step. The off state, which runs first, stops at 2.8 ns, past the last output edge of the slowest state, the extracted line all on at ss_hot; every later state stops once the off state's master edge plus 30% of its delay and 100 ps have passed, since all on the line's delay is 1.23 to 1.24 times the all-off delay at every corner. The deck prints that edge's time as off_master. The line input is driven from lo2_p, and its output drives two inverters of real devices (2 µm and 4 µm at 0.13 µm), which stand in for the divider's clock input until the divider exists. Each state writes its waveforms to `<state>.txt` in the run folder, and the deck ends with the core time of the run (`Total analysis time`).
 
@@ -15,7 +15,11 @@ Each state starts from its own DC operating point with its controls already set.
 
 The line inverts, and the master latch of the divider is taken to be clocked by the rising edge of the line output. Both are options of the post script, which signoff runs after each deck.
 
-line_4g clocks the line with every stage on at 2LO 4 GHz (a 250 ps period from lo2_p with 40 ps edges and a 125 ps high time at half supply) for 11 ns, and writes v(vdd), v(lo2_p), the net after each cell instance (`xdut.line1` to `xdut.line14`) and v(out) to line_4g.txt. benches/duty_post.tcl takes the high time of the 24th pulse at each boundary and prints high_time_<net>_ps, high_time_ps (the output), duty_error_first_ps, duty_error_max_ps with duty_error_max_boundary (1 for line1, 15 for out), and duty_growth_ps, the largest error after the first boundary less the first boundary's. The own row line_duty holds the growth to 0 at ss_cold. The script fails when the input or a boundary has fewer pulses than the one measured, which is a lost clock, and on a missing or garbled file.
+line_4g clocks the line with every stage on at 2LO 4 GHz (a 250 ps period from lo2_p with 40 ps edges and a 125 ps high time at half supply) from a quiet start to 8 ns, and writes v(vdd), v(lo2_p), the net after each cell instance (`xdut.line1` to `xdut.line16`) and v(out) to line_4g.txt. The deck prints line_current_ma, the mean supply current over the 18 periods from 3.5 ns, which includes the stand-in inverters. benches/duty_post.tcl first follows every pulse of lo2_p from the quiet start through each boundary in turn: the k-th crossing at a boundary must come less than a period after the k-th crossing at the boundary before it, with the same sense throughout, and every crossing more than a period before the end of the run must have its successor, so a pulse swallowed anywhere fails the run, the first one too. It then takes the high time of the 20th pulse (the bench's `-pulse 20`) at each boundary and prints high_time_<net>_ps, high_time_ps (the output), duty_error_first_ps, duty_error_max_ps with duty_error_max_boundary (1 for line1, 17 for out), duty_growth_ps, the largest error after the first boundary less the first boundary's, and output_pulses, the whole pulses counted at the output. The own row line_duty holds the growth to 0 at ss_cold, and the stretch row line_current holds the current to 5.0 mA at tt. The script also fails on a missing or garbled file.
+
+## Stage wiring
+
+The command bench stage_wiring runs benches/stage_wiring.tcl on the netlist that signoff simulates for delay_line (`$SIGNOFF_NETLIST`). It finds every stage output from the line order and stage counts of layout/sizes.tcl (`x<instance>_n<k>` inside a cell, `line<k>` after the k-th instance and `out`), sums every capacitor on each of them, coupling to other nets included in full, and prints stage_wiring_ff (the largest), stage_wiring_mean_ff and stage_nets, with the net of the largest on a line of its own. The own row stage_wiring holds the largest to 2.5 fF at tt. `-net NAME` prints net_wiring_ff for one net. It fails on a missing or empty netlist, a garbled capacitor line, a stage output without any capacitor and a sizes file that lacks a key.
 
 ## Range check and run times
 
@@ -72,4 +76,4 @@ The script prints no figures and exits with status 1 when any of these fails, wi
 - the first output pulse lasts less than 40% or more than 60% of the period
 - on code_sweep, the summed and simulated code 255 master delays differ by more than 1 LSB, or the range is not positive
 
-The delay post script's tests run with `bash tests/test_post.sh`, and those of the line_4g post script, the range check and the run-time report with `bash tests/test_checks.sh`.
+The delay post script's tests run with `bash tests/test_post.sh`, those of the line_4g post script, the range check and the run-time report with `bash tests/test_checks.sh`, and those of the stage wiring with `bash tests/test_wiring.sh`.

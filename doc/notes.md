@@ -2,124 +2,165 @@
 
 ## Delay cells
 
-The cells of the delay line (b1, b2, b4, b8, b16, unary, the spacer of two unloaded inverters, and delay_stage, the 8 LSB stage alone) are drawn from the primitives by `diglap::delay_cell` in layout/cells.tcl, with the sizes of layout/sizes.tcl. Each cell puts all its NMOS devices in one substrate ring and all its PMOS devices in one n-well ring. The stages of a multi-stage cell sit side by side in the same rings, each output linked to the next input on Metal1 in the band between the rings. Every loaded stage has its own control pin, `ctrl1` to `ctrlN` from the input end, on Metal2 at the bottom edge; the spacer has none. Their schematics and symbols, and the schematic of delay_line, are written by cells/generate.tcl from the same sizes. doc/sizing.md gives the sizes, the order of the cells in the line and the study that chose them.
+The cells of the delay line (b1, b2, b4, b8, b16, unary, the spacer of two unloaded inverters, and delay_stage, the 8 LSB stage alone) are drawn from the primitives by `diglap::delay_cell` in layout/cells.tcl, with the sizes of layout/sizes.tcl. Each cell puts all its NMOS devices in one substrate ring and all its PMOS devices in one n-well ring. The stages of a multi-stage cell sit side by side in the same rings, each output linked to the next input on Metal3 at the height of the NMOS gate contacts. Every loaded stage has its own control pin, `ctrl1` to `ctrlN` from the input end, on Metal2 at the bottom edge; the spacer has none. Their schematics and symbols, and the schematics of delay_line and delay_line_loaded, are written by cells/generate.tcl from the same sizes. doc/sizing.md gives the sizes, the order of the cells in the line and the study that chose them.
 
 | Cell | Stages | Area |
 |---|---|---|
-| delay_stage | 1 | 55.3 µm² |
-| b1 | 1 | 49.9 µm² |
-| b2 | 2 | 89.3 µm² |
-| b4 | 2 | 90.1 µm² |
-| b8 | 2 | 91.6 µm² |
-| b16 | 2 | 100.0 µm² |
-| unary | 4 | 190.4 µm² |
-| spacer | 2, unloaded | 47.8 µm² |
+| delay_stage | 1 | 54.9 µm² |
+| b1 | 1 | 49.4 µm² |
+| b2 | 2 | 88.6 µm² |
+| b4 | 2 | 89.0 µm² |
+| b8 | 2 | 91.5 µm² |
+| b16 | 2 | 99.4 µm² |
+| unary | 4 | 189.8 µm² |
+| spacer | 2, unloaded | 48.9 µm² |
 
-The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All eight cells pass DRC, LVS and extraction there, and so does delay_line (below).
+The areas are signoff's `CELL.area_um2` figures from `signoff run signoff/phase_shifter.toml`, which include the n-well beyond the abutment box. All eight cells pass DRC, LVS and extraction there, and so do delay_line and delay_line_loaded (below).
 
 ## Delay line layout
 
-`diglap::delay_line` in layout/cells.tcl draws the line from the same sizes. Each cell of the line keeps its own core, the stages of one cell type side by side with their links and controls but no rings (`diglap::cell_core`). A row generator (`diglap::cell_row`) places the cores of several cells side by side inside one substrate ring and one n-well ring, links each core's output to the next core's input on Metal1 in the band between the rings, and lays a Metal3 strap over both ring sides, joined to each by a via stack over every capacitor, where no Metal2 comes near the ring. The delay cells b1 to unary and the spacer are the same generator with one core and no straps.
+`diglap::delay_line` in layout/cells.tcl draws the line from the same sizes. Each cell of the line keeps its own core, the stages of one cell type side by side with their links and controls but no rings (`diglap::cell_core`). A row generator (`diglap::cell_row`) places the cores of several cells side by side inside one substrate ring and one n-well ring, links each core's output to the next core's input on Metal3, and lays a Metal3 strap over both outer ring sides, joined to each by a via stack over every capacitor. The delay cells b1 to unary and the spacer are the same generator with one core and no straps.
 
-The line has two rows, split after b8 (layout/sizes.tcl): u1 b2 u3 b4 u5 b8 in the first, 92.5 µm of cores, and u7 sp4 b16 b1 u2 sp1 u4 sp2 u6 sp3 in the second, 117.2 µm. The fourth spacer, sp4, came with the extracted line (doc/sizing.md, Cell order and interaction). The second row is turned by 180° above the first, so its n-well ring meets the first's in the middle on vdd, its controls leave at the top edge as the first row's leave at the bottom, and the first row's output turns up to the second row's input at the right end on Metal2, beyond every control line. Both rows end at the right, where the turn is short; in and out are on Metal2 at the left edge. The ports and the stage behind every control are in doc/delay_line.md, which cells/stage_table.tcl writes from the sizes and which refuses an order that puts two unary cells next to each other in thermometer order an even number of inversions apart.
+The line is one row of the 17 cells in line order, 224.5 µm by 11.0 µm, 2471.6 µm² in signoff's `delay_line.area_um2`, against 5000 µm² for the line in the architecture's budget. Its input is on Metal3 at the left edge, its output on Metal2 at the right edge, and its 37 controls on Metal2 at the bottom edge. Metal3 straps 1.5 µm wide outside the rings carry vss along the bottom edge and vdd along the top edge, with the pins in the middle of the row. The two-row form of the generator, which turned the second row by 180° above the first, is not used for the line any more, because the turn between the rows added some 0.7 fF of Metal3 to one stage output. The ports and the stage behind every control are in doc/delay_line.md, which cells/stage_table.tcl writes from the sizes and which refuses an order that puts two unary cells next to each other in thermometer order an even number of inversions apart.
 
-The line is 120.5 µm by 17.1 µm, 2062.4 µm² in signoff's `delay_line.area_um2`, against 5000 µm² for the line in the architecture's budget. It passes DRC, LVS with device sizes and extraction in `signoff run signoff/phase_shifter.toml`, and the guard-ring check (`make check-rings`). Its layout tests are line-1.1 to line-2.2 in tests/test_layout.tcl.
+With one row the supply straps are long, and their resistance matters once wire resistance is extracted. With the row's first straps, 0.36 µm of Metal3 over the ring sides and the pins at the right end, the extraction with resistance put about 6.4 Ω (vdd) and 7.0 Ω (vss) between a pin and the far end for a current spread along the row, some 65 mV of supply lost at the input end at 2LO 4 GHz, and line_4g at ss_cold lost its clock at line15. The wide straps and the pins in the middle remove that.
 
-### Wiring load and the extraction with capacitance only
+delay_line_loaded is the same line with the stand-in for the divider's clock input drawn after its output, two inverters of 2 µm and 4 µm at 0.13 µm in two fingers (`diglap::stand_in` in layout/sizes.tcl, drawn with the `-tail` option of `diglap::delay_line`). Its `out` pin is the line's output, labelled on the last drain bar. It is 229.1 µm by 11.0 µm, 2522.8 µm². Only line_4g holds it, extracted with wire resistance.
 
-The wiring adds about 7 fF to every stage output: 7.1 fF on the unary stage outputs xu2_n1 to xu2_n3 and 5.3 fF on a spacer's (the capacitors on each net summed from the extracted netlist of the endpoints run at tt). Most of it is the two drain columns of each inverter, which run on Metal2 over the whole height of the cell, and the input track. That is about one more inverter input on each node, and the all-off delay at tt grows from 1099 ps on the schematic to 1427 ps after extraction, by 30% (the line with three spacers).
+Both lines pass DRC, LVS with device sizes and extraction in `signoff run signoff/phase_shifter.toml`, and the guard-ring check (`make check-rings`). Their layout tests are line-1.1 to line-3.5 in tests/test_layout.tcl.
 
-signoff extracts delay_line with capacitance only (`parasitics = "c"` in signoff/phase_shifter.toml), because the extraction with wire resistance gives 2763 resistors and 2222 capacitors and takes 10 times as long to simulate. At tt `signoff sim signoff/phase_shifter.toml endpoints --corner tt` gave, on the line with three spacers and a 2.4 ns stop:
+### Stage wiring
 
-| Netlist | Range | First output edge, all off | Core time of the two states |
-|---|---|---|---|
-| schematic (`--schematic`) | 345.08 ps | 1099.5 ps | 17 s |
-| extracted, capacitance only | 337.13 ps | 1427.2 ps | 18 s |
-| extracted with resistance (`parasitics = "rc"`) | 345.10 ps | 1472.9 ps | 182 s |
+Each stage output of the first extracted line carried 6.7 fF of wiring on average, up to 8.2 fF at the turn between the two rows. The stages are now drawn so that an output carries as little metal as the frame allows. The inverter's drains share the middle column of its two fingers (source, drain, source), each drain takes a via at the end of its contacts towards the band, and one Metal2 bar crosses from the NMOS drain to the PMOS drain. Its input is a Metal3 track from the NMOS gate row to the PMOS gate row. Only the first finger's gate is contacted, and a poly bar just past the diffusion joins the second finger to it. Source contacts cover only the half of each finger towards the rail and drain contacts only the half towards the band, so that no drain contact lies beside a source contact. The capacitor's plate contacts sit at its rail end, away from its gate contact. A stage's output reaches its capacitor on Metal2 and the next stage's input on Metal3 at the height of the NMOS gate contacts, over the control and plate lines. The band between the rings shrank from 1.10 µm to the 0.48 µm that the n-well rules need. The benches' own post script sums the capacitors of every stage output in the netlist that signoff simulates (benches/stage_wiring.tcl), in the same way as the figures below.
 
-code_sweep would take about 10 times its core time with resistance, past the CI limit. Capacitance only puts the range 2.3% below the extraction with resistance at tt, so tuning_range is judged on the smaller figure, and lsb_mean's upper limit, 2.5 ps against 1.64 ps, holds with room for the other 2.3%. The DNL rows take differences of delays in LSB of the same run, where a scale error of 2.3% moves a step by about 0.02 LSB. The resistance extraction is not run in CI.
+| Step | Largest stage output | Where measured |
+|---|---|---|
+| first extracted line | 8.2 fF (line6), 6.7 fF on average | delay_line |
+| drains in the middle column, one drain bar | 4.9 fF | an internal output of unary |
+| links on Metal3 | 4.2 fF | unary |
+| contacts on half of each finger, towards rail or band | 3.4 fF | unary |
+| band of 0.48 µm, input track on Metal3, one gate contact, thin poly bar | 2.6 fF | unary |
+| line as drawn now | 2.58 fF (line16), 2.35 fF on average over 47 outputs | delay_line |
+
+The steps were measured with `signoff extract signoff/phase_shifter.toml unary` on the generator at each step, and the last row with `signoff run signoff/phase_shifter.toml`, row stage_wiring. What is left is mostly each device's own poly outside the channel (about 0.6 fF by the extraction's area and edge figures, with the capacitor's gate head), the two crossings of the ring sides and the band that every output needs, one for its drains and one for the next input, with their vias, and about 0.5 fF of coupling to the stage's own input, its capacitor's plate and the controls nearby. Other placements were tried on the way: the input track 0.25 µm nearer the drain bar or further from it, the rows' band-side margin from 0.25 to 0.8 µm, a wider load, and the rings at their 0.30 µm minimum. None lowered the figure by more than 0.04 fF, the margin of 0.5 µm now drawn was the best, and the track 0.55 µm nearer the drain bar raised it by 0.2 fF. The row stage_wiring, 2.5 fF at tt, stands in signoff/pending with 2.58 fF, as the first of three recorded attempts (doc/sizing.md).
+
+### The extraction with capacitance only
+
+signoff extracts delay_line with capacitance only (`parasitics = "c"` in signoff/phase_shifter.toml), because the extraction with wire resistance takes several times as long to simulate. At tt endpoints gave on the line as drawn now, in `signoff run signoff/phase_shifter.toml` with capacitance only and in `signoff sim signoff/phase_shifter.toml endpoints --corner tt` with delay_line set to `parasitics = "rc"` in a copy of the configuration:
+
+| Netlist | Range | Core time of the two states |
+|---|---|---|
+| extracted, capacitance only | 328.60 ps | 44 s |
+| extracted with resistance (`parasitics = "rc"` for delay_line) | 334.42 ps | 186 s |
+
+code_sweep would take about four times its core time with resistance, past the CI limit. Capacitance only puts the range 1.7% below the extraction with resistance at tt, so tuning_range is judged on the smaller figure, and lsb_mean's upper limit, 2.5 ps, holds with room for the difference. The DNL rows take differences of delays in LSB of the same run, where a scale error of that size moves a step by about 0.02 LSB. line_4g, where the few percent of wire resistance decide whether the clock passes at ss_cold, runs on delay_line_loaded extracted with resistance.
 
 ## Endpoints after extraction
 
-`signoff run signoff/phase_shifter.toml` runs endpoints on the extracted line at nine corners. The figures below come from such a run of the final line with four spacers, on the 8-core CI machine with no other load. The off state runs to 2.8 ns, past the second output edge of the slowest state, all on at ss_hot, at about 2.7 ns. Every later state stops once the off state's master edge plus 30% of its delay and 100 ps have passed (benches/generate.tcl), since all on the line's delay is 1.23 to 1.24 times the all-off delay at every corner. At the 2.4 ns of the schematic benches the slow corners lost that edge.
+`signoff run signoff/phase_shifter.toml` runs endpoints on the extracted line at nine corners. The figures below come from such a run of the line with five spacers and the redrawn stages, with the binary loads of doc/sizing.md (Binary loads after extraction), on the 8-core machine. The off state runs to 2.8 ns, past the second output edge of the slowest state. Every later state stops once the off state's master edge plus 30% of its delay and 100 ps have passed (benches/generate.tcl). All on, the line's delay is now 1.29 to 1.30 times the all-off delay at tt (1469.8 ps against 1141.2 ps on the master edge), up from 1.23 to 1.24 with the first wiring, so the 100 ps carry the margin. A state whose second output edge comes later fails the post script on its count of edges, which no state of the run did.
 
 | Corner | tuning_range_ps | lsb_mean_ps |
 |---|---|---|
-| tt | 337.02 | 1.322 |
-| tt_cold | 328.64 | 1.289 |
-| tt_hot | 354.14 | 1.389 |
-| ff | 283.41 | 1.111 |
-| ff_cold | 277.52 | 1.088 |
-| ff_hot | 296.11 | 1.161 |
-| ss | 394.07 | 1.545 |
-| ss_cold | 378.61 | 1.485 |
-| ss_hot | 417.92 | 1.639 |
+| tt | 328.60 | 1.289 |
+| tt_cold | 321.38 | 1.260 |
+| tt_hot | 343.20 | 1.346 |
+| ff | 274.66 | 1.077 |
+| ff_cold | 270.16 | 1.059 |
+| ff_hot | 284.70 | 1.116 |
+| ss | 386.16 | 1.514 |
+| ss_cold | 371.64 | 1.457 |
+| ss_hot | 408.61 | 1.602 |
 
-Both rows hold at every corner: the least range is 277.5 ps at ff_cold, 6.7% over 260 ps, and the LSB stays between 1.088 and 1.639 ps. The fault msb_cap_halved, which halves W of the unary capacitors in the schematic and the layout sizes, takes the range down to 160 to 175 ps, and signoff's faults check catches it on tuning_range.
+Both rows hold at every corner: the least range is 270.2 ps at ff_cold, 3.9% over 260 ps, and the LSB stays between 1.059 and 1.602 ps. The range at tt is 8.4 ps less than on the first extracted line (337.0 ps): the binary loads now sum to 1.8 ps less, and each unary cell adds 0.8 to 1.1 ps less with the lighter wiring. The fault msb_cap_halved, which halves W of the unary capacitors in the schematic and the layout sizes, takes the range far below 260 ps, and signoff's faults check catches it on tuning_range.
 
-The second source for the range is `make range-check` (benches/range_check.tcl): code_sweep's twelve cell increments at tt sum to 336.883 ps, 0.100 LSB below the endpoints range of 337.016 ps, and the check fails past 0.5 LSB. In the first run of the extracted line (three spacers) the range of the other output edge, twice the average range less the master one, lay 1.267 LSB from the sum, and a halved or doubled range lies hundreds of LSB away, so the check tells both from the master edge (tests/test_checks.sh range-1 to range-8, whose cases come from that run).
+The second source for the range is `make range-check` (benches/range_check.tcl): code_sweep's twelve cell increments at tt sum to 328.354 ps, 0.188 LSB below the endpoints range of 328.596 ps, and the check fails past 0.5 LSB. In the first run of the extracted line (three spacers) the range of the other output edge, twice the average range less the master one, lay 1.267 LSB from the sum, and a halved or doubled range lies hundreds of LSB away, so the check tells both from the master edge (tests/test_checks.sh range-1 to range-8, whose cases come from that run).
 
 ## Code sweep after extraction
 
-code_sweep runs on the extracted line at nine corners and 30 samples at tt in the same run. dnl_min holds at every corner, and dnl_min_mismatch does not:
+code_sweep runs on the extracted line at nine corners and 30 samples at tt in the same run. dnl_min holds at every corner, and dnl_min_mismatch holds too:
 
 | Corner | dnl_min_lsb (code) | dnl_abs_max_lsb | inl_abs_max_lsb | code255_error_lsb |
 |---|---|---|---|---|
-| tt | -0.230 (8) | 0.983 | 0.643 | -0.100 |
-| tt_cold | -0.233 (8) | 0.894 | 0.649 | -0.094 |
-| tt_hot | -0.196 (8) | 1.281 | 0.918 | -0.380 |
-| ff | -0.279 (8) | 1.144 | 0.840 | -0.338 |
-| ff_cold | -0.264 (8) | 1.013 | 0.797 | -0.292 |
-| ff_hot | -0.270 (8) | 1.582 | 1.367 | -0.858 |
-| ss | -0.136 (8) | 0.967 | 0.602 | -0.061 |
-| ss_cold | -0.145 (8) | 0.897 | 0.596 | -0.053 |
-| ss_hot | -0.100 (8) | 1.134 | 0.708 | -0.124 |
+| tt | -0.126 (4) | 1.802 | 1.141 | -0.188 |
+| tt_cold | -0.102 (4) | 1.727 | 1.069 | -0.128 |
+| tt_hot | -0.154 (4) | 2.056 | 1.469 | -0.493 |
+| ff | -0.160 (4) | 1.939 | 1.365 | -0.560 |
+| ff_cold | -0.130 (4) | 1.790 | 1.176 | -0.368 |
+| ff_hot | -0.220 (4) | 2.251 | 1.803 | -0.916 |
+| ss | -0.108 (2) | 1.812 | 1.172 | -0.075 |
+| ss_cold | -0.114 (2) | 1.746 | 1.136 | -0.105 |
+| ss_hot | -0.120 (1) | 1.993 | 1.373 | -0.254 |
 
-Over the 30 samples at tt the least DNL runs from -1.015 LSB (sample 26, seed 26, at code 64) to -0.162 LSB, and 3 samples miss -0.8 LSB: samples 26, 12 (-0.992 at code 16) and 13 (-0.881 at code 192).
+Over the 30 samples at tt no sample comes below -0.8 LSB: the least DNL is -0.377 LSB (sample 14, seed 14, at code 128), then -0.279 (sample 28, code 16) and -0.272 (sample 24, code 128). The stretch row dnl_abs_max (0.5 LSB) is missed everywhere, since every carry now sits long on purpose, and inl_max (2 LSB) holds at every corner with 1.80 LSB at ff_hot. The summed code 255 lies 0.916 LSB from the simulated one at ff_hot, within the 1 LSB of the check with the fifth spacer (doc/sizing.md, Cell order and interaction).
 
-The DNL at tt by hand, from the delays that the run prints (off_delay_ps 1484.892, on_delay_ps 1821.908, so an LSB of 336.016 / 255 = 1.32163 ps, and the twelve increment_<cell>_ps): the step at a binary carry 2^k is b(2^k) less the sum of the lower binary cells, and at a carry into u_k it is u_k less the sum of all five binary cells, each in LSB less 1.
+The DNL at tt by hand, from the delays that the run prints (off_delay_ps 1141.212, on_delay_ps 1469.808, so an LSB of 328.596 / 255 = 1.28861 ps, and the twelve increment_<cell>_ps): the step at a binary carry 2^k is b(2^k) less the sum of the lower binary cells, and at a carry into u_k it is u_k less the sum of all five binary cells, 38.477 ps, each in LSB less 1.
 
-| Code | Step | DNL |
-|---|---|---|
-| 1 | b1 = 1.304 ps | -0.013 |
-| 2 | 2.574 - 1.304 = 1.270 ps | -0.039 |
-| 4 | 5.350 - 3.878 = 1.472 ps | +0.114 |
-| 8 | 10.246 - 9.228 = 1.018 ps | -0.230 |
-| 16 | 20.850 - 19.474 = 1.375 ps | +0.040 |
-| 32 | 42.714 - 40.324 = 2.390 ps | +0.808 |
-| 64 | 41.738 - 40.324 = 1.413 ps | +0.069 |
-| 96 | 42.910 - 40.324 = 2.585 ps | +0.956 |
-| 128 | 41.692 - 40.324 = 1.367 ps | +0.034 |
-| 160 | 42.925 - 40.324 = 2.600 ps | +0.968 |
-| 192 | 41.633 - 40.324 = 1.309 ps | -0.010 |
-| 224 | 42.946 - 40.324 = 2.621 ps | +0.983 |
+| Code | Cell | Step | DNL |
+|---|---|---|---|
+| 1 | b1 | 1.204 ps | -0.066 |
+| 2 | b2 | 2.388 - 1.204 = 1.183 ps | -0.082 |
+| 4 | b4 | 4.718 - 3.592 = 1.126 ps | -0.126 |
+| 8 | b8 | 10.021 - 8.310 = 1.711 ps | +0.328 |
+| 16 | b16 | 20.146 - 18.330 = 1.816 ps | +0.409 |
+| 32 | u1 | 41.884 - 38.477 = 3.407 ps | +1.644 |
+| 64 | u2 | 40.645 - 38.477 = 2.168 ps | +0.683 |
+| 96 | u3 | 42.073 - 38.477 = 3.597 ps | +1.791 |
+| 128 | u4 | 40.597 - 38.477 = 2.120 ps | +0.645 |
+| 160 | u5 | 42.056 - 38.477 = 3.580 ps | +1.778 |
+| 192 | u6 | 40.535 - 38.477 = 2.059 ps | +0.598 |
+| 224 | u7 | 42.087 - 38.477 = 3.611 ps | +1.802 |
 
-The least, -0.230 at code 8, and the largest, +0.983 at code 224, are the run's dnl_min_lsb and dnl_abs_max_lsb. The carries into u1, u3, u5 and u7 are long by 0.8 to 1.0 LSB, because the unary cells before b1 add 0.9 LSB more than those after it (doc/sizing.md); the binary loads were calibrated on the schematic against the mean unary cell, so the carries into u2, u4 and u6 come out centred.
+The least, -0.126 at code 4, and the largest, +1.802 at code 224, are the run's dnl_min_lsb and dnl_abs_max_lsb. Every carry into a unary cell is long, by 0.6 to 0.7 LSB into u2, u4 and u6 and 1.6 to 1.8 LSB into the others, and codes 8 and 16 are long by 0.3 to 0.4 LSB.
 
 ## The line at 2LO 4 GHz after extraction
 
-The bench line_4g clocks the line at 2LO 4 GHz with every stage on and prints the high time of the 24th pulse at every cell boundary (benches/README.md). The row line_duty holds the growth of the duty error along the line to 0 at ss_cold. In the same sign-off run on the extracted line, and with `signoff sim signoff/phase_shifter.toml line_4g --corner ss_cold --schematic` on the schematic:
+The bench line_4g clocks delay_line_loaded, the line with the stand-in inverters after it, extracted with wire resistance, at 2LO 4 GHz with every stage on from a quiet start (benches/README.md). Its post script follows every pulse from the first through each cell boundary and fails when one is missing, then prints the high time of the 20th pulse at every boundary. The row line_duty holds the growth of the duty error along the line to 0 at ss_cold, and the stretch row line_current holds the mean supply current to the line's budget of 5.0 mA at tt. These figures come from `signoff sim signoff/phase_shifter.toml line_4g` on the line as drawn now:
 
-| Boundary | After | Stage | Schematic | Extracted |
+| Boundary | After | Stage | tt | ss_cold |
 |---|---|---|---|---|
-| line1 | u1 | 4 | 131.05 | 130.94 |
-| line2 | b2 | 6 | 128.16 | 127.83 |
-| line3 | u3 | 10 | 131.95 | 130.83 |
-| line4 | b4 | 12 | 128.62 | 128.00 |
-| line5 | u5 | 16 | 132.54 | 130.73 |
-| line6 | b8 | 18 | 130.07 | 128.88 |
-| line7 | u7 | 22 | 133.44 | 131.03 |
-| line8 | sp4 | 24 | 130.18 | 127.66 |
-| line9 | b16 | 26 | 134.62 | 131.18 |
-| line10 | b1 | 27 | 120.73 | 125.37 |
-| line11 | u2 | 31 | 123.48 | 127.88 |
-| line12 | sp1 | 33 | 120.81 | 123.97 |
-| line13 | u4 | 37 | 122.58 | 123.33 |
-| line14 | sp2 | 39 | 119.93 | 118.36 |
-| line15 | u6 | 43 | 121.44 | 108.33 |
-| out | sp3 | 45 | 119.05 | 98.55 |
+| line1 | u1 | 4 | 128.78 | 130.75 |
+| line2 | b2 | 6 | 127.79 | 127.99 |
+| line3 | u3 | 10 | 129.83 | 131.70 |
+| line4 | b4 | 12 | 128.64 | 128.66 |
+| line5 | u5 | 16 | 130.86 | 132.70 |
+| line6 | sp5 | 18 | 129.95 | 129.65 |
+| line7 | b8 | 20 | 130.58 | 131.02 |
+| line8 | u7 | 24 | 132.84 | 134.73 |
+| line9 | sp4 | 26 | 131.89 | 131.69 |
+| line10 | b16 | 28 | 134.41 | 136.48 |
+| line11 | b1 | 29 | 118.71 | 118.85 |
+| line12 | u2 | 33 | 119.45 | 120.70 |
+| line13 | sp1 | 35 | 118.59 | 118.09 |
+| line14 | u4 | 39 | 118.92 | 118.58 |
+| line15 | sp2 | 41 | 118.07 | 115.91 |
+| line16 | u6 | 45 | 118.29 | 115.43 |
+| out | sp3 | 47 | 117.64 | 113.02 |
 
-High times are in ps against a 125 ps half period. The clock passes the extracted line, but its duty error grows along it: 5.9 ps at the first boundary and 26.5 ps at the output, a growth of 20.5 ps, where the schematic grows by 3.6 ps. Over the last four boundaries the error goes from 1.7 ps to 6.6, 16.7 and 26.5 ps, the mark of a chain whose transitions fill nearly the whole half period: the 7 fF of wiring on each node slows every edge at ss_cold. The line with three spacers did worse in the first run of the extracted line, 80.6 ps at the output and a growth of 38.5 ps, so the figure moves by tens of ps with the cell order. A 98.5 ps high time reaches the duty-adjust stage, which the corrector would have to widen by 26.5 ps, and the divider after it must toggle on it. The row line_duty stands in signoff/pending with this figure, and the corner stays. Less wiring in the inverter primitive (drains joined in the band instead of two full-height Metal2 columns) is the next lever; the sizing study's levers (doc/sizing.md) come after it.
+High times are in ps against a 125 ps half period, of the 20th pulse. At tt the post script passes: the duty error grows from 3.8 ps at the first boundary to 9.4 ps at line10, a growth of 5.6 ps, and the output counts 25 pulses. At ss_cold it fails: the first pulse after the quiet start narrows along the line, to 105 ps at line10, 82 ps at line12 and 77 ps at line13, and u4 swallows it, so that line14's first crossing comes 410.7 ps after line13's. The later pulses pass, and the ss_cold column above is read from the run's waveforms at the 20th pulse, with the post script's definitions, outside the post script: a growth of 6.2 ps, 5.8 ps at the first boundary and 12.0 ps at the output. The first pulse narrows because its leading edge starts from nodes settled at DC while its trailing edge follows 125 ps later through nodes that have not settled, which every later edge also meets. A pulse swallowed after rst can leave two receivers 180° apart, so line_duty stands in signoff/pending with these figures, and the corner stays.
+
+Before the stages were redrawn, the same bench on the line extracted with capacitance only grew the error by 20.5 ps at ss_cold, with 98.5 ps at the output, and the review found that the line extracted with wire resistance lost the clock after about 16 stages. The wire resistance now costs about 1.7% of the range at tt (endpoints, above), and with the first, narrow supply straps the same bench lost the clock at ss_cold (Delay line layout).
+
+The supply current at tt is 5.070 mA, the stand-in inverters included, against 6.17 mA before the stages were redrawn and 5.04 mA for the schematic line of the sizing study. The stretch row line_current misses 5.0 mA by 1.4%; the block's 8 mA leaves 2.9 mA for the clock input, the divider, the corrector, the swap and the four 50 fF loads.
+
+### The line over mismatch at 2LO 4 GHz
+
+`make line-4g-mc` runs the line extracted with capacitance only, with the stand-in of the benches, at 2LO 4 GHz from a quiet start, and reads the high time of the line's output at the 12th pulse: over 30 samples of the kit's mismatch models at tt (seeds 1 to 30) at codes 0, 128 and 255, nominal at ss_cold and ff_hot, and at ss_cold with the input's high time 5 ps short and 5 ps long. The duty error is the high time less 125 ps. The figures below come from that command on the line as drawn now (`python3 analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice`), 34 runs and 63.7 core-minutes.
+
+| Condition | Code | Samples | Mean | σ | Worst | Clock lost |
+|---|---|---|---|---|---|---|
+| tt, mismatch | 0 | 30 | +0.35 ps | 6.15 ps | -14.12 ps | 0 |
+| tt, mismatch | 128 | 30 | -0.96 ps | 10.80 ps | -27.76 ps | 0 |
+| tt, mismatch | 255 | 30, 28 with a clock | -3.16 ps | 14.35 ps | -51.91 ps | 2 |
+| ss_cold | 0 | 1 | +0.58 ps | | | 0 |
+| ss_cold | 128 | 1 | -2.08 ps | | | 0 |
+| ss_cold | 255 | 1 | -8.42 ps | | | 0 |
+| ff_hot | 0 | 1 | +2.70 ps | | | 0 |
+| ff_hot | 128 | 1 | +3.07 ps | | | 0 |
+| ff_hot | 255 | 1 | +3.79 ps | | | 0 |
+| ss_cold, input high time 120 ps | 255 | 1 | +32.03 ps | | | 0 |
+| ss_cold, input high time 130 ps | 255 | 1 | | | | 1 |
+
+Between codes 0 and 255 the duty error of each sample changes by -4.46 ps on average with σ 9.62 ps, 33.7 ps at 3.5 σ, over the 28 samples that keep the clock at code 255. Two of 30 samples lose the clock at code 255, and the worst of the others is 52 ps off, so the line does not yet pass 2LO 4 GHz in every sample, which the architecture asks of it before a corrector can sense its output. The input duty error that the line tolerates at ss_cold is less than 5 ps: 5 ps of it come out 32 ps long in the line's inverted output, and 5 ps the other way lose the clock. These figures set the corrector's range and the input stage's duty budget.
 
 ## Run time against the budget
 

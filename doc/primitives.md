@@ -20,11 +20,11 @@ Device widths have a lower limit of 0.30 µm, which is above the kit minimum of 
 
 ## Two-row frame
 
-The inverter and the switched load share one frame, so that they can sit side by side under common rings. The NMOS row starts at y = 0 and is `-nrow` high. Above it lies a gap of `-gap` µm for the top side of the substrate ring, a wiring band and the bottom side of the n-well ring. The PMOS row of `-prow` µm ends the cell. NMOS diffusion starts 0.45 µm above y = 0 and PMOS diffusion ends 0.45 µm below the top, which leaves room for the vias that take drains to Metal2. NMOS gates are contacted on their top side and PMOS gates on their bottom side, so that sources can run straight to the rails on Metal1.
+The inverter and the switched load share one frame, so that they can sit side by side under common rings. The NMOS row starts at y = 0 and is `-nrow` high. Above it lies a gap of `-gap` µm for the top side of the substrate ring, a band and the bottom side of the n-well ring. The PMOS row of `-prow` µm ends the cell. NMOS gates are contacted on their top side and PMOS gates on their bottom side, facing the band, so that sources can run straight to the rails on Metal1. The inverter's devices and the switched load's capacitor sit against the band, with their gate contacts 0.65 µm from the row's band-side edge, because every wire of a stage output crosses from there. The switch and the plate tie stand 0.45 µm from the rail side, where the plate's vias to Metal2 lie.
 
-When `-nrow` or `-prow` is left out, the primitive takes the height that its own devices need: 0.45 µm + finger width + 0.37 µm + 0.33 µm. A cell that holds several primitives passes the largest of these to all of them. The default gap is 1.82 µm: two ring sides of 0.36 µm and a band of 1.10 µm.
+When `-nrow` or `-prow` is left out, the primitive takes the height that its own devices need: 0.45 µm + finger width + 0.37 µm + 0.50 µm. A cell that holds several primitives passes the largest of these to all of them. The default gap is 1.20 µm: two ring sides of 0.36 µm and a band of 0.48 µm, the n-well's 0.24 µm beyond the n-well ring (NW.e) and its 0.24 µm space to the substrate ring (NW.f).
 
-The wiring between the rows is on Metal2, which crosses the rings' Metal1. The band holds two Metal1 tracks, at 0.33 µm and 0.73 µm above its bottom edge, for the links between stages and for a shared control line.
+The wiring between the rows is on Metal2 and Metal3, which cross the rings' Metal1, and the band holds no track. The inverter takes each drain by a via at the band end of its contacts onto one Metal2 bar from the NMOS drain to the PMOS drain, and its input by a Metal3 track from the NMOS gate row to the PMOS gate row. Its sources keep contacts only on the half of each finger towards the rail, and its drains only on the half towards the band, so that no drain contact lies beside a source contact. Only the first finger's gate has a contact, and a poly bar just past the diffusion joins the others to it. These measures keep the wiring on a stage output at about 2.6 fF in the delay line (doc/notes.md). A cell links a stage's drain bar to the next stage's input track on Metal3 at the height of the NMOS gate contacts, where it passes over the capacitor's top contact and crosses the control and plate lines on Metal2.
 
 The diffusion of a two-row primitive lies only half the diffusion spacing (0.105 µm) inside the side of its abutment box where another primitive abuts. A ring placed beside such a side must stand at least 0.35 µm further out, as the test instances do.
 
@@ -62,7 +62,7 @@ The row holds `-count` equal devices with a dummy of the same size at each end, 
 | `-l` | channel length of both devices | 0.13 µm or more |
 | `-fingers` | fingers of each device | integer from 1 to 16 |
 | `-ntype`, `-ptype` | device types | `sg13_lv_nmos`, `sg13_lv_pmos` (the defaults) |
-| `-nrow`, `-prow`, `-gap` | frame heights | at least what the devices need, gap 1.70 µm or more |
+| `-nrow`, `-prow`, `-gap` | frame heights | at least what the devices need, gap 1.08 µm or more |
 
 ### switched_load
 
@@ -117,10 +117,10 @@ A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µ
 
 | Procedure | Pin | Layer | Place |
 |---|---|---|---|
-| inverter | `in` | Metal2 | track 0.33 µm from the left edge, from gate row to gate row |
+| inverter | `in` | Metal3 | track 0.50 µm from the left edge, from gate row to gate row |
 | inverter | `out` | Metal2 | over the first drain column, from the NMOS drain via to the PMOS drain via |
 | inverter | `vss`, `vdd` | Metal1 | ends of the source columns at the bottom and top edges |
-| switched_load | `top` | Metal2 | stub from the left edge to the capacitor gate, at the NMOS gate row |
+| switched_load | `top` | Metal2 | pad over the capacitor's gate contact, reaching left, at the NMOS gate row |
 | switched_load | `control` | Metal2 | track over the switch source, from the bottom edge to the PMOS gate row |
 | switched_load | `vss`, `vdd` | Metal1 | ends of the source columns at the bottom and top edges |
 | substrate_ring | `vss` | Metal1 | bottom side |
@@ -137,7 +137,7 @@ A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µ
 
 The abutment box of each primitive runs from its origin to its width and height, and the pitch in the reference table below is where the origin of the next instance to the right goes.
 
-An inverter and a switched load with the same frame abut directly: place the load at x equal to the inverter's width. Their diffusions are then 0.21 µm apart, and the cell connects `out` to `top` with a Metal2 bar at the height of `top`. Two stage cores, each an inverter and its load, abut in the same way with no further spacing, so the pitch of both primitives is their width. This holds inside an n-well ring, whose n-well fills the gap between the n-wells of neighbouring PMOS devices, and two bare inverters side by side break the n-well spacing (NW.b).
+An inverter and a switched load with the same frame abut directly: place the load at x equal to the inverter's width. Their diffusions are then 0.21 µm apart, and the cell connects `out` to `top` with a Metal2 bar at the height of the capacitor's gate contact, which is that of the inverter's NMOS gate contact. Two stage cores, each an inverter and its load, abut in the same way with no further spacing, so the pitch of both primitives is their width. This holds inside an n-well ring, whose n-well fills the gap between the n-wells of neighbouring PMOS devices, and two bare inverters side by side break the n-well spacing (NW.b).
 
 A ring's origin is its outer lower-left corner. To enclose a row of stage cores, draw the substrate ring with an inner width equal to the row's width and an inner height equal to `-nrow`, place it at (0, 0), and place the first core at (ring, ring). The n-well ring takes `-prow` as its inner height and is placed at y = 2 × ring + nrow + band, so that its inner area starts where the PMOS row starts.
 
@@ -158,8 +158,8 @@ The unit tests draw each of these, compare the abutment box and the pins that Ma
 
 | Primitive | Arguments | Width (µm) | Height (µm) | Pitch (µm) | Pins |
 |---|---|---|---|---|---|
-| inverter | -wn 1.2 -ratio 2 -l 0.13 -fingers 1 | 1.645 | 7.72 | 1.645 | in metal2, out metal2, vdd metal1, vss metal1 |
-| switched_load | -cap_w 0.85 -cap_l 0.8 -switch_w 1.0 -tie_w 0.3 | 3.055 | 5.42 | 3.055 | control metal2, top metal2, vdd metal1, vss metal1 |
+| inverter | -wn 1.2 -ratio 2 -l 0.13 -fingers 1 | 1.815 | 7.44 | 1.815 | in metal3, out metal2, vdd metal1, vss metal1 |
+| switched_load | -cap_w 0.85 -cap_l 0.8 -switch_w 1.0 -tie_w 0.3 | 3.055 | 5.14 | 3.055 | control metal2, top metal2, vdd metal1, vss metal1 |
 | substrate_ring | -width 3 -height 2 -ring 0.36 | 3.72 | 2.72 | 4.09 | vss metal1 |
 | nwell_ring | -width 3 -height 2 -ring 0.36 | 3.72 | 2.72 | 4.82 | vdd metal1 |
 | tap_strap | -length 3 -type p | 3 | 0.36 | 3.37 | vss metal1 |

@@ -1,25 +1,25 @@
 # Delay-line sizing
 
-The delay line is 45 inverter stages at 1.2 V. Every stage has an NMOS of 2.0 µm and a PMOS of 4.1 µm, both at L = 0.13 µm in two fingers, and 37 of them carry a switched MOS load with its own control. The 8 LSB stages of the unary cells and b16 use a capacitor of about 1.2 µm × 0.85 µm, a 1.4 µm switch and a 0.3 µm plate tie. Four spacers of two unloaded inverters each sit between u7 and b16, between the unary cells after b1 and at the output. The study below was made on the line with the first three spacers, 43 stages: at tt its schematic spans 345 ps from all off to all on, an LSB of 1.35 ps, and draws 5.0 mA at 2LO 4 GHz with all cells on. The fourth spacer came with the extracted line (Cell order and interaction).
+The delay line is 47 inverter stages at 1.2 V. Every stage has an NMOS of 2.0 µm and a PMOS of 4.1 µm, both at L = 0.13 µm in two fingers, and 37 of them carry a switched MOS load with its own control. The 8 LSB stages of the unary cells and b16 use a capacitor of about 1.2 µm × 0.85 µm, a 1.4 µm switch and a 0.3 µm plate tie. Five spacers of two unloaded inverters each sit between u5 and b8, between u7 and b16, between the unary cells after b1 and at the output. The study below was made on the line with the first three spacers, 43 stages: at tt its schematic spans 345 ps from all off to all on, an LSB of 1.35 ps, and draws 5.0 mA at 2LO 4 GHz with all cells on. The fourth spacer came with the first extracted line and the fifth with the redrawn stages (Cell order and interaction), and the binary loads were calibrated again on the extracted line with the redrawn stages (Binary loads after extraction).
 
 The sizes live in layout/sizes.tcl, which the layout generator, the schematic generator (`make generate`) and the study scripts in analysis/ all read, so the three cannot drift apart.
 
 | Cell | Stages | Load per stage | Capacitor W × L | Switch W | Plate tie W |
 |---|---|---|---|---|---|
-| b1 | 1 | 1 LSB | 0.3 µm × 0.51 µm | 0.3 µm | 0.3 µm |
-| b2 | 2 | 1 LSB | 0.3 µm × 0.46 µm | 0.3 µm | 0.3 µm |
-| b4 | 2 | 2 LSB | 0.6 µm × 0.51 µm | 0.35 µm | 0.3 µm |
-| b8 | 2 | 4 LSB | 1.2 µm × 0.47 µm | 0.7 µm | 0.3 µm |
-| b16 | 2 | 8 LSB | 1.2 µm × 0.84 µm | 1.4 µm | 0.3 µm |
+| b1 | 1 | 1 LSB | 0.3 µm × 0.49 µm | 0.3 µm | 0.3 µm |
+| b2 | 2 | 1 LSB | 0.3 µm × 0.44 µm | 0.3 µm | 0.3 µm |
+| b4 | 2 | 2 LSB | 0.6 µm × 0.47 µm | 0.35 µm | 0.3 µm |
+| b8 | 2 | 4 LSB | 1.2 µm × 0.48 µm | 0.7 µm | 0.3 µm |
+| b16 | 2 | 8 LSB | 1.2 µm × 0.82 µm | 1.4 µm | 0.3 µm |
 | unary (7 instances) | 4 | 8 LSB | 1.2 µm × 0.85 µm | 1.4 µm | 0.3 µm |
-| spacer (3 instances) | 2 | none | | | |
+| spacer (5 instances) | 2 | none | | | |
 
 The cells follow each other in this order from the line input, with the stage controls c1 to c37 of delay_line in the same order:
 
-| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Cell | u1 | b2 | u3 | b4 | u5 | b8 | u7 | b16 | b1 | u2 | sp1 | u4 | sp2 | u6 | sp3 |
-| Controls | c1–c4 | c5–c6 | c7–c10 | c11–c12 | c13–c16 | c17–c18 | c19–c22 | c23–c24 | c25 | c26–c29 | | c30–c33 | | c34–c37 | |
+| Position | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Cell | u1 | b2 | u3 | b4 | u5 | sp5 | b8 | u7 | sp4 | b16 | b1 | u2 | sp1 | u4 | sp2 | u6 | sp3 |
+| Controls | c1–c4 | c5–c6 | c7–c10 | c11–c12 | c13–c16 | | c17–c18 | c19–c22 | | c23–c24 | c25 | c26–c29 | | c30–c33 | | c34–c37 | |
 
 Here u1 to u7 are the unary cells in thermometer order, so code 32 turns on u1 and code 224 turns on u1 to u7. Consecutive unary cells sit on opposite sides of b1, the one odd stage of the line, and the line inverts.
 
@@ -115,6 +115,22 @@ The clock passes the whole line at every corner, and the duty error at the outpu
 
 The duty error therefore does not meet the architecture's gate. The best figure is that of the chosen line, and the miss stands in signoff/pending. A duty-restoring stage that fits the current budget and keeps the static benches' quiet start has not been found. The duty-adjust stage after the line and its corrector must cover what reaches the divider, and the input stage must hold the 2LO duty error within the tolerance above.
 
+## Binary loads after extraction
+
+The binary loads were first sized on the schematic against the mean unary cell (above). On the extracted line with the redrawn stages (doc/notes.md, Stage wiring), `signoff sim signoff/phase_shifter.toml code_sweep --corner tt --samples 0` on the line with four spacers gave the unary cells before b1 32.4 to 32.6 LSB on the master edge and those after it 31.4 to 31.5 LSB, and the five binary cells 30.3 LSB together. The carries into u1, u3, u5 and u7 were therefore 1.1 LSB long, those into u2, u4 and u6 0.1 LSB long, and code 8 was 0.3 LSB short.
+
+dnl_min bounds only short steps and dnl_abs_max is a stretch row, so the binary loads are now set to make every carry long instead of centring it, which is the second attempt at dnl_min_mismatch (below). The five binary cells sum to about 29.8 LSB, 1.7 LSB less than a unary cell after b1, so that the carries into u2, u4 and u6 sit about 0.7 LSB long and the other four about 1.7 LSB long. b8 and b16 each add about 0.3 LSB more than the cells below them together, so that codes 8 and 16 sit long too, and b1, b2 and b4 come out at about 0.93 LSB for each LSB of their weight, a DNL of about -0.07 at every odd code. Each capacitor length was scaled by the target over the measured increment to the power 1.1, as analysis/calibrate.py does, and rounded to 10 nm, over three runs of the command above, the last one with the fifth spacer. The other way, a capacitor size of their own for the unary cells after b1 that centres all seven carries, was not taken, because the architecture keeps all seven unary cells as instances of one cell with one capacitor size.
+
+| Cell | Capacitor before | Capacitor now | Increment at tt now | Target |
+|---|---|---|---|---|
+| b1 | 0.3 µm × 0.51 µm | 0.3 µm × 0.49 µm | 0.934 LSB | 0.93 LSB |
+| b2 | 0.3 µm × 0.46 µm | 0.3 µm × 0.44 µm | 1.853 LSB | 1.85 LSB |
+| b4 | 0.6 µm × 0.51 µm | 0.6 µm × 0.47 µm | 3.661 LSB | 3.70 LSB |
+| b8 | 1.2 µm × 0.47 µm | 1.2 µm × 0.48 µm | 7.776 LSB | 7.78 LSB |
+| b16 | 1.2 µm × 0.83 µm | 1.2 µm × 0.82 µm | 15.634 LSB | 15.55 LSB |
+
+The increments are those of `signoff run signoff/phase_shifter.toml` on the line with five spacers, at tt, with an LSB of 1.2886 ps. The five cells sum to 29.858 LSB. The steps follow from them and from the unary cells of the same run: -0.066 LSB at every odd code, -0.081 at code 2, -0.126 at code 4, +0.328 at code 8 and +0.410 at code 16, +1.65 to +1.80 at the carries into u1, u3, u5 and u7 and +0.60 to +0.68 at those into u2, u4 and u6, each before the interaction that the simulated carry codes add (up to +0.19 LSB at tt).
+
 ## Cell order and interaction
 
 A loaded stage slows its output edge, which slows the next stage, so an increment measured with one cell on is not exactly what that cell adds when its neighbour is on too. `python3 analysis/interaction.py` measures, for each pair of neighbouring cells, the delay with both on less each alone plus all off, on the master edge. The sum over all pairs is what the summed code 255 misses against the simulated one.
@@ -130,6 +146,8 @@ The interaction depends on the direction of the master edge through the pair. Be
 At ff_hot the direction that interacts is the other one. The pairs before b1 interact by up to 0.47 ps, growing with the loads on both sides, while the spacers keep the pairs after b1 small. The summed code 255 therefore misses the simulated one by 1.66 LSB at ff_hot in code_sweep, which fails its code 255 check there. Spacers between the heavy pairs before b1 as well (u7 b16 and u5 b8) would bring ff_hot under 1 LSB at the cost of two to four more stages.
 
 On the extracted line (doc/notes.md) the code 255 check still failed at ff_hot, by 1.13 LSB in the CI run that brought the layout. The carry codes of that run show where: the simulated carry codes exceed their sums by 0.13 LSB at code 63, 0.38 at 127, 0.67 at 191 and 1.13 at 255, each step where one more unary cell before b1 joins its binary neighbours, while the unary-only codes 64 to 224 differ by 0.03 LSB at most. u7 added 0.45 LSB with b8 and b16 beside it, and u5 0.29 LSB. A fourth spacer, sp4, between u7 and b16 brings the miss to 0.86 LSB at ff_hot (`signoff sim signoff/phase_shifter.toml code_sweep --corner ff_hot --samples 0`): code 223 to 255 now adds 0.16 LSB. It costs two stages, 58 ps of all-off delay at tt on the extracted line, and by the study's figure for the first two spacers about 0.15 mA. A spacer between u5 and b8 as well would take another 0.2 LSB off, and is the next step if the check gets close again.
+
+With the redrawn stages (doc/notes.md, Stage wiring) the wiring no longer hides the interaction at ff_hot. On the line with four spacers, `signoff sim signoff/phase_shifter.toml code_sweep --corner ff_hot --samples 0` gave a summed code 255 1.25 LSB short of the simulated one, so code_sweep failed its check there, and the carry codes put 0.43 LSB of it on u5 between b4 and b8, 0.23 on u3 between b2 and b4, 0.24 on u7 and 0.10 on u1. A fifth spacer, sp5, between u5 and b8 takes u5's share to 0.13 LSB and the check to 0.93 LSB in the same run, within the 1 LSB of the check (sign-off figures in doc/notes.md, Code sweep after extraction). It costs two stages and, by the study's figure for the first two spacers, about 0.15 mA. A spacer between u3 and b4 as well would take about 0.2 LSB more off, and is the next step if the check gets close again.
 
 The rule that consecutive unary cells sit on opposite sides of b1 puts three unary cells after it whatever the order, so the spacers are what keeps the summed code 255 within 1 LSB of the simulated one at tt and ss_cold. The first two add 4 stages, about 100 ps of all-off delay and 0.3 mA. The third spacer ends the line, so that the last unary cell also sees an unloaded stage after it. Without it, code_sweep measured a DNL of -5.5 LSB at the carry into u6, because every other cell's increment includes the slowing of the stage after it.
 
@@ -147,15 +165,16 @@ Over the 30 samples, 20 miss -0.8 LSB, and the least DNL runs from -1.59 to -0.3
 
 ### Attempts at dnl_min_mismatch
 
-The row dnl_min_mismatch can stand as out of reach only after analysis and three recorded attempts. These are they.
+The row dnl_min_mismatch could stand as out of reach only after analysis and three recorded attempts. The second attempt met it.
 
 | Attempt | Line | Run | Samples below -0.8 LSB | Worst sample |
 |---|---|---|---|---|
-| 1 | the chosen line of this study with a fourth spacer, extracted with capacitance only | `signoff run signoff/phase_shifter.toml`, the run of doc/notes.md (Code sweep after extraction) | 3 of 30 | -1.015 LSB, sample 26 (seed 26), code 64 |
+| 1 | the chosen line of this study with a fourth spacer, extracted with capacitance only | `signoff run signoff/phase_shifter.toml`, before the stages were redrawn | 3 of 30 | -1.015 LSB, sample 26 (seed 26), code 64 |
+| 2 | the redrawn stages, a fifth spacer, and the binary loads calibrated on the extracted line with every carry long (Binary loads after extraction) | `signoff run signoff/phase_shifter.toml`, the run of doc/notes.md (Code sweep after extraction) | 0 of 30 | -0.377 LSB, sample 14 (seed 14), code 128 |
 
-On the extracted line the unary cells before b1 add 0.9 LSB more than those after it, so the carries into u2, u4 and u6 (codes 64, 128, 192) are centred and those into u1, u3, u5 and u7 are long by 0.8 to 1.0 LSB; the three failing samples fail at codes 64, 16 and 192. The schematic line, whose short carries were the ones into u2, u4 and u6, had 20 of 30 below -0.8 LSB. The extracted figure is therefore better than the schematic one, but the step σ of about 0.5 LSB, against the budget of 0.2 LSB, leaves every carry exposed.
+In the first attempt the unary cells before b1 added 0.9 LSB more than those after it, so the carries into u2, u4 and u6 (codes 64, 128, 192) were centred and those into u1, u3, u5 and u7 long by 0.8 to 1.0 LSB, and the three failing samples failed at codes 64, 16 and 192. The schematic line, whose short carries were the ones into u2, u4 and u6, had 20 of 30 below -0.8 LSB.
 
-The second attempt moves the nominal DNL of every carry away from the failing side, since dnl_min only looks at short steps and dnl_abs_max is a stretch row: the unary cells after b1 sized up by the 0.9 LSB that the extracted line shows, so that all seven unary carries sit long, and the binary cells calibrated on the extracted line so that codes 8 and 16 sit about 0.3 LSB long instead of 0.23 short. With the step σ unchanged at about 0.5 LSB, a unary carry nominally 0.9 LSB long fails only 3.4 σ out, in about one sample of three thousand, and a 30-sample run then passes about 93 times in 100 on the unary carries, but the binary carries keep their own spread. The third attempt is the larger inverter of w24_l13_s8 (step σ 0.40 LSB at 6.0 mA for the line), which spends the rest of the block's current.
+The second attempt moves the nominal DNL of every carry away from the failing side: the carries into u2, u4 and u6 sit 0.6 to 0.7 LSB long, the other four 1.6 to 1.8 LSB long, and codes 8 and 16 0.3 to 0.4 LSB long. No sample of 30 comes near -0.8 LSB, and the row has left signoff/pending. The step σ is not smaller than before, so a set of 300 samples may still find a carry into u2, u4 or u6 below -0.8 LSB, about 3 σ from its nominal step; `make mc300` will tell. The third attempt, kept in hand, is the larger inverter of w24_l13_s8 (step σ 0.40 LSB at 6.0 mA for the line), which spends the rest of the block's current.
 
 ## Duty error over mismatch and over the code
 
@@ -200,6 +219,16 @@ Errors of the time step are largely common to all states, so the step is chosen 
 
 Halving 2 ps changes no increment by more than the 0.02 LSB that the architecture allows, and halving 4 ps does, so the benches run at 2 ps. The run's LSB is the sum of the increments at 1 ps over 255, 1.352 ps.
 
+The redrawn line was checked again at three corners, since a review run of the first extracted line found 3 ps good enough at tt and a longer step is the one lever left on code_sweep. `python3 analysis/line_runs.py layout/sizes.tcl converge --extracted build/extracted/delay_line.spice --corner C --steps S,S/2` runs the twelve single-cell states of code_sweep on the line extracted with capacitance only (47 stages, the sizes of this study):
+
+| Corner | 3 against 1.5 ps | 2.5 against 1.25 ps | 2 against 1 ps | 1.5 against 0.75 ps |
+|---|---|---|---|---|
+| tt | 0.038 LSB (u6) | 0.010 LSB (b1) | 0.009 LSB (b4) | |
+| ss_cold | | 0.010 LSB (b1) | 0.008 LSB (u4) | |
+| ff_hot | | 0.021 LSB (u6) | 0.021 LSB (u6) | 0.022 LSB (u6) |
+
+The table gives the largest change of an increment and its cell. 3 ps fails the rule at tt. At ff_hot no step meets it: u6, the last unary cell, moves by 0.021 to 0.022 LSB whatever the step, 35.519 ps at 2 ps, 35.534 ps at 1.5 ps and 35.558 ps at 0.75 ps, where a time-step error would shrink by four at each halving. This is a floor of the simulator's tolerances at about 0.02 ps, not an error of the step, and it lies 0.001 LSB past the rule at 2 ps and 2.5 ps alike. The benches stay at 2 ps, the step the rule was set for, and 2.5 ps, which would save about a fifth of code_sweep's core time and meets the rule at tt and ss_cold, is not taken.
+
 ## Run time and the CI budget
 
 One state of the chosen line at the 2 ps step to 2.4 ns takes 8.6 s of one core at tt and 5.3 s at ss_cold, measured alone on the CI machine with the endpoints deck (`Total analysis time` of 17.2 s and 10.6 s for its two states).
@@ -211,17 +240,26 @@ One state of the chosen line at the 2 ps step to 2.4 ns takes 8.6 s of one core 
 
 code_sweep alone already takes the budget of its row before its fault is added, and a run at tt takes 4.0 core-minutes against the 3 of the table. The whole `signoff run signoff/phase_shifter.toml` took 1166 s of wall time on 8 cores in the CI run of the commit that brought the study, 1164 s of it in the spec benches, and the whole .ci/run 1364 s. Extraction will add to each run. The levers are shorter states (the last output edge of the slowest state comes at about 2.1 ns) and states that no row reads, such as the single unary cells u2 to u7, whose increments only the summed DNL uses. The 2 ps step itself stays, since the convergence run rules out 4 ps. The runs on the extracted line, with a stop time of 2.8 ns, are timed in doc/notes.md (Run time against the budget).
 
+## Attempts at stage_wiring and line_duty
+
+Two rows of the project's own stand open on the extracted line. Each can stand as out of reach only after analysis and three recorded attempts.
+
+| Row | Attempt | Change | Run | Figure | Limit |
+|---|---|---|---|---|---|
+| stage_wiring | 1 | the stages redrawn for little wiring, the line in one row (doc/notes.md, Stage wiring) | `signoff run signoff/phase_shifter.toml`, row stage_wiring | 2.58 fF on line16, 2.35 fF on average over 47 stage outputs, from 8.2 fF and 6.7 fF | 2.5 fF at tt |
+| line_duty | 1 | the same redrawn stages, the fifth spacer, wide supply straps, and the bench on the line extracted with wire resistance, counting every pulse from the first | `signoff sim signoff/phase_shifter.toml line_4g` (doc/notes.md, The line at 2LO 4 GHz after extraction) | the first pulse after the quiet start swallowed in u4 at ss_cold; the later pulses pass with a growth of 6.2 ps and 113.0 ps at the output, against a growth of 20.5 ps and 98.5 ps before | growth 0 at ss_cold, no pulse lost |
+
+For stage_wiring what is left is mostly the devices' own poly outside the channel and the two crossings of the band that every output needs (doc/notes.md). The next levers are a capacitor of the same area with a shorter gate, whose head and end cap carry less poly, and the rings at their minimum width, each worth a few hundredths of a fF, and a stage frame whose band side carries no ring side between the NMOS and PMOS rows, which the architecture's guard rings do not allow now. For line_duty the duty error of the chain still grows along the line at every point of the study (The 4 GHz all-on run), and the first pulse after a quiet start narrows by a few ps in every cell at ss_cold, faster towards its end (from 99 ps to 82 ps across u2). The next levers are a duty-restoring stage, a stronger inverter for the loaded stages, which the line's current does not leave room for, and a start of the clock that lets the line's nodes settle, which belongs to the clock gate of the reset.
+
 ## What stays open
 
-These misses of the chosen line stand in signoff/pending with their best figures.
+These misses of the chosen line stand in signoff/pending with their best figures, or are figures of runs outside CI.
 
 | Item | Best figure | Budget or limit |
 |---|---|---|
-| duty error along the line, 2LO 4 GHz, all on | grows from stage to stage at every point studied; 145 ps high time at stage 40 of the chosen line at ss | shrinking from stage to stage |
-| input duty error that the line passes at the slow corners | less than 5 ps | the input stage's and gate's own error |
-| random duty skew at the output, code 255, 2LO 4 GHz, tt | σ of 16.5 ps over 29 samples, worst -39.9 ps, and the clock lost in 1 of 30 | within the corrector's ±30 ps |
-| master-edge step σ at the 31 to 32 carry | 0.52 LSB | 0.2 LSB; the dnl_min_mismatch row needs about that |
-| least DNL over 30 mismatch samples at tt | 20 of 30 below -0.8 LSB, worst -1.59 LSB | -0.8 LSB in every sample |
-| supply current of the line, 2LO 4 GHz, all on, tt | 5.04 mA | 5.0 mA of the block's 8 mA |
-
-The levers left are a duty-restoring stage, less wiring on each stage output (doc/notes.md), and a cell that lets the unary cells before and after b1 add the same increment. The summed code 255 at ff_hot, 1.66 LSB from the simulated one on the schematic of the 43-stage line, is 0.86 LSB away on the extracted line with the fourth spacer, within the 1 LSB of the check.
+| duty error along the line, 2LO 4 GHz, all on, ss_cold, line extracted with wire resistance | first pulse after the quiet start swallowed in u4; later pulses grow by 6.2 ps | shrinking from stage to stage, no pulse lost |
+| wiring on a stage output, extracted at tt | 2.58 fF | 2.5 fF |
+| input duty error that the line passes at ss_cold | less than 5 ps | the input stage's and gate's own error |
+| random duty skew at the output, code 255, 2LO 4 GHz, tt, extracted line | σ of 14.4 ps over 28 samples, worst -51.9 ps, and the clock lost in 2 of 30 (`make line-4g-mc`) | no lost clock, and within the corrector's range |
+| master-edge step σ at the 31 to 32 carry | 0.52 LSB on the schematic | 0.2 LSB; the carries are now set long instead, and dnl_min_mismatch holds over 30 samples |
+| supply current of the line, 2LO 4 GHz, all on, tt | 5.07 mA after extraction with wire resistance, the stand-in included | 5.0 mA of the block's 8 mA |

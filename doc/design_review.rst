@@ -156,12 +156,12 @@ This table follows each finding of the design review of the phase shifter plan (
      - The slow corrector leaves the line's duty error at the divider after a code step and at start-up: with the stage wiring at 30%, the duty error changed by σ 11.7 ps from code 0 to 255 over 30 samples, and a half period at the divider could fall to about 53 ps against a divider built for 75 ps.
      - high
      - The I-to-Q spacing at the divider must not follow the line's duty cycle; a corrector study compares a falling edge made from the rising one by a delay locked to half the 2LO period with the falling-edge loop alone.
-     - The corrector study, step 5 (``release2:study:sizing`` holds the line's share). Its input from the line is ``make line-4g-mc`` on the redrawn line: the duty error changes by σ 9.6 ps from code 0 to 255 over the 28 samples that keep the clock, 33.7 ps at 3.5 σ (doc/notes.md).
+     - The corrector study, step 5 (``release2:study:sizing`` holds the line's share). Its input from the line is ``make line-4g-mc`` on the redrawn line: the duty error changes by σ 17.4 ps from code 0 to 255 over the 29 samples that keep the clock, 61.0 ps at 3.5 σ, set by the two samples nearest to losing it (doc/notes.md).
    * - 30
      - Less wiring speeds the edges that hid the pair interaction at ff_hot, so the code 255 check there could pass 1 LSB, leave ff_hot without a DNL and fail the met row dnl_min.
      - high
      - The pair interaction was measured again on the redrawn line at ff_hot and a fifth spacer, sp5, put between u5 and b8.
-     - code_sweep's code 255 check at ff_hot in every CI run: 0.916 LSB with sp5, 1.25 LSB without it (doc/sizing.md, Cell order and interaction), and dnl_min holds at all nine corners (doc/notes.md).
+     - code_sweep's code 255 check at ff_hot in every CI run: 0.898 LSB with sp5 and one drain contact, 1.25 LSB without sp5 (doc/sizing.md, Cell order and interaction), and dnl_min holds at all nine corners (doc/notes.md).
    * - 31
      - The CI budget held only on a quiet machine; a CI run was 1.3 times slower than a local one.
      - high
@@ -176,12 +176,12 @@ This table follows each finding of the design review of the phase shifter plan (
      - Setting every carry 0.5 to 0.9 LSB long cannot be done with the binary loads, since the unary cells before b1 add about 0.9 LSB more than those after it and the binary loads move all seven carries together.
      - medium
      - The binary loads are calibrated on the extracted line with the carries into u2, u4 and u6 about 0.7 LSB long and the other four about 1.7 LSB long, codes 8 and 16 long too; all seven unary cells keep one capacitor size (doc/sizing.md, Binary loads after extraction).
-     - code_sweep over 30 samples in CI, where dnl_min_mismatch now holds, the least sample at -0.377 LSB (doc/notes.md), and ``make mc300``, step 6 (``release2:run:monte_carlo_300``).
+     - code_sweep over 30 samples in CI, where dnl_min_mismatch now holds, the least sample at -0.380 LSB (doc/notes.md), and ``make mc300``, step 6 (``release2:run:monte_carlo_300``).
    * - 34
      - The extracted line carried 6.7 fF of wiring on each stage output, drew 6.17 mA at 2LO 4 GHz and lost the clock in 25 of 30 samples at code 255.
      - high
-     - The stages are redrawn with their drains joined by one short bar across the band, the input on a Metal3 track, contacts on half of each finger and one gate contact, and the line is one row; an own row holds the wiring to 2.5 fF.
-     - The row stage_wiring on the netlist that signoff simulates (benches/stage_wiring.tcl, tests wiring-1 to 16): 2.58 fF at most and 2.35 fF on average (``phase_shifter:spec:stage_wiring``); line_4g's line_current_ma at tt (stretch row line_current, 5.0 mA); and ``make line-4g-mc``, which loses the clock in 2 of 30 samples at code 255 (doc/notes.md).
+     - The stages are redrawn with their drains joined by one short bar across the band, the input on a Metal3 track, source contacts on half of each finger, one drain contact and one gate contact, and the line is one row; an own row holds the wiring to 2.5 fF.
+     - The row stage_wiring on the netlist that signoff simulates (benches/stage_wiring.tcl, tests wiring-1 to 16): 2.46 fF at most and 2.24 fF on average, met; line_4g's line_current_ma at tt (stretch row line_current, 5.0 mA, missed with 5.04 mA); and ``make line-4g-mc``, which loses the clock in 1 of 30 samples at code 255 (doc/notes.md).
    * - 35
      - From a quiet start at 2LO 4 GHz and ss_cold the extracted line swallowed pulses, and with wire resistance it lost the clock, while the sign-off ran line_4g on the capacitance-only line and read only one late pulse.
      - high

@@ -553,9 +553,14 @@ proc diglap::inverter {name args} {
     set ntop [expr {[dict get $f nrow] - $reach}]
     set pbottom [expr {[dict get $f nrow] + [dict get $f gap] + $reach}]
 
-    # Source contacts at the rail end and drain contacts at the band end
+    # Source contacts at the rail end, about half a finger of them, and one
+    # drain contact at the band end. Each further drain contact lengthens the
+    # metal1 beside the gates on the stage output. One contact puts 17 ohm
+    # (the kit's extraction rules, typical) in series with a stage that
+    # drives its output through about 1 kilohm.
     set nstrip [half_strip $wn_finger]
     set pstrip [half_strip $wp_finger]
+    set dstrip [fmt $diglap::rule(cont)]
     set nkeep {}
     set pkeep {}
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -563,8 +568,8 @@ proc diglap::inverter {name args} {
             lappend nkeep bottom $nstrip
             lappend pkeep top $pstrip
         } else {
-            lappend nkeep top $nstrip
-            lappend pkeep bottom $pstrip
+            lappend nkeep top $dstrip
+            lappend pkeep bottom $dstrip
         }
     }
     set n [device n1 sg13_lv_nmos $left [expr {$ntop - [u $wn_finger]}] $wn $l $fingers top $nkeep]

@@ -31,7 +31,7 @@ Both lines pass DRC, LVS with device sizes and extraction in `signoff run signof
 
 ### Stage wiring
 
-Each stage output of the first extracted line carried 6.7 fF of wiring on average, up to 8.2 fF at the turn between the two rows. The stages are now drawn so that an output carries as little metal as the frame allows. The inverter's drains share the middle column of its two fingers (source, drain, source), each drain takes a via at the end of its contacts towards the band, and one Metal2 bar crosses from the NMOS drain to the PMOS drain. Its input is a Metal3 track from the NMOS gate row to the PMOS gate row. Only the first finger's gate is contacted, and a poly bar just past the diffusion joins the second finger to it. Source contacts cover only the half of each finger towards the rail and drain contacts only the half towards the band, so that no drain contact lies beside a source contact. The capacitor's plate contacts sit at its rail end, away from its gate contact. A stage's output reaches its capacitor on Metal2 and the next stage's input on Metal3 at the height of the NMOS gate contacts, over the control and plate lines. The band between the rings shrank from 1.10 µm to the 0.48 µm that the n-well rules need. The benches' own post script sums the capacitors of every stage output in the netlist that signoff simulates (benches/stage_wiring.tcl), in the same way as the figures below.
+Each stage output of the first extracted line carried 6.7 fF of wiring on average, up to 8.2 fF at the turn between the two rows. The stages are now drawn so that an output carries as little metal as the frame allows. The inverter's drains share the middle column of its two fingers (source, drain, source), each drain takes a via at the end of its contacts towards the band, and one Metal2 bar crosses from the NMOS drain to the PMOS drain. Its input is a Metal3 track from the NMOS gate row to the PMOS gate row. Only the first finger's gate is contacted, and a poly bar just past the diffusion joins the second finger to it. Source contacts cover only the half of each finger towards the rail, and each drain has one contact at its end towards the band, so that no drain contact lies beside a source contact. The capacitor's plate contacts sit at its rail end, away from its gate contact. A stage's output reaches its capacitor on Metal2 and the next stage's input on Metal3 at the height of the NMOS gate contacts, over the control and plate lines. The band between the rings shrank from 1.10 µm to the 0.48 µm that the n-well rules need. The benches' own post script sums the capacitors of every stage output in the netlist that signoff simulates (benches/stage_wiring.tcl), in the same way as the figures below.
 
 | Step | Largest stage output | Where measured |
 |---|---|---|
@@ -40,40 +40,41 @@ Each stage output of the first extracted line carried 6.7 fF of wiring on averag
 | links on Metal3 | 4.2 fF | unary |
 | contacts on half of each finger, towards rail or band | 3.4 fF | unary |
 | band of 0.48 µm, input track on Metal3, one gate contact, thin poly bar | 2.6 fF | unary |
-| line as drawn now | 2.58 fF (line16), 2.35 fF on average over 47 outputs | delay_line |
+| the same line, drains on contacts over half of each finger | 2.58 fF (line16), 2.35 fF on average over 47 outputs | delay_line |
+| one drain contact, at the band end | 2.46 fF (line16), 2.24 fF on average over 47 outputs | delay_line |
 
-The steps were measured with `signoff extract signoff/phase_shifter.toml unary` on the generator at each step, and the last row with `signoff run signoff/phase_shifter.toml`, row stage_wiring. What is left is mostly each device's own poly outside the channel (about 0.6 fF by the extraction's area and edge figures, with the capacitor's gate head), the two crossings of the ring sides and the band that every output needs, one for its drains and one for the next input, with their vias, and about 0.5 fF of coupling to the stage's own input, its capacitor's plate and the controls nearby. Other placements were tried on the way: the input track 0.25 µm nearer the drain bar or further from it, the rows' band-side margin from 0.25 to 0.8 µm, a wider load, and the rings at their 0.30 µm minimum. None lowered the figure by more than 0.04 fF, the margin of 0.5 µm now drawn was the best, and the track 0.55 µm nearer the drain bar raised it by 0.2 fF. The row stage_wiring, 2.5 fF at tt, stands in signoff/pending with 2.58 fF, as the first of three recorded attempts (doc/sizing.md).
+The steps were measured with `signoff extract signoff/phase_shifter.toml unary` on the generator at each step, and the last two rows with `signoff run signoff/phase_shifter.toml`, row stage_wiring. In unary alone one drain contact took 0.12 fF off an internal output (2.55 to 2.43 fF), 0.10 fF of it from the NMOS drain. The contact puts 17 Ω, the typical figure of the kit's extraction rules, in series with a stage that drives its output through about 1 kΩ. The extraction with capacitance only leaves it out, so endpoints and code_sweep do not see that 1 to 2% of a stage's edge; the extraction with wire resistance, which line_4g runs, holds each contact as a resistor of 17.0 Ω (8.5 Ω for two side by side). Sources with two contacts instead of three on the PMOS took off only 0.014 fF more and were left at half of each finger. What is left is mostly each device's own poly outside the channel (about 0.6 fF by the extraction's area and edge figures, with the capacitor's gate head), the two crossings of the ring sides and the band that every output needs, one for its drains and one for the next input, with their vias, and about 0.5 fF of coupling to the stage's own input, its capacitor's plate and the controls nearby. Other placements were tried on the way: the input track 0.25 µm nearer the drain bar or further from it, the rows' band-side margin from 0.25 to 0.8 µm, a wider load, and the rings at their 0.30 µm minimum. None lowered the figure by more than 0.04 fF, the margin of 0.5 µm now drawn was the best, and the track 0.55 µm nearer the drain bar raised it by 0.2 fF. Later tries on unary alone gave the same picture: a stage pitch 0.45 µm shorter, the input track 0.25 µm nearer the gates or a Metal2 input track in place of the Metal3 track and its two Metal2 pads each raised an internal output by 0.01 to 0.06 fF, because a wire that comes nearer another conductor couples to it more than it saves in length. The row stage_wiring, 2.5 fF at tt, is met at its second attempt (doc/sizing.md).
 
 ### The extraction with capacitance only
 
-signoff extracts delay_line with capacitance only (`parasitics = "c"` in signoff/phase_shifter.toml), because the extraction with wire resistance takes several times as long to simulate. At tt endpoints gave on the line as drawn now, in `signoff run signoff/phase_shifter.toml` with capacitance only and in `signoff sim signoff/phase_shifter.toml endpoints --corner tt` with delay_line set to `parasitics = "rc"` in a copy of the configuration:
+signoff extracts delay_line with capacitance only (`parasitics = "c"` in signoff/phase_shifter.toml), because the extraction with wire resistance takes several times as long to simulate. At tt endpoints gave on the line as drawn now, in `signoff run signoff/phase_shifter.toml` with capacitance only and in `signoff sim signoff/phase_shifter.toml endpoints --corner tt` with delay_line set to `parasitics = "rc"` in a copy of the configuration, each beside other runs on the 8 cores:
 
 | Netlist | Range | Core time of the two states |
 |---|---|---|
-| extracted, capacitance only | 328.60 ps | 44 s |
-| extracted with resistance (`parasitics = "rc"` for delay_line) | 334.42 ps | 186 s |
+| extracted, capacitance only | 328.40 ps | 28 s |
+| extracted with resistance (`parasitics = "rc"` for delay_line) | 336.31 ps | 94 s |
 
-code_sweep would take about four times its core time with resistance, past the CI limit. Capacitance only puts the range 1.7% below the extraction with resistance at tt, so tuning_range is judged on the smaller figure, and lsb_mean's upper limit, 2.5 ps, holds with room for the difference. The DNL rows take differences of delays in LSB of the same run, where a scale error of that size moves a step by about 0.02 LSB. line_4g, where the few percent of wire resistance decide whether the clock passes at ss_cold, runs on delay_line_loaded extracted with resistance.
+code_sweep would take about three times its core time with resistance, past the CI limit. Capacitance only puts the range 2.4% below the extraction with resistance at tt (1.7% with drain contacts over half of each finger, 328.60 against 334.42 ps, since the extraction with resistance holds each contact), so tuning_range is judged on the smaller figure, and lsb_mean's upper limit, 2.5 ps, holds with room for the difference. The DNL rows take differences of delays in LSB of the same run, where a scale error of that size moves a step by about 0.02 LSB. line_4g, where the few percent of wire resistance decide whether the clock passes at ss_cold, runs on delay_line_loaded extracted with resistance.
 
 ## Endpoints after extraction
 
-`signoff run signoff/phase_shifter.toml` runs endpoints on the extracted line at nine corners. The figures below come from such a run of the line with five spacers and the redrawn stages, with the binary loads of doc/sizing.md (Binary loads after extraction), on the 8-core machine. The off state runs to 2.8 ns, past the second output edge of the slowest state. Every later state stops once the off state's master edge plus 30% of its delay and 100 ps have passed (benches/generate.tcl). All on, the line's delay is now 1.29 to 1.30 times the all-off delay at tt (1469.8 ps against 1141.2 ps on the master edge), up from 1.23 to 1.24 with the first wiring, so the 100 ps carry the margin. A state whose second output edge comes later fails the post script on its count of edges, which no state of the run did.
+`signoff run signoff/phase_shifter.toml` runs endpoints on the extracted line at nine corners. The figures below come from such a run of the line with five spacers and the redrawn stages with one drain contact, with the binary loads of doc/sizing.md (Binary loads after extraction), on the 8-core machine. The off state runs to 2.8 ns, past the second output edge of the slowest state. Every later state stops once the off state's master edge plus 30% of its delay and 100 ps have passed (benches/generate.tcl). All on, the line's delay is now 1.29 to 1.30 times the all-off delay at tt (1460.4 ps against 1132.0 ps on the master edge), up from 1.23 to 1.24 with the first wiring, so the 100 ps carry the margin. A state whose second output edge comes later fails the post script on its count of edges, which no state of the run did.
 
 | Corner | tuning_range_ps | lsb_mean_ps |
 |---|---|---|
-| tt | 328.60 | 1.289 |
-| tt_cold | 321.38 | 1.260 |
-| tt_hot | 343.20 | 1.346 |
-| ff | 274.66 | 1.077 |
-| ff_cold | 270.16 | 1.059 |
-| ff_hot | 284.70 | 1.116 |
-| ss | 386.16 | 1.514 |
-| ss_cold | 371.64 | 1.457 |
-| ss_hot | 408.61 | 1.602 |
+| tt | 328.40 | 1.288 |
+| tt_cold | 321.21 | 1.260 |
+| tt_hot | 342.92 | 1.345 |
+| ff | 274.44 | 1.076 |
+| ff_cold | 269.98 | 1.059 |
+| ff_hot | 284.41 | 1.115 |
+| ss | 386.00 | 1.514 |
+| ss_cold | 371.52 | 1.457 |
+| ss_hot | 408.38 | 1.601 |
 
-Both rows hold at every corner: the least range is 270.2 ps at ff_cold, 3.9% over 260 ps, and the LSB stays between 1.059 and 1.602 ps. The range at tt is 8.4 ps less than on the first extracted line (337.0 ps): the binary loads now sum to 1.8 ps less, and each unary cell adds 0.8 to 1.1 ps less with the lighter wiring. The fault msb_cap_halved, which halves W of the unary capacitors in the schematic and the layout sizes, takes the range far below 260 ps, and signoff's faults check catches it on tuning_range.
+Both rows hold at every corner: the least range is 270.0 ps at ff_cold, 3.8% over 260 ps, and the LSB stays between 1.059 and 1.601 ps. The single drain contact moved the range at tt by only 0.2 ps (328.60 ps with drain contacts over half of each finger). The range at tt is 8.6 ps less than on the first extracted line (337.0 ps): the binary loads now sum to 1.8 ps less, and each unary cell adds 0.8 to 1.1 ps less with the lighter wiring. The fault msb_cap_halved, which halves W of the unary capacitors in the schematic and the layout sizes, takes the range far below 260 ps, and signoff's faults check catches it on tuning_range.
 
-The second source for the range is `make range-check` (benches/range_check.tcl): code_sweep's twelve cell increments at tt sum to 328.354 ps, 0.188 LSB below the endpoints range of 328.596 ps, and the check fails past 0.5 LSB. In the first run of the extracted line (three spacers) the range of the other output edge, twice the average range less the master one, lay 1.267 LSB from the sum, and a halved or doubled range lies hundreds of LSB away, so the check tells both from the master edge (tests/test_checks.sh range-1 to range-8, whose cases come from that run).
+The second source for the range is `make range-check` (benches/range_check.tcl): code_sweep's twelve cell increments at tt sum to 328.081 ps, 0.246 LSB below the endpoints range of 328.398 ps, and the check fails past 0.5 LSB. In the first run of the extracted line (three spacers) the range of the other output edge, twice the average range less the master one, lay 1.267 LSB from the sum, and a halved or doubled range lies hundreds of LSB away, so the check tells both from the master edge (tests/test_checks.sh range-1 to range-8, whose cases come from that run).
 
 ## Code sweep after extraction
 
@@ -81,86 +82,86 @@ code_sweep runs on the extracted line at nine corners and 30 samples at tt in th
 
 | Corner | dnl_min_lsb (code) | dnl_abs_max_lsb | inl_abs_max_lsb | code255_error_lsb |
 |---|---|---|---|---|
-| tt | -0.126 (4) | 1.802 | 1.141 | -0.188 |
-| tt_cold | -0.102 (4) | 1.727 | 1.069 | -0.128 |
-| tt_hot | -0.154 (4) | 2.056 | 1.469 | -0.493 |
-| ff | -0.160 (4) | 1.939 | 1.365 | -0.560 |
-| ff_cold | -0.130 (4) | 1.790 | 1.176 | -0.368 |
-| ff_hot | -0.220 (4) | 2.251 | 1.803 | -0.916 |
-| ss | -0.108 (2) | 1.812 | 1.172 | -0.075 |
-| ss_cold | -0.114 (2) | 1.746 | 1.136 | -0.105 |
-| ss_hot | -0.120 (1) | 1.993 | 1.373 | -0.254 |
+| tt | -0.123 (4) | 1.842 | 1.177 | -0.246 |
+| tt_cold | -0.098 (4) | 1.742 | 1.088 | -0.193 |
+| tt_hot | -0.156 (4) | 2.095 | 1.503 | -0.525 |
+| ff | -0.176 (4) | 1.953 | 1.359 | -0.491 |
+| ff_cold | -0.147 (4) | 1.787 | 1.164 | -0.306 |
+| ff_hot | -0.233 (4) | 2.239 | 1.791 | -0.898 |
+| ss | -0.103 (2) | 1.829 | 1.179 | -0.102 |
+| ss_cold | -0.115 (2) | 1.724 | 1.122 | -0.051 |
+| ss_hot | -0.120 (1) | 2.004 | 1.379 | -0.258 |
 
-Over the 30 samples at tt no sample comes below -0.8 LSB: the least DNL is -0.377 LSB (sample 14, seed 14, at code 128), then -0.279 (sample 28, code 16) and -0.272 (sample 24, code 128). The stretch row dnl_abs_max (0.5 LSB) is missed everywhere, since every carry now sits long on purpose, and inl_max (2 LSB) holds at every corner with 1.80 LSB at ff_hot. The summed code 255 lies 0.916 LSB from the simulated one at ff_hot, within the 1 LSB of the check with the fifth spacer (doc/sizing.md, Cell order and interaction).
+Over the 30 samples at tt no sample comes below -0.8 LSB: the least DNL is -0.380 LSB (sample 14, seed 14, at code 128), then -0.266 (sample 24, code 128) and -0.259 (sample 28, code 16). The stretch row dnl_abs_max (0.5 LSB) is missed everywhere, since every carry now sits long on purpose, and inl_max (2 LSB) holds at every corner with 1.79 LSB at ff_hot. The summed code 255 lies 0.898 LSB from the simulated one at ff_hot, within the 1 LSB of the check with the fifth spacer (doc/sizing.md, Cell order and interaction).
 
-The DNL at tt by hand, from the delays that the run prints (off_delay_ps 1141.212, on_delay_ps 1469.808, so an LSB of 328.596 / 255 = 1.28861 ps, and the twelve increment_<cell>_ps): the step at a binary carry 2^k is b(2^k) less the sum of the lower binary cells, and at a carry into u_k it is u_k less the sum of all five binary cells, 38.477 ps, each in LSB less 1.
+The DNL at tt by hand, from the delays that the run prints (off_delay_ps 1132.029, on_delay_ps 1460.427, so an LSB of 328.398 / 255 = 1.28783 ps, and the twelve increment_<cell>_ps): the step at a binary carry 2^k is b(2^k) less the sum of the lower binary cells, and at a carry into u_k it is u_k less the sum of all five binary cells, 38.407 ps, each in LSB less 1.
 
 | Code | Cell | Step | DNL |
 |---|---|---|---|
-| 1 | b1 | 1.204 ps | -0.066 |
-| 2 | b2 | 2.388 - 1.204 = 1.183 ps | -0.082 |
-| 4 | b4 | 4.718 - 3.592 = 1.126 ps | -0.126 |
-| 8 | b8 | 10.021 - 8.310 = 1.711 ps | +0.328 |
-| 16 | b16 | 20.146 - 18.330 = 1.816 ps | +0.409 |
-| 32 | u1 | 41.884 - 38.477 = 3.407 ps | +1.644 |
-| 64 | u2 | 40.645 - 38.477 = 2.168 ps | +0.683 |
-| 96 | u3 | 42.073 - 38.477 = 3.597 ps | +1.791 |
-| 128 | u4 | 40.597 - 38.477 = 2.120 ps | +0.645 |
-| 160 | u5 | 42.056 - 38.477 = 3.580 ps | +1.778 |
-| 192 | u6 | 40.535 - 38.477 = 2.059 ps | +0.598 |
-| 224 | u7 | 42.087 - 38.477 = 3.611 ps | +1.802 |
+| 1 | b1 | 1.190 ps | -0.076 |
+| 2 | b2 | 2.377 - 1.190 = 1.187 ps | -0.078 |
+| 4 | b4 | 4.697 - 3.567 = 1.130 ps | -0.123 |
+| 8 | b8 | 10.010 - 8.264 = 1.746 ps | +0.355 |
+| 16 | b16 | 20.133 - 18.274 = 1.859 ps | +0.444 |
+| 32 | u1 | 41.869 - 38.407 = 3.462 ps | +1.689 |
+| 64 | u2 | 40.602 - 38.407 = 2.195 ps | +0.704 |
+| 96 | u3 | 42.053 - 38.407 = 3.647 ps | +1.832 |
+| 128 | u4 | 40.553 - 38.407 = 2.146 ps | +0.667 |
+| 160 | u5 | 42.036 - 38.407 = 3.629 ps | +1.818 |
+| 192 | u6 | 40.494 - 38.407 = 2.087 ps | +0.620 |
+| 224 | u7 | 42.067 - 38.407 = 3.660 ps | +1.842 |
 
-The least, -0.126 at code 4, and the largest, +1.802 at code 224, are the run's dnl_min_lsb and dnl_abs_max_lsb. Every carry into a unary cell is long, by 0.6 to 0.7 LSB into u2, u4 and u6 and 1.6 to 1.8 LSB into the others, and codes 8 and 16 are long by 0.3 to 0.4 LSB.
+The least, -0.123 at code 4, and the largest, +1.842 at code 224, are the run's dnl_min_lsb and dnl_abs_max_lsb. Every carry into a unary cell is long, by 0.6 to 0.7 LSB into u2, u4 and u6 and 1.7 to 1.8 LSB into the others, and codes 8 and 16 are long by 0.4 LSB.
 
 ## The line at 2LO 4 GHz after extraction
 
-The bench line_4g clocks delay_line_loaded, the line with the stand-in inverters after it, extracted with wire resistance, at 2LO 4 GHz with every stage on from a quiet start (benches/README.md). Its post script follows every pulse from the first through each cell boundary and fails when one is missing, then prints the high time of the 20th pulse at every boundary. The row line_duty holds the growth of the duty error along the line to 0 at ss_cold, and the stretch row line_current holds the mean supply current to the line's budget of 5.0 mA at tt. These figures come from `signoff sim signoff/phase_shifter.toml line_4g` on the line as drawn now:
+The bench line_4g clocks delay_line_loaded, the line with the stand-in inverters after it, extracted with wire resistance, at 2LO 4 GHz with every stage on from a quiet start (benches/README.md). Its post script follows every pulse from the first through each cell boundary and fails when one is missing, then prints the high time of the 20th pulse at every boundary. The row line_duty holds the growth of the duty error along the line to 0 at ss_cold, and the stretch row line_current holds the mean supply current to the line's budget of 5.0 mA at tt. These figures come from `signoff run signoff/phase_shifter.toml` on the line as drawn now, with one drain contact:
 
 | Boundary | After | Stage | tt | ss_cold |
 |---|---|---|---|---|
-| line1 | u1 | 4 | 128.78 | 130.75 |
-| line2 | b2 | 6 | 127.79 | 127.99 |
-| line3 | u3 | 10 | 129.83 | 131.70 |
-| line4 | b4 | 12 | 128.64 | 128.66 |
-| line5 | u5 | 16 | 130.86 | 132.70 |
-| line6 | sp5 | 18 | 129.95 | 129.65 |
-| line7 | b8 | 20 | 130.58 | 131.02 |
-| line8 | u7 | 24 | 132.84 | 134.73 |
-| line9 | sp4 | 26 | 131.89 | 131.69 |
-| line10 | b16 | 28 | 134.41 | 136.48 |
-| line11 | b1 | 29 | 118.71 | 118.85 |
-| line12 | u2 | 33 | 119.45 | 120.70 |
-| line13 | sp1 | 35 | 118.59 | 118.09 |
-| line14 | u4 | 39 | 118.92 | 118.58 |
-| line15 | sp2 | 41 | 118.07 | 115.91 |
-| line16 | u6 | 45 | 118.29 | 115.43 |
-| out | sp3 | 47 | 117.64 | 113.02 |
+| line1 | u1 | 4 | 128.83 | 130.83 |
+| line2 | b2 | 6 | 127.83 | 128.06 |
+| line3 | u3 | 10 | 129.93 | 131.85 |
+| line4 | b4 | 12 | 128.74 | 128.82 |
+| line5 | u5 | 16 | 131.02 | 132.97 |
+| line6 | sp5 | 18 | 130.08 | 129.88 |
+| line7 | b8 | 20 | 130.75 | 131.30 |
+| line8 | u7 | 24 | 133.06 | 135.17 |
+| line9 | sp4 | 26 | 132.09 | 132.08 |
+| line10 | b16 | 28 | 134.68 | 136.97 |
+| line11 | b1 | 29 | 118.43 | 118.31 |
+| line12 | u2 | 33 | 119.13 | 120.02 |
+| line13 | sp1 | 35 | 118.28 | 117.40 |
+| line14 | u4 | 39 | 118.56 | 117.60 |
+| line15 | sp2 | 41 | 117.69 | 114.93 |
+| line16 | u6 | 45 | 117.84 | 114.04 |
+| out | sp3 | 47 | 117.19 | 111.64 |
 
-High times are in ps against a 125 ps half period, of the 20th pulse. At tt the post script passes: the duty error grows from 3.8 ps at the first boundary to 9.4 ps at line10, a growth of 5.6 ps, and the output counts 25 pulses. At ss_cold it fails: the first pulse after the quiet start narrows along the line, to 105 ps at line10, 82 ps at line12 and 77 ps at line13, and u4 swallows it, so that line14's first crossing comes 410.7 ps after line13's. The later pulses pass, and the ss_cold column above is read from the run's waveforms at the 20th pulse, with the post script's definitions, outside the post script: a growth of 6.2 ps, 5.8 ps at the first boundary and 12.0 ps at the output. The first pulse narrows because its leading edge starts from nodes settled at DC while its trailing edge follows 125 ps later through nodes that have not settled, which every later edge also meets. A pulse swallowed after rst can leave two receivers 180° apart, so line_duty stands in signoff/pending with these figures, and the corner stays.
+High times are in ps against a 125 ps half period, of the 20th pulse. At tt the post script passes: the duty error grows from 3.8 ps at the first boundary to 9.7 ps at line10, a growth of 5.8 ps, and the output counts 25 pulses. At ss_cold it fails: the first pulse after the quiet start narrows along the line, to 105 ps at line10, 82 ps at line12 and 79 ps at line13, and u4 swallows it, so that line14's first crossing comes 410.5 ps after line13's. The later pulses pass, and the ss_cold column above is read from the run's waveforms at the 20th pulse, with the post script's definitions, outside the post script: a growth of 7.5 ps, 5.8 ps at the first boundary and 13.4 ps at the output. With drain contacts over half of each finger the same figures were 6.2 ps and 12.0 ps. The change took about 0.12 fF off each stage output, and in the extraction with wire resistance it put 17 Ω at each drain where two or three contacts side by side gave 8.5 or 5.7 Ω; these runs do not separate the two effects. The first pulse narrows because its leading edge starts from nodes settled at DC while its trailing edge follows 125 ps later through nodes that have not settled, which every later edge also meets. A pulse swallowed after rst can leave two receivers 180° apart, so line_duty stands in signoff/pending with these figures, and the corner stays.
 
-Before the stages were redrawn, the same bench on the line extracted with capacitance only grew the error by 20.5 ps at ss_cold, with 98.5 ps at the output, and the review found that the line extracted with wire resistance lost the clock after about 16 stages. The wire resistance now costs about 1.7% of the range at tt (endpoints, above), and with the first, narrow supply straps the same bench lost the clock at ss_cold (Delay line layout).
+Before the stages were redrawn, the same bench on the line extracted with capacitance only grew the error by 20.5 ps at ss_cold, with 98.5 ps at the output, and the review found that the line extracted with wire resistance lost the clock after about 16 stages. The wire resistance now costs about 2.4% of the range at tt (The extraction with capacitance only, above), and with the first, narrow supply straps the same bench lost the clock at ss_cold (Delay line layout).
 
-The supply current at tt is 5.070 mA, the stand-in inverters included, against 6.17 mA before the stages were redrawn and 5.04 mA for the schematic line of the sizing study. The stretch row line_current misses 5.0 mA by 1.4%; the block's 8 mA leaves 2.9 mA for the clock input, the divider, the corrector, the swap and the four 50 fF loads.
+The supply current at tt is 5.035 mA, the stand-in inverters included, against 5.070 mA with drain contacts over half of each finger, 6.17 mA before the stages were redrawn and 5.04 mA for the schematic line of the sizing study. The stretch row line_current misses 5.0 mA by 0.7%; the block's 8 mA leaves 3.0 mA for the clock input, the divider, the corrector, the swap and the four 50 fF loads.
 
 ### The line over mismatch at 2LO 4 GHz
 
-`make line-4g-mc` runs the line extracted with capacitance only, with the stand-in of the benches, at 2LO 4 GHz from a quiet start, and reads the high time of the line's output at the 12th pulse: over 30 samples of the kit's mismatch models at tt (seeds 1 to 30) at codes 0, 128 and 255, nominal at ss_cold and ff_hot, and at ss_cold with the input's high time 5 ps short and 5 ps long. The duty error is the high time less 125 ps. The figures below come from that command on the line as drawn now (`python3 analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice`), 34 runs and 63.7 core-minutes.
+`make line-4g-mc` runs the line extracted with capacitance only, with the stand-in of the benches, at 2LO 4 GHz from a quiet start, and reads the high time of the line's output at the 12th pulse: over 30 samples of the kit's mismatch models at tt (seeds 1 to 30) at codes 0, 128 and 255, nominal at ss_cold and ff_hot, and at ss_cold with the input's high time 5 ps short and 5 ps long. The duty error is the high time less 125 ps. The figures below come from that command on the line as drawn now, with one drain contact (`python3 analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice`), 34 runs and 57.1 core-minutes.
 
 | Condition | Code | Samples | Mean | σ | Worst | Clock lost |
 |---|---|---|---|---|---|---|
-| tt, mismatch | 0 | 30 | +0.35 ps | 6.15 ps | -14.12 ps | 0 |
-| tt, mismatch | 128 | 30 | -0.96 ps | 10.80 ps | -27.76 ps | 0 |
-| tt, mismatch | 255 | 30, 28 with a clock | -3.16 ps | 14.35 ps | -51.91 ps | 2 |
-| ss_cold | 0 | 1 | +0.58 ps | | | 0 |
-| ss_cold | 128 | 1 | -2.08 ps | | | 0 |
-| ss_cold | 255 | 1 | -8.42 ps | | | 0 |
-| ff_hot | 0 | 1 | +2.70 ps | | | 0 |
-| ff_hot | 128 | 1 | +3.07 ps | | | 0 |
-| ff_hot | 255 | 1 | +3.79 ps | | | 0 |
-| ss_cold, input high time 120 ps | 255 | 1 | +32.03 ps | | | 0 |
+| tt, mismatch | 0 | 30 | +0.35 ps | 6.08 ps | -13.94 ps | 0 |
+| tt, mismatch | 128 | 30 | -0.90 ps | 10.60 ps | -27.16 ps | 0 |
+| tt, mismatch | 255 | 30, 29 with a clock | -6.25 ps | 22.02 ps | -96.52 ps | 1 |
+| ss_cold | 0 | 1 | +0.60 ps | | | 0 |
+| ss_cold | 128 | 1 | -1.98 ps | | | 0 |
+| ss_cold | 255 | 1 | -8.34 ps | | | 0 |
+| ff_hot | 0 | 1 | +2.69 ps | | | 0 |
+| ff_hot | 128 | 1 | +3.04 ps | | | 0 |
+| ff_hot | 255 | 1 | +3.69 ps | | | 0 |
+| ss_cold, input high time 120 ps | 255 | 1 | +29.79 ps | | | 0 |
 | ss_cold, input high time 130 ps | 255 | 1 | | | | 1 |
 
-Between codes 0 and 255 the duty error of each sample changes by -4.46 ps on average with σ 9.62 ps, 33.7 ps at 3.5 σ, over the 28 samples that keep the clock at code 255. Two of 30 samples lose the clock at code 255, and the worst of the others is 52 ps off, so the line does not yet pass 2LO 4 GHz in every sample, which the architecture asks of it before a corrector can sense its output. The input duty error that the line tolerates at ss_cold is less than 5 ps: 5 ps of it come out 32 ps long in the line's inverted output, and 5 ps the other way lose the clock. These figures set the corrector's range and the input stage's duty budget.
+Between codes 0 and 255 the duty error of each sample changes by -7.09 ps on average with σ 17.41 ps, 61.0 ps at 3.5 σ, over the 29 samples that keep the clock at code 255. At code 255 sample 27 loses the clock, sample 7 keeps it 96.5 ps short and sample 23 49.0 ps short, and the other 27 lie within 23 ps; the σ of that code is set by those few samples. With drain contacts over half of each finger the same command gave σ 14.35 ps at code 255 over 28 samples, the worst 51.9 ps short and two samples without a clock, and a change from code 0 to 255 with σ 9.62 ps: the same samples sit at the edge of losing the clock, and one of them now keeps it by a few ps. So the line does not yet pass 2LO 4 GHz in every sample, which the architecture asks of it before a corrector can sense its output. The input duty error that the line tolerates at ss_cold is less than 5 ps: 5 ps of it come out 30 ps long in the line's inverted output, and 5 ps the other way lose the clock. These figures set the corrector's range and the input stage's duty budget.
 
 ## Run time against the budget
 

@@ -24,7 +24,7 @@ The inverter and the switched load share one frame, so that they can sit side by
 
 When `-nrow` or `-prow` is left out, the primitive takes the height that its own devices need: 0.45 µm + finger width + 0.37 µm + 0.50 µm. A cell that holds several primitives passes the largest of these to all of them. The default gap is 1.20 µm: two ring sides of 0.36 µm and a band of 0.48 µm, the n-well's 0.24 µm beyond the n-well ring (NW.e) and its 0.24 µm space to the substrate ring (NW.f).
 
-The wiring between the rows is on Metal2 and Metal3, which cross the rings' Metal1, and the band holds no track. The inverter takes each drain by a via at the band end of its contacts onto one Metal2 bar from the NMOS drain to the PMOS drain, and its input by a Metal3 track from the NMOS gate row to the PMOS gate row. Its sources keep contacts only on the half of each finger towards the rail, and its drains only on the half towards the band, so that no drain contact lies beside a source contact. Only the first finger's gate has a contact, and a poly bar just past the diffusion joins the others to it. These measures keep the wiring on a stage output at about 2.6 fF in the delay line (doc/notes.md). A cell links a stage's drain bar to the next stage's input track on Metal3 at the height of the NMOS gate contacts, where it passes over the capacitor's top contact and crosses the control and plate lines on Metal2.
+The wiring between the rows is on Metal2 and Metal3, which cross the rings' Metal1, and the band holds no track. The inverter takes each drain by a via at the band end of its contacts onto one Metal2 bar from the NMOS drain to the PMOS drain, and its input by a Metal3 track from the NMOS gate row to the PMOS gate row. Its sources keep contacts only on the half of each finger towards the rail, and each drain has one contact at its band end, so that no drain contact lies beside a source contact. Only the first finger's gate has a contact, and a poly bar just past the diffusion joins the others to it. These measures keep the wiring on every stage output of the delay line under 2.5 fF (doc/notes.md, Stage wiring). A cell links a stage's drain bar to the next stage's input track on Metal3 at the height of the NMOS gate contacts, where it passes over the capacitor's top contact and crosses the control and plate lines on Metal2.
 
 The diffusion of a two-row primitive lies only half the diffusion spacing (0.105 µm) inside the side of its abutment box where another primitive abuts. A ring placed beside such a side must stand at least 0.35 µm further out, as the test instances do.
 

@@ -170,11 +170,12 @@ The row dnl_min_mismatch could stand as out of reach only after analysis and thr
 | Attempt | Line | Run | Samples below -0.8 LSB | Worst sample |
 |---|---|---|---|---|
 | 1 | the chosen line of this study with a fourth spacer, extracted with capacitance only | `signoff run signoff/phase_shifter.toml`, before the stages were redrawn | 3 of 30 | -1.015 LSB, sample 26 (seed 26), code 64 |
-| 2 | the redrawn stages, a fifth spacer, and the binary loads calibrated on the extracted line with every carry long (Binary loads after extraction) | `signoff run signoff/phase_shifter.toml`, the run of doc/notes.md (Code sweep after extraction) | 0 of 30 | -0.377 LSB, sample 14 (seed 14), code 128 |
+| 2 | the redrawn stages, a fifth spacer, and the binary loads calibrated on the extracted line with every carry long (Binary loads after extraction) | `signoff run signoff/phase_shifter.toml` with drain contacts over half of each finger | 0 of 30 | -0.377 LSB, sample 14 (seed 14), code 128 |
+| 2 | the same, with one drain contact | `signoff run signoff/phase_shifter.toml`, the run of doc/notes.md (Code sweep after extraction) | 0 of 30 | -0.380 LSB, sample 14 (seed 14), code 128 |
 
 In the first attempt the unary cells before b1 added 0.9 LSB more than those after it, so the carries into u2, u4 and u6 (codes 64, 128, 192) were centred and those into u1, u3, u5 and u7 long by 0.8 to 1.0 LSB, and the three failing samples failed at codes 64, 16 and 192. The schematic line, whose short carries were the ones into u2, u4 and u6, had 20 of 30 below -0.8 LSB.
 
-The second attempt moves the nominal DNL of every carry away from the failing side: the carries into u2, u4 and u6 sit 0.6 to 0.7 LSB long, the other four 1.6 to 1.8 LSB long, and codes 8 and 16 0.3 to 0.4 LSB long. No sample of 30 comes near -0.8 LSB, and the row has left signoff/pending. The step σ is not smaller than before, so a set of 300 samples may still find a carry into u2, u4 or u6 below -0.8 LSB, about 3 σ from its nominal step; `make mc300` will tell. The third attempt, kept in hand, is the larger inverter of w24_l13_s8 (step σ 0.40 LSB at 6.0 mA for the line), which spends the rest of the block's current.
+The second attempt moves the nominal DNL of every carry away from the failing side: the carries into u2, u4 and u6 sit 0.6 to 0.7 LSB long, the other four 1.7 to 1.8 LSB long, and codes 8 and 16 0.4 LSB long (doc/notes.md, the DNL at tt by hand). No sample of 30 comes near -0.8 LSB, and the row has left signoff/pending. The step σ is not smaller than before, so a set of 300 samples may still find a carry into u2, u4 or u6 below -0.8 LSB, about 3 σ from its nominal step; `make mc300` will tell. The third attempt, kept in hand, is the larger inverter of w24_l13_s8 (step σ 0.40 LSB at 6.0 mA for the line), which spends the rest of the block's current.
 
 ## Duty error over mismatch and over the code
 
@@ -219,7 +220,7 @@ Errors of the time step are largely common to all states, so the step is chosen 
 
 Halving 2 ps changes no increment by more than the 0.02 LSB that the architecture allows, and halving 4 ps does, so the benches run at 2 ps. The run's LSB is the sum of the increments at 1 ps over 255, 1.352 ps.
 
-The redrawn line was checked again at three corners, since a review run of the first extracted line found 3 ps good enough at tt and a longer step is the one lever left on code_sweep. `python3 analysis/line_runs.py layout/sizes.tcl converge --extracted build/extracted/delay_line.spice --corner C --steps S,S/2` runs the twelve single-cell states of code_sweep on the line extracted with capacitance only (47 stages, the sizes of this study):
+The redrawn line was checked again at three corners, since a review run of the first extracted line found 3 ps good enough at tt and a longer step is the one lever left on code_sweep. `python3 analysis/line_runs.py layout/sizes.tcl converge --extracted build/extracted/delay_line.spice --corner C --steps S,S/2` runs the twelve single-cell states of code_sweep on the line extracted with capacitance only (47 stages, the sizes of this study). On the line with drain contacts over half of each finger:
 
 | Corner | 3 against 1.5 ps | 2.5 against 1.25 ps | 2 against 1 ps | 1.5 against 0.75 ps |
 |---|---|---|---|---|
@@ -227,7 +228,15 @@ The redrawn line was checked again at three corners, since a review run of the f
 | ss_cold | | 0.010 LSB (b1) | 0.008 LSB (u4) | |
 | ff_hot | | 0.021 LSB (u6) | 0.021 LSB (u6) | 0.022 LSB (u6) |
 
-The table gives the largest change of an increment and its cell. 3 ps fails the rule at tt. At ff_hot no step meets it: u6, the last unary cell, moves by 0.021 to 0.022 LSB whatever the step, 35.519 ps at 2 ps, 35.534 ps at 1.5 ps and 35.558 ps at 0.75 ps, where a time-step error would shrink by four at each halving. This is a floor of the simulator's tolerances at about 0.02 ps, not an error of the step, and it lies 0.001 LSB past the rule at 2 ps and 2.5 ps alike. The benches stay at 2 ps, the step the rule was set for, and 2.5 ps, which would save about a fifth of code_sweep's core time and meets the rule at tt and ss_cold, is not taken.
+The table gives the largest change of an increment and its cell. 3 ps fails the rule at tt. At ff_hot no step meets it: u6, the last unary cell, moves by 0.021 to 0.022 LSB whatever the step, 35.519 ps at 2 ps, 35.534 ps at 1.5 ps and 35.558 ps at 0.75 ps, where a time-step error would shrink by four at each halving. This is a floor of the simulator's tolerances at about 0.02 ps, not an error of the step, and it lies 0.001 LSB past the rule at 2 ps and 2.5 ps alike. On the line as drawn now, with one drain contact, the same command gave:
+
+| Corner | 3 against 1.5 ps | 2.5 against 1.25 ps | 2 against 1 ps | 1.5 against 0.75 ps |
+|---|---|---|---|---|
+| tt | 0.035 LSB (u2) | 0.021 LSB (u1) | 0.015 LSB (u2) | |
+| ss_cold | | 0.014 LSB (u4) | 0.006 LSB (u4) | |
+| ff_hot | | 0.023 LSB (u6) | 0.017 LSB (u3) | 0.021 LSB (u6) |
+
+2 ps now meets the rule at all three corners, and 2.5 ps misses it at tt and ff_hot, so 2 ps is the longest step that meets it and the benches stay there. The floor at ff_hot is still there (u6 moves by 0.021 LSB between 1.5 and 0.75 ps), so a figure within about 0.02 LSB of the rule at that corner says little about the step. The eight runs took 6.5 to 10.3 core-minutes each.
 
 ## Run time and the CI budget
 
@@ -242,14 +251,15 @@ code_sweep alone already takes the budget of its row before its fault is added, 
 
 ## Attempts at stage_wiring and line_duty
 
-Two rows of the project's own stand open on the extracted line. Each can stand as out of reach only after analysis and three recorded attempts.
+Two rows of the project's own stood open on the extracted line. Each could stand as out of reach only after analysis and three recorded attempts. stage_wiring is met at its second attempt; line_duty stays open.
 
 | Row | Attempt | Change | Run | Figure | Limit |
 |---|---|---|---|---|---|
 | stage_wiring | 1 | the stages redrawn for little wiring, the line in one row (doc/notes.md, Stage wiring) | `signoff run signoff/phase_shifter.toml`, row stage_wiring | 2.58 fF on line16, 2.35 fF on average over 47 stage outputs, from 8.2 fF and 6.7 fF | 2.5 fF at tt |
+| stage_wiring | 2 | one drain contact at the band end of each inverter | the same row | 2.46 fF on line16, 2.24 fF on average: met | 2.5 fF at tt |
 | line_duty | 1 | the same redrawn stages, the fifth spacer, wide supply straps, and the bench on the line extracted with wire resistance, counting every pulse from the first | `signoff sim signoff/phase_shifter.toml line_4g` (doc/notes.md, The line at 2LO 4 GHz after extraction) | the first pulse after the quiet start swallowed in u4 at ss_cold; the later pulses pass with a growth of 6.2 ps and 113.0 ps at the output, against a growth of 20.5 ps and 98.5 ps before | growth 0 at ss_cold, no pulse lost |
 
-For stage_wiring what is left is mostly the devices' own poly outside the channel and the two crossings of the band that every output needs (doc/notes.md). The next levers are a capacitor of the same area with a shorter gate, whose head and end cap carry less poly, and the rings at their minimum width, each worth a few hundredths of a fF, and a stage frame whose band side carries no ring side between the NMOS and PMOS rows, which the architecture's guard rings do not allow now. For line_duty the duty error of the chain still grows along the line at every point of the study (The 4 GHz all-on run), and the first pulse after a quiet start narrows by a few ps in every cell at ss_cold, faster towards its end (from 99 ps to 82 ps across u2). The next levers are a duty-restoring stage, a stronger inverter for the loaded stages, which the line's current does not leave room for, and a start of the clock that lets the line's nodes settle, which belongs to the clock gate of the reset.
+For stage_wiring the second attempt leaves 0.04 fF of margin on the largest output. What is left is mostly the devices' own poly outside the channel and the two crossings of the band that every output needs (doc/notes.md). The single drain contact, made for stage_wiring, was not aimed at line_duty and is not counted as its attempt: with it the later pulses grow by 7.5 ps with 111.6 ps at the output, and the first pulse is still swallowed in u4 (doc/notes.md). For line_duty the duty error of the chain still grows along the line at every point of the study (The 4 GHz all-on run), and the first pulse after a quiet start narrows by a few ps in every cell at ss_cold, faster towards its end (from 99 ps to 82 ps across u2). The next levers are a duty-restoring stage, a stronger inverter for the loaded stages, which the line's current does not leave room for, and a start of the clock that lets the line's nodes settle, which belongs to the clock gate of the reset.
 
 ## What stays open
 
@@ -257,9 +267,8 @@ These misses of the chosen line stand in signoff/pending with their best figures
 
 | Item | Best figure | Budget or limit |
 |---|---|---|
-| duty error along the line, 2LO 4 GHz, all on, ss_cold, line extracted with wire resistance | first pulse after the quiet start swallowed in u4; later pulses grow by 6.2 ps | shrinking from stage to stage, no pulse lost |
-| wiring on a stage output, extracted at tt | 2.58 fF | 2.5 fF |
+| duty error along the line, 2LO 4 GHz, all on, ss_cold, line extracted with wire resistance | first pulse after the quiet start swallowed in u4; later pulses grow by 7.5 ps | shrinking from stage to stage, no pulse lost |
 | input duty error that the line passes at ss_cold | less than 5 ps | the input stage's and gate's own error |
-| random duty skew at the output, code 255, 2LO 4 GHz, tt, extracted line | σ of 14.4 ps over 28 samples, worst -51.9 ps, and the clock lost in 2 of 30 (`make line-4g-mc`) | no lost clock, and within the corrector's range |
+| random duty skew at the output, code 255, 2LO 4 GHz, tt, extracted line | σ of 22.0 ps over 29 samples, worst -96.5 ps, and the clock lost in 1 of 30 (`make line-4g-mc`) | no lost clock, and within the corrector's range |
 | master-edge step σ at the 31 to 32 carry | 0.52 LSB on the schematic | 0.2 LSB; the carries are now set long instead, and dnl_min_mismatch holds over 30 samples |
-| supply current of the line, 2LO 4 GHz, all on, tt | 5.07 mA after extraction with wire resistance, the stand-in included | 5.0 mA of the block's 8 mA |
+| supply current of the line, 2LO 4 GHz, all on, tt | 5.04 mA after extraction with wire resistance, the stand-in included | 5.0 mA of the block's 8 mA |

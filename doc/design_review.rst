@@ -166,7 +166,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - The CI budget held only on a quiet machine; a CI run was 1.3 times slower than a local one.
      - high
      - Every bench is budgeted on a quiet machine within 294 core-minutes in all, and a fault points at the cheapest row that catches it.
-     - The run-time report of every CI run (benches/run_times.tcl, tests times-1 to 9), summed against the architecture's table in doc/notes.md (Run time against the budget).
+     - The run-time report of every CI run (benches/run_times.tcl, tests times-1 to 9), summed against the architecture's table in doc/notes.md (Run time against the budget). All simulation holds 294 core-minutes on a quiet machine, and code_sweep, over its own line of 190, stands in ``signoff/pending`` (``release2:study:run_time``).
    * - 32
      - The reset bench's 13 starts at three corners and their repeat under its fault cost about 39 core-minutes against 25.
      - medium

@@ -20,9 +20,10 @@ export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary spacer
 LINE_CELLS := delay_line delay_line_loaded
 TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
-	tap_strap_test matched_pair_test dummy_row_test
-CELLS := $(DELAY_CELLS) $(LINE_CELLS) $(TEST_CELLS)
-BENCHES := load_ratio endpoints code_sweep line_4g
+	tap_strap_test matched_pair_test dummy_row_test nand2_test nor2_test latch_test
+CONTROL_CELLS := control_slice change_bit line_control
+CELLS := $(DELAY_CELLS) $(LINE_CELLS) $(CONTROL_CELLS) $(TEST_CELLS)
+BENCHES := load_ratio endpoints code_sweep line_4g code_step control_codes control_strobe
 CONFIGS := primitives phase_shifter
 PYTHON_EXE ?= python3
 
@@ -32,7 +33,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 SYMBOLS := $(wildcard cells/*.sym)
 
-.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate line-4g-mc
+.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate line-4g-mc code-step-phases control-corners
 
 all: build signoff
 
@@ -101,6 +102,25 @@ line-4g-mc: layouts netlists
 	signoff extract signoff/phase_shifter.toml delay_line
 	$(PYTHON_EXE) analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice
 
+# The code step at four phases of the 2LO period and all nine corners, on
+# the extracted line_control and delay_line, outside CI; a run that loses a
+# pulse fails and the others go on. Its table is in doc/notes.md.
+code-step-phases: build
+	@status=0; \
+	for corner in tt tt_cold tt_hot ff ff_cold ff_hot ss ss_cold ss_hot; do \
+		signoff sim signoff/phase_shifter.toml code_step --corner $$corner --at phase=0,0.25,0.5,0.75 || status=1; \
+	done; \
+	exit $$status
+
+# line_control's own rows at all nine corners, outside CI
+control-corners: build
+	@status=0; \
+	for corner in tt tt_cold tt_hot ff ff_cold ff_hot ss ss_cold ss_hot; do \
+		signoff sim signoff/phase_shifter.toml control_codes --corner $$corner || status=1; \
+		signoff sim signoff/phase_shifter.toml control_strobe --corner $$corner || status=1; \
+	done; \
+	exit $$status
+
 # Hand analysis: alpha-power fits at the nine corners, and the hand figures of the 8 LSB stage beside its transient
 fit:
 	$(PYTHON_EXE) analysis/fit.py
@@ -112,6 +132,7 @@ hand:
 # Rewrite the delay-line schematics and benches after a change of layout/sizes.tcl
 generate:
 	tclsh cells/generate.tcl
+	tclsh cells/control.tcl
 	tclsh cells/stage_table.tcl > doc/delay_line.md
 	tclsh benches/generate.tcl
 

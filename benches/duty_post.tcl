@@ -18,29 +18,11 @@
 # boundary's, and output_pulses, the whole pulses counted at the output.
 # A run fails on a missing or garbled file too.
 
-proc stop {reason} {
-    puts stderr "duty_post: $reason"
-    exit 1
-}
+set post_name duty_post
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
 
 proc read_options {arguments} {
-    global env
-    array set options {-dir "" -period 250e-12 -pulse 24}
-    if {[llength $arguments] % 2} {
-        stop "option [lindex $arguments end] has no value"
-    }
-    foreach {name value} $arguments {
-        if {![info exists options($name)]} {
-            stop "unknown option $name, expected -dir, -period or -pulse"
-        }
-        set options($name) $value
-    }
-    if {$options(-dir) eq ""} {
-        if {![info exists env(SIGNOFF_DIR)]} {
-            stop "no -dir given and SIGNOFF_DIR is not set"
-        }
-        set options(-dir) $env(SIGNOFF_DIR)
-    }
+    array set options [parse_options $arguments {-dir "" -period 250e-12 -pulse 24}]
     if {![string is double -strict $options(-period)] || $options(-period) <= 0} {
         stop "-period $options(-period) must be a positive number of seconds"
     }
@@ -48,61 +30,6 @@ proc read_options {arguments} {
         stop "-pulse $options(-pulse) must be a positive whole number"
     }
     return [array get options]
-}
-
-# Columns of the file by name; every value must be a number
-proc read_waves {path} {
-    if {![file exists $path]} {
-        stop "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] < 3} {
-        stop "$path holds no waveform"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time" || [llength $names] < 5 || [lindex $names 1] ne "v(vdd)"
-            || [lindex $names 2] ne "v(lo2_p)" || [lindex $names end] ne "v(out)"} {
-        stop "$path: header [lindex $lines 0] is not time, v(vdd), v(lo2_p), the boundaries and v(out)"
-    }
-    foreach name $names {
-        set data($name) {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            stop "$path: line $row has [llength $values] values, expected [llength $names]"
-        }
-        foreach name $names value $values {
-            if {![string is double -strict $value]} {
-                stop "$path: line $row: $value is not a number"
-            }
-            lappend data($name) $value
-        }
-    }
-    return [list $names [array get data]]
-}
-
-# Times at which a wave crosses level, rising (1) or falling (0)
-proc crossings {times wave level} {
-    set result {}
-    set previous_t ""
-    foreach t $times v $wave {
-        if {$previous_t ne ""} {
-            if {$previous_v < $level && $v >= $level} {
-                lappend result [list [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}] 1]
-            } elseif {$previous_v >= $level && $v < $level} {
-                lappend result [list [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}] 0]
-            }
-        }
-        set previous_t $t
-        set previous_v $v
-    }
-    return $result
 }
 
 # High time of the pulse-th pulse: its rising crossing to the next falling one
@@ -123,42 +50,14 @@ proc high_time {name times wave level pulse} {
     stop "clock lost at $name: [expr {$rise eq "" ? $rises : $rises - 1}] whole pulses, fewer than the $pulse measured"
 }
 
-# Check that every crossing of the node before reaches this node: pairs in
-# order, each less than a period later, with one sense, and none missing
-proc follow {before name after end period} {
-    set count [llength $after]
-    if {$count > [llength $before]} {
-        stop "extra crossing at $name: [llength $before] crossings before it, $count at it"
-    }
-    set sense ""
-    for {set k 0} {$k < $count} {incr k} {
-        lassign [lindex $before $k] t0 d0
-        lassign [lindex $after $k] t1 d1
-        set delay [expr {$t1 - $t0}]
-        if {$delay <= 0 || $delay >= $period} {
-            stop "pulse lost at $name: crossing [expr {$k + 1}] comes [format %.1f [expr {$delay * 1e12}]] ps after the one before it, not within a period"
-        }
-        set same [expr {$d0 == $d1}]
-        if {$sense eq ""} {
-            set sense $same
-        } elseif {$same != $sense} {
-            stop "pulse lost at $name: crossing [expr {$k + 1}] has the other sense"
-        }
-    }
-    foreach edge [lrange $before $count end] {
-        if {[lindex $edge 0] < $end - $period} {
-            stop "pulse lost at $name: [llength $before] crossings before it, only $count at it"
-        }
-    }
-}
-
 proc figure {name value} {
     return [format "%s = %.4f" $name $value]
 }
 
 proc main {arguments} {
     array set options [read_options $arguments]
-    lassign [read_waves [file join $options(-dir) line_4g.txt]] names waves
+    lassign [read_waves [file join $options(-dir) line_4g.txt] {v(vdd) v(lo2_p)} \
+        "time, v(vdd), v(lo2_p), the boundaries and v(out)"] names waves
     array set data $waves
     set times $data(time)
     set vdd [lindex [set data(v(vdd))] end]

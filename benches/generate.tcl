@@ -219,6 +219,185 @@ proc clock_bench {name title} {
     write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
 }
 
+# Stage controls in line order: the cell of each stage
+proc control_cells {} {
+    set cells {}
+    foreach instance $diglap::line_order {
+        set cell [dict get $diglap::line_instances $instance]
+        if {$cell ne "spacer"} {
+            lappend cells {*}[lrepeat [dict get $diglap::sizes($cell) stages] $cell]
+        }
+    }
+    return $cells
+}
+
+# Supply ramp, rst and line_control at x; the rest is the caller's
+proc control_part {x rst inputs} {
+    set count [llength [control_cells]]
+    set half [expr {10 * ($count + 1)}]
+    set lines [list "C {vsource.sym} -500 0 0 0 {name=Vdd value=\"pwl(0 0 100p \\{vdd\\})\" savecurrent=false}" \
+        [label -500 -30 vdd 0] [label -500 30 0 0] \
+        "C {vsource.sym} -500 400 0 0 {name=Vrst value=\"$rst\" savecurrent=false}" \
+        [label -500 370 rst 0] [label -500 430 0 0] \
+        "C {line_control.sym} $x 0 0 0 {name=xctl}" \
+        [label [expr {$x - 20}] [expr {-$half - 20}] vdd 0] [label [expr {$x + 20}] [expr {-$half - 20}] 0 1]]
+    set k 0
+    foreach pin {code0 code1 code2 code3 code4 code5 code6 code7 rst} {
+        lappend lines [label [expr {$x - 80}] [expr {-$half + 20 + 20 * $k}] $pin 0]
+        incr k
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines [label [expr {$x + 80}] [expr {-$half + 20 * $k}] c$k 1]
+    }
+    set k 0
+    foreach value $inputs {
+        lappend lines "C {vsource.sym} [expr {-1500 + 120 * $k}] 700 0 0 {name=Vcode$k value=\"$value\" savecurrent=false}" \
+            [label [expr {-1500 + 120 * $k}] 670 code$k 0] [label [expr {-1500 + 120 * $k}] 730 0 0]
+        incr k
+    }
+    return $lines
+}
+
+proc control_block {lines} {
+    set text [string map {\" \\\" \{ \\\{ \} \\\}} [join [concat .control {"set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=7"} $lines .endc] \n]]
+    return "C {code_shown.sym} -500 1100 0 0 {name=control only_toplevel=false value=\"$text\"}"
+}
+
+# Initial condition of every strobe tap: high, the chain's state while rst
+# holds the strobe, so that every latch starts transparent
+proc tap_ic {} {
+    set values {}
+    for {set k 1} {$k <= [llength [control_cells]]} {incr k} {
+        lappend values "v(xctl.tap$k)=1.2"
+    }
+    return "C {code_shown.sym} -500 1000 0 0 {name=ic only_toplevel=false value=\".ic [join $values]\"}"
+}
+
+# The code steps from 255 to 0 at step1 and back to 255 7 ns later, with
+# the line clocked at 2LO 4 GHz. The step's place within the clock period
+# is the parameter phase, in periods, that the row sets. Every tap starts
+# high, so every latch is transparent at the start and loads code 255, and
+# rst closes them in a wave that ends by about 3.4 ns at ss_cold; the first
+# step comes after it. The line output and every cell boundary are written
+# for the post script.
+proc step_bench {name title} {
+    global label_count
+    set label_count 0
+    set code "pwl(0 \\{vdd\\} \\{step1\\} \\{vdd\\} \\{step1 + 30p\\} 0 \\{step1 + 7n\\} 0 \\{step1 + 7.03n\\} \\{vdd\\})"
+    set lines [header $title]
+    lappend lines {*}[control_part -1500 "pwl(0 \\{vdd\\} 300p \\{vdd\\} 330p 0)" [lrepeat 8 $code]] \
+        "C {vsource.sym} -500 200 0 0 {name=Vlo2_p value=\"pulse(0 \\{vdd\\} 200p 40p 40p 85p 250p)\" savecurrent=false}" \
+        [label -500 170 lo2_p 0] [label -500 230 0 0] \
+        "C {code_shown.sym} -500 950 0 0 {name=steps only_toplevel=false value=\".param shift=\\{phase\\}\n.param step1=\\{4n + shift * 250p\\}\"}"
+    set count [llength [control_cells]]
+    set half [expr {10 * ($count + 1)}]
+    lappend lines "C {delay_line.sym} 0 0 0 0 {name=xdut}" \
+        [label [expr {-$half - 20}] 0 lo2_p 0] [label [expr {$half + 20}] 0 out 1] \
+        [label -20 -60 vdd 0] [label 20 -60 0 1]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines [label [expr {-$half + 20 * $k}] 60 c$k 0]
+    }
+    lappend lines {*}[stand_in [expr {$half + 200}]] [tap_ic]
+    set vectors {v(vdd) v(lo2_p) v(code7)}
+    foreach {net stages} [taps] {
+        lappend vectors [expr {$net eq "out" ? "v(out)" : "v(xdut.$net)"}]
+    }
+    lappend lines [control_block [list "tran 2p 18.7n 0 5p uic" "wrdata $name.txt $vectors" "echo wrote $name.txt" "rusage time"]]
+    write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
+}
+
+# Each control loaded by its own stage's switch and plate tie and by 5 fF
+# for the route to the line
+proc control_loads {} {
+    set lines {}
+    set k 0
+    foreach cell [control_cells] {
+        incr k
+        dict with diglap::sizes($cell) {}
+        set x [expr {200 * $k}]
+        lappend lines "C {sg13g2_pr/sg13_lv_nmos.sym} $x 1500 0 0 {name=MNs$k l=0.13u w=${switch_w}u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}" \
+            [label [expr {$x - 20}] 1500 c$k 0] [label [expr {$x + 20}] 1470 0 1] \
+            [label [expr {$x + 20}] 1500 0 1] [label [expr {$x + 20}] 1530 0 1] \
+            "C {sg13g2_pr/sg13_lv_pmos.sym} $x 1300 0 0 {name=MPt$k l=0.13u w=${tie_w}u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}" \
+            [label [expr {$x - 20}] 1300 c$k 0] [label [expr {$x + 20}] 1270 vdd 1] \
+            [label [expr {$x + 20}] 1300 vdd 1] [label [expr {$x + 20}] 1330 vdd 1] \
+            "C {capa.sym} [expr {$x + 100}] 1400 0 0 {name=Cr$k m=1 value=5f footprint=1206 device=\"ceramic capacitor\"}" \
+            [label [expr {$x + 100}] 1370 c$k 0] [label [expr {$x + 100}] 1430 0 0]
+    }
+    return $lines
+}
+
+# Every code from 0 to 255 in turn from $code_start, with rst high so that
+# every latch is transparent. A code lasts $code_time, or $long_time where
+# code7..5 changes (a multiple of 32), because the decoder's unary lines
+# reach their latches' outputs up to 660 ps after the code at ss_cold and
+# the binary controls in 250 ps. Each bit is a PWL source with 20 ps edges.
+set code_start 400e-12
+set code_time 400e-12
+set long_time 1000e-12
+
+# Start of code k
+proc code_at {k} {
+    global code_start code_time long_time
+    set longer [expr {$k > 0 ? ($k - 1) / 32 : 0}]
+    return [expr {$code_start + $k * $code_time + $longer * ($long_time - $code_time)}]
+}
+
+proc codes_bench {name title} {
+    global label_count
+    set label_count 0
+    set sources {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set points {0 0}
+        set level 0
+        for {set k 1} {$k < 256} {incr k} {
+            set next [expr {($k >> $bit) & 1}]
+            if {$next != $level} {
+                set edge [expr {[code_at $k] * 1e12}]
+                lappend points [format %gp [expr {$edge - 10}]] [expr {$level ? "\\{vdd\\}" : 0}] \
+                    [format %gp [expr {$edge + 10}]] [expr {$next ? "\\{vdd\\}" : 0}]
+                set level $next
+            }
+        }
+        lappend sources "pwl([join $points])"
+    }
+    set lines [header $title "Each control is loaded by its stage's switch and plate tie and by 5 fF for the route to the line"]
+    lappend lines {*}[control_part 0 "\\{vdd\\}" $sources] {*}[control_loads]
+    set vectors {v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)}
+    for {set k 1} {$k <= [llength [control_cells]]} {incr k} {
+        lappend vectors v(c$k)
+    }
+    set stop [format %gn [expr {[code_at 256] * 1e9 + 0.1}]]
+    lappend lines [tap_ic] [control_block [list "tran 10p $stop 0 100p uic" "wrdata $name.txt $vectors" "echo wrote $name.txt" "rusage time"]]
+    write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
+}
+
+# The strobe: every latch starts transparent and loads code 31, rst closes
+# them in a wave that ends by about 3.4 ns at ss_cold, and at 4 ns the code
+# steps to 224, which turns every binary stage off and every unary stage on
+proc strobe_bench {name title} {
+    global label_count
+    set label_count 0
+    set sources {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend sources [expr {$bit < 5 ? "pwl(0 \\{vdd\\} 4n \\{vdd\\} 4.03n 0)" : "pwl(0 0 4n 0 4.03n \\{vdd\\})"}]
+    }
+    set lines [header $title "Each control is loaded by its stage's switch and plate tie and by 5 fF for the route to the line"]
+    lappend lines {*}[control_part 0 "pwl(0 \\{vdd\\} 300p \\{vdd\\} 330p 0)" $sources] {*}[control_loads]
+    set vectors {v(vdd) v(code7)}
+    for {set k 1} {$k <= [llength [control_cells]]} {incr k} {
+        lappend vectors v(xctl.tap$k)
+    }
+    for {set k 1} {$k <= [llength [control_cells]]} {incr k} {
+        lappend vectors v(c$k)
+    }
+    lappend lines [tap_ic] [control_block [list "tran 2p 8.5n 0 5p uic" "wrdata $name.txt $vectors" "echo wrote $name.txt" "rusage time"]]
+    write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
+}
+
 bench endpoints "Endpoints: the delay line all off and all on, 2LO at 2 GHz from a quiet start"
 bench code_sweep "Code sweep: the delay line off, each cell alone, all on and the carry codes, 2LO at 2 GHz from a quiet start"
-clock_bench line_4g "Line at 2LO 4 GHz: every stage on for 11 ns, the clock at every cell boundary"
+clock_bench line_4g "Line at 2LO 4 GHz: every stage on for 8 ns, the clock at every cell boundary"
+step_bench code_step "Code step: 255 to 0 and back at 2LO 4 GHz, line_control driving the line"
+codes_bench control_codes "line_control with every latch transparent: all 256 codes in turn"
+strobe_bench control_strobe "line_control: code 31 loaded at the start, then a step to 224 runs the strobe"

@@ -106,7 +106,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - A 3 ns control ramp on a line of 32 stages of 8 LSB at 2LO 4 GHz stopped the output for 1.15 ns and lost five pulses; a control between the rails leaves the plate between the rails.
      - high
      - No slew-limited drivers. Each stage of delay_line has its own control input (doc/delay_line.md), driven from its own latch in line_control with an edge of at most 50 ps at ss_cold.
-     - line_control's row control_edge_ps and the code_step bench on the extracted line_control and delay_line, step 4, third part (``release2:fault:strobe_forward``, ``release2:run:code_step_phases``); the settling bench, step 5.
+     - The own row control_edge (control_strobe on the extracted line_control at tt, ss_cold and ff_hot, each control loaded by its stage's switch and plate tie and 5 fF) and the own row code_step (code_step on the extracted line_control and delay_line), both in every CI run (doc/notes.md, Stage control). ``make code-step-phases`` is not run yet (``release2:run:code_step_phases``); the settling bench, step 5.
    * - 20
      - With lo2_p resting high through rst, a clock-gate latch that powered up enabled passes the high level, and that receiver ends 180° from another.
      - high
@@ -136,7 +136,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - Taps staggered within each cell move down the line with the edges and left half periods of 58 to 76 ps at 2LO 4 GHz, tt, with a lost pulse.
      - high
      - One backward strobe over the whole line, taps at least 40 ps apart at ff_hot, from line_control. delay_line takes one control per stage for it.
-     - The code_step bench at two phases in CI and ``make code-step-phases`` at four phases and nine corners, with the fault strobe_forward, step 4, third part (``release2:fault:strobe_forward``, ``release2:run:code_step_phases``).
+     - The own row code_step: code_step at phases 0 and 0.5 at tt, ss_cold and ff_hot in every CI run, with the fault strobe_forward on it, and the own row strobe_step on control_strobe (doc/notes.md, Stage control). ``make code-step-phases`` at four phases and nine corners is not run yet (``release2:run:code_step_phases``).
    * - 26
      - The 75 ps divider target left 31 ps for squeeze and duty error together, and for up to 2 µs after rst the line's whole duty error reaches the divider.
      - high
@@ -146,7 +146,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - Per-stage control chains in every netlist that holds the line would have made code_sweep take about 490 core-minutes.
      - high
      - line_control is a cell of its own that the static benches leave out; every bench prints its core time; the sum of all simulation is held to 190 core-minutes.
-     - endpoints and code_sweep hold delay_line alone and line_4g delay_line_loaded, with no control logic. ``make signoff`` prints the core time of every run and bench with benches/run_times.tcl (tests/test_checks.sh times-1 to 9), and doc/notes.md sums them against the budget.
+     - endpoints and code_sweep hold delay_line alone and line_4g delay_line_loaded, with no control logic. Only code_step holds line_control with the line, and control_codes and control_strobe hold line_control alone. ``make signoff`` prints the core time of every run and bench with benches/run_times.tcl (tests/test_checks.sh times-1 to 9), and doc/notes.md sums them against the budget.
    * - 28
      - The output path after the divider is outside the corrector's loop, and two output paths gave an I-to-Q skew of σ = 1.84 ps.
      - medium

@@ -9,6 +9,7 @@ if {[catch {
     source $here/cells.tcl
     source $here/sizes.tcl
     source $here/instances.tcl
+    source $here/control.tcl
     foreach cell $env(DIGLAP_CELLS) {
         puts "layout: building $cell"
         if {$cell in {delay_line delay_line_loaded}} {
@@ -24,6 +25,16 @@ if {[catch {
             set tail [expr {$cell eq "delay_line_loaded" ? [list -tail $diglap::stand_in] : {}}]
             set line [diglap::delay_line $cell -rows $rows -sizes $sizes {*}$tail]
             puts "layout: delay_line [dict get $line controls] controls in [dict get $line rows] rows"
+        } elseif {$cell eq "control_slice"} {
+            diglap::control_slice $cell -strobe $diglap::control(strobe) -latch $diglap::control(latch) \
+                -buffer $diglap::control(buffer) -driver $diglap::control(driver)
+        } elseif {$cell eq "change_bit"} {
+            diglap::change_bit $cell -delay $diglap::control(delay) -gate $diglap::control(gate)
+        } elseif {$cell eq "line_control"} {
+            # The strobe runs in the order of diglap::strobe_order only, as in cells/control.tcl
+            set control [diglap::line_control $cell -sizes [array get diglap::control] \
+                -gates $diglap::control_gates -sources [diglap::control_sources] -order [diglap::strobe_order]]
+            puts "layout: line_control [diglap::um [dict get $control width]] um by [diglap::um [dict get $control height]] um, strobe from [lindex [dict get $control order] 0]"
         } elseif {[info exists diglap::sizes($cell)] || $cell eq "spacer"} {
             set arguments {}
             foreach {key value} [expr {$cell eq "spacer" ? $diglap::spacer : $diglap::sizes($cell)}] {

@@ -50,6 +50,7 @@ namespace eval diglap {
         segment_gap    0.30
         level_pitch    0.52
         level_edge     0.40
+        wire_pitch     0.41
         supply_strap   1.50
     }
 }
@@ -78,8 +79,8 @@ proc diglap::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paint a Via1 centred at x y, with the metal1 end caps along h or v
-proc diglap::via1 {x y {m1_dir h}} {
+# Paint a Via1 centred at x y, with the metal1 and metal2 end caps along h or v
+proc diglap::via1 {x y {m1_dir h} {m2_dir v}} {
     set half [expr {[u $diglap::rule(via1)] / 2}]
     set side [u $diglap::rule(via1_m1_side)]
     set end [u $diglap::rule(via1_m1_end)]
@@ -90,9 +91,29 @@ proc diglap::via1 {x y {m1_dir h}} {
         rect m1 [expr {$x - $half - $side}] [expr {$y - $half - $end}] \
             [expr {$x + $half + $side}] [expr {$y + $half + $end}]
     }
-    rect m2 [expr {$x - $half}] [expr {$y - $half - $end}] \
-        [expr {$x + $half}] [expr {$y + $half + $end}]
+    if {$m2_dir eq "h"} {
+        rect m2 [expr {$x - $half - $end}] [expr {$y - $half}] \
+            [expr {$x + $half + $end}] [expr {$y + $half}]
+    } else {
+        rect m2 [expr {$x - $half}] [expr {$y - $half - $end}] \
+            [expr {$x + $half}] [expr {$y + $half + $end}]
+    }
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Paint a Via2 centred at x y with the least pads, the metal2 end caps along
+# m2_dir and the metal3 end caps along m3_dir
+proc diglap::via2_min {x y {m2_dir h} {m3_dir v}} {
+    set half [expr {[u $diglap::rule(via2)] / 2}]
+    set end [expr {$half + [u $diglap::rule(via2_end)]}]
+    foreach layer {m2 m3} dir [list $m2_dir $m3_dir] {
+        if {$dir eq "h"} {
+            rect $layer [expr {$x - $end}] [expr {$y - $half}] [expr {$x + $end}] [expr {$y + $half}]
+        } else {
+            rect $layer [expr {$x - $half}] [expr {$y - $end}] [expr {$x + $half}] [expr {$y + $end}]
+        }
+    }
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Paint a Via1 and a Via2 stacked at x y, from metal1 to metal3. The metal2
@@ -338,7 +359,8 @@ proc diglap::device {instance type x y w l fingers gate_side {keep {}} {gate_con
 # diffusion, and the metal1 over it goes too. The device is flattened into
 # the cell for this. A source strip at the rail end and a drain strip at the
 # band end face each other over no length, which takes most of the metal1
-# coupling between drain and sources off the stage output.
+# coupling between drain and sources off the stage output. The end none
+# takes the whole strip off, for the bare node between two devices in series.
 proc diglap::trim_contacts {instance type device keep} {
     set diffusion [expr {$type eq "sg13_lv_pmos" ? "pdiff" : "ndiff"}]
     set contact [expr {$type eq "sg13_lv_pmos" ? "pdc" : "ndc"}]
@@ -349,6 +371,14 @@ proc diglap::trim_contacts {instance type device keep} {
     flatten -doinplace $instance
     foreach column [dict get $device columns] {end length} $keep {
         if {$end eq "all"} {
+            continue
+        }
+        if {$end eq "none"} {
+            box values [expr {$column - $half}]i ${bottom}i [expr {$column + $half}]i ${top}i
+            erase $contact
+            paint $diffusion
+            box values [expr {$column - 26}]i ${bottom}i [expr {$column + 26}]i ${top}i
+            erase m1
             continue
         }
         set length [u $length]
@@ -475,16 +505,17 @@ proc diglap::via_level {f side} {
 }
 
 # Frame of the two-row primitives, in internal units: the NMOS row starts at
-# y = 0 and the PMOS row ends at nrow + gap + prow
-proc diglap::rows {proc_name a nwidths pwidths} {
+# y = 0 and the PMOS row ends at nrow + gap + prow. extra is the height in
+# internal units that a primitive's wiring adds to each row.
+proc diglap::rows {proc_name a nwidths pwidths {extra 0}} {
     variable frame
     foreach key {nrow prow gap} {
         if {[dict get $a $key] ne ""} {
             check_grid $proc_name $key [dict get $a $key]
         }
     }
-    set need_n [row_for $nwidths]
-    set need_p [row_for $pwidths]
+    set need_n [expr {[row_for $nwidths] + $extra}]
+    set need_p [expr {[row_for $pwidths] + $extra}]
     set nrow [expr {[dict get $a nrow] ne "" ? [u [dict get $a nrow]] : $need_n}]
     set prow [expr {[dict get $a prow] ne "" ? [u [dict get $a prow]] : $need_p}]
     set gap [u [dict get $a gap]]
@@ -729,6 +760,328 @@ proc diglap::switched_load {name args} {
         [expr {$tie_source + 26}] [dict get $f top]
     abutment $width [dict get $f top]
     return [dict create width $width height [dict get $f top] pitch $width top_y $top_y control $ctrl cap_x $top_x]
+}
+
+# Logic gates and the latch
+
+# Arguments that nand2, nor2 and latch share. Each NMOS is -wn wide, each
+# PMOS -wn times -ratio, and every device is one finger of length -l.
+proc diglap::logic_args {proc_name name arguments} {
+    set a [parse $proc_name $arguments {wn ratio l} [list kit [tech name] \
+        ntype sg13_lv_nmos ptype sg13_lv_pmos gap [default_gap] nrow {} prow {}]]
+    dict with a {}
+    check_kit $proc_name $kit
+    check_device $proc_name ntype $ntype sg13_lv_nmos
+    check_device $proc_name ptype $ptype sg13_lv_pmos
+    check_grid $proc_name wn $wn
+    check_grid $proc_name l $l
+    check_number $proc_name ratio $ratio
+    if {$ratio <= 0} {
+        fail "$proc_name: -ratio $ratio must be positive"
+    }
+    lassign [device_limits sg13_lv_nmos] wmin lmin
+    lassign [device_limits sg13_lv_pmos] pwmin plmin
+    check_min $proc_name l $l [expr {max($lmin, $plmin)}]
+    set wp [expr {$wn * $ratio}]
+    if {![on_grid $wp]} {
+        fail "$proc_name: -ratio $ratio gives PMOS devices of [fmt $wp] um, off the [fmt $diglap::grid] um grid"
+    }
+    check_width $proc_name wn $wn $wmin
+    check_width $proc_name ratio $wp $pwmin "-ratio $ratio gives PMOS devices of [fmt $wp] um, which"
+    check_new $proc_name $name
+    dict set a wp [fmt $wp]
+    return $a
+}
+
+# Place single-finger devices side by side on one diffusion, each sharing
+# its right column with the next device. ends gives the end and contact
+# length of every column, as keep does for trim_contacts. Returns a device
+# dict as diglap::device does, for the whole strip.
+proc diglap::strip {prefix type x y w l gate_side ends} {
+    set pitch [column_pitch $l]
+    set count [expr {[llength $ends] / 2 - 1}]
+    set columns {}
+    set gates {}
+    for {set k 0} {$k < $count} {incr k} {
+        set keep [lrange $ends [expr {2 * $k}] [expr {2 * $k + 3}]]
+        set device [device $prefix[expr {$k + 1}] $type [expr {$x + $k * $pitch}] $y $w $l 1 $gate_side $keep]
+        set columns [lrange $columns 0 end-1]
+        lappend columns {*}[dict get $device columns]
+        lappend gates {*}[dict get $device gates]
+    }
+
+    # The kit draws the metal1 of a single gate contact from column to
+    # column, so cut it back at each column to the contact and its end caps.
+    # Past 0.30 um of gate length the kit's contact grows with the gate.
+    set y [dict get $device gate_y]
+    set half [expr {[u $diglap::rule(cont)] / 2}]
+    set contact [expr {max(2 * $half, [u $l] - 2 * [u $diglap::rule(poly_cont_encl)])}]
+    set cut [expr {($pitch - $contact - 2 * [u $diglap::rule(cont_m1_end)]) / 2}]
+    foreach column $columns {
+        box values [expr {$column - $cut}]i [expr {$y - $half}]i [expr {$column + $cut}]i [expr {$y + $half}]i
+        erase m1
+    }
+    dict set device columns $columns
+    dict set device gates $gates
+    return $device
+}
+
+# Take a drain column, whose one contact sits at the band end, to a Via1
+# there, and return the y of the via
+proc diglap::drain_via {column device m2_dir} {
+    set inset [u $diglap::rule(cont_act_encl)]
+    set reach [expr {$inset + [u $diglap::rule(via1_m1_end)] + [u $diglap::rule(via1)] / 2}]
+    set length [expr {int(ceil($diglap::rule(m1_area) / $diglap::grid / $diglap::grid / 52))}]
+    if {[dict get $device gate_y] > [dict get $device top]} {
+        set end [expr {[dict get $device top] - $inset}]
+        set y [expr {[dict get $device top] - $reach}]
+        rect m1 [expr {$column - 26}] [expr {$end - $length}] [expr {$column + 26}] $end
+    } else {
+        set end [expr {[dict get $device bottom] + $inset}]
+        set y [expr {[dict get $device bottom] + $reach}]
+        rect m1 [expr {$column - 26}] $end [expr {$column + 26}] [expr {$end + $length}]
+    }
+    via1 $column $y v $m2_dir
+    return $y
+}
+
+# Take a gate contact at x on metal1 towards the band (sign 1 up, -1 down)
+# to a Via1 on the metal2 level at y. A Via1 on the gate contact itself
+# gets a longer metal1 stub, for the metal1 area rule.
+proc diglap::gate_up {x gate_y y sign} {
+    set area [expr {int(ceil($diglap::rule(m1_area) / $diglap::grid / $diglap::grid / 52))}]
+    set pad [expr {[u $diglap::rule(cont)] / 2}]
+    set half [expr {[u $diglap::rule(via1)] / 2 + [u $diglap::rule(via1_m1_side)]}]
+    set reach [expr {max(abs($y - $gate_y) + $half, $area - $pad)}]
+    set far [expr {$gate_y + $sign * $reach}]
+    rect m1 [expr {$x - 26}] [expr {min($gate_y, $far)}] [expr {$x + 26}] [expr {max($gate_y, $far)}]
+    via1 $x $y h h
+}
+
+# Paint a metal2 level wire at y over the points xs
+proc diglap::level_wire {y xs} {
+    set xs [lsort -integer $xs]
+    rect m2 [expr {[lindex $xs 0] - 30}] [expr {$y - 20}] [expr {[lindex $xs end] + 30}] [expr {$y + 20}]
+}
+
+# nand2 and nor2: a series row of out, a bare node and the rail, with gate a
+# next to out, and a parallel row of rail, out and rail. series is n for
+# nand2 and p for nor2.
+proc diglap::two_input {name a series} {
+    dict with a {}
+    set f $rows
+
+    new_cell $name
+    set track_a [u $diglap::frame(edge_margin)]
+    set offset [u $diglap::frame(track_offset)]
+    set left [expr {$track_a + $offset - [column_margin]}]
+    set reach [expr {[u $diglap::frame(edge_margin)] + [u $diglap::frame(gate_reach)]}]
+    set ntop [expr {[dict get $f nrow] - $reach}]
+    set pbottom [expr {[dict get $f nrow] + [dict get $f gap] + $reach}]
+
+    # Sources keep the rail half of their contacts, out one contact at the band end
+    set dstrip [fmt $diglap::rule(cont)]
+    set nstrip [half_strip $wn]
+    set pstrip [half_strip $wp]
+    if {$series eq "n"} {
+        set nends [list top $dstrip none 0 bottom $nstrip]
+        set pends [list top $pstrip bottom $dstrip top $pstrip]
+    } else {
+        set nends [list bottom $nstrip top $dstrip bottom $nstrip]
+        set pends [list bottom $dstrip none 0 top $pstrip]
+    }
+    set n [strip n sg13_lv_nmos $left [expr {$ntop - [u $wn]}] $wn $l top $nends]
+    set p [strip p sg13_lv_pmos $left $pbottom $wp $l bottom $pends]
+
+    # Sources to the rails
+    set sources {}
+    foreach device [list $n $p] ends [list $nends $pends] rail_end {bottom top} \
+        rail [list 0 [dict get $f top]] {
+        foreach column [dict get $device columns] {end length} $ends {
+            if {$end eq $rail_end} {
+                column_to $column $device $rail $length
+                dict lappend sources $rail_end $column
+            }
+        }
+    }
+
+    # Out: a metal2 step in the series row from its end column to the
+    # middle column, and a bar from there across the band
+    lassign [dict get $n columns] first bar
+    if {$series eq "n"} {
+        set step_y [drain_via $first $n h]
+        set far_y [drain_via $bar $p v]
+    } else {
+        set step_y [drain_via $first $p h]
+        set far_y [drain_via $bar $n v]
+    }
+    rect m2 [expr {$first - 30}] [expr {$step_y - 20}] [expr {$bar + 20}] [expr {$step_y + 20}]
+    rect m2 [expr {$bar - 20}] [expr {min($step_y, $far_y)}] [expr {$bar + 20}] [expr {max($step_y, $far_y)}]
+
+    # Inputs on metal3 tracks, a left of the devices and b right of them
+    set track_b [expr {[lindex [dict get $n columns] end] + $offset}]
+    foreach device [list $n $p] {
+        set y [dict get $device gate_y]
+        lassign [dict get $device gates] gate_a gate_b
+        rect m1 $track_a [expr {$y - 21}] $gate_a [expr {$y + 21}]
+        rect m1 $gate_b [expr {$y - 21}] $track_b [expr {$y + 21}]
+        via_stack $track_a $y v 0
+        via_stack $track_b $y v 0
+    }
+    foreach track [list $track_a $track_b] {
+        rect m3 [expr {$track - 21}] [dict get $n gate_y] [expr {$track + 21}] [dict get $p gate_y]
+    }
+
+    # Pins and abutment box
+    set width [expr {$track_b + [u $diglap::frame(edge_margin)]}]
+    set band_y [expr {(2 * [dict get $f nrow] + [dict get $f gap]) / 2}]
+    set vss [lindex [dict get $sources bottom] 0]
+    set vdd [lindex [dict get $sources top] 0]
+    pin a m3 [expr {$track_a - 21}] [expr {$band_y - 21}] [expr {$track_a + 21}] [expr {$band_y + 21}]
+    pin b m3 [expr {$track_b - 21}] [expr {$band_y - 21}] [expr {$track_b + 21}] [expr {$band_y + 21}]
+    pin out m2 [expr {$bar - 20}] [expr {$band_y - 20}] [expr {$bar + 20}] [expr {$band_y + 20}]
+    pin vss m1 [expr {$vss - 26}] 0 [expr {$vss + 26}] 32
+    pin vdd m1 [expr {$vdd - 26}] [expr {[dict get $f top] - 32}] [expr {$vdd + 26}] [dict get $f top]
+    abutment $width [dict get $f top]
+    return [dict create width $width height [dict get $f top] pitch $width a $track_a b $track_b \
+        out $bar gate_y [dict get $n gate_y]]
+}
+
+# nand2: NMOS in series from out to vss, PMOS in parallel
+
+proc diglap::nand2_args {name arguments} {
+    set proc_name "nand2 $name"
+    set a [logic_args $proc_name $name $arguments]
+    dict set a rows [rows $proc_name $a [list [dict get $a wn]] [list [dict get $a wp]]]
+    return $a
+}
+
+proc diglap::nand2 {name args} {
+    return [two_input $name [nand2_args $name $args] n]
+}
+
+# nor2: NMOS in parallel, PMOS in series from vdd to out
+
+proc diglap::nor2_args {name arguments} {
+    set proc_name "nor2 $name"
+    set a [logic_args $proc_name $name $arguments]
+    dict set a rows [rows $proc_name $a [list [dict get $a wn]] [list [dict get $a wp]]]
+    return $a
+}
+
+proc diglap::nor2 {name args} {
+    return [two_input $name [nor2_args $name $args] p]
+}
+
+# latch: q follows d while en is high and holds while en is low
+
+# Distance from the diffusion's band-side edge to the row's edge in the
+# latch: the gate contacts, two more metal2 levels, and the metal1 space
+# from the top level's vias to the ring beyond the row
+proc diglap::latch_reach {} {
+    set via [expr {[u $diglap::rule(via1)] / 2 + [u $diglap::rule(via1_m1_side)]}]
+    return [expr {[u $diglap::frame(gate_pad)] + 2 * [u $diglap::frame(wire_pitch)] + $via \
+        + [u $diglap::rule(m1_space)]}]
+}
+
+proc diglap::latch_args {name arguments} {
+    set proc_name "latch $name"
+    set a [logic_args $proc_name $name $arguments]
+    set extra [expr {[latch_reach] - [u $diglap::frame(edge_margin)] - [u $diglap::frame(gate_reach)]}]
+    dict set a rows [rows $proc_name $a [list [dict get $a wn]] [list [dict get $a wp]] $extra]
+    return $a
+}
+
+# Each row holds the enable inverter (en to enb), the input clocked inverter
+# (d to x), the feedback clocked inverter (q to x) and the output inverter
+# (x to q) on one diffusion, with the columns enb, rail, node, x, node, rail
+# and q. The gates reach three metal2 levels between the gate contacts and
+# the band, and metal3 tracks join the levels of both rows.
+proc diglap::latch {name args} {
+    set a [latch_args $name $args]
+    dict with a {}
+    set f $rows
+
+    new_cell $name
+    set track_d [u $diglap::frame(edge_margin)]
+    set offset [u $diglap::frame(track_offset)]
+    set left [expr {$track_d + $offset - [column_margin]}]
+    set wire [u $diglap::frame(wire_pitch)]
+    set reach [latch_reach]
+    set ntop [expr {[dict get $f nrow] - $reach}]
+    set pbottom [expr {[dict get $f nrow] + [dict get $f gap] + $reach}]
+
+    set dstrip [fmt $diglap::rule(cont)]
+    set nstrip [half_strip $wn]
+    set pstrip [half_strip $wp]
+    set nends [list top $dstrip bottom $nstrip none 0 top $dstrip none 0 bottom $nstrip top $dstrip]
+    set pends [list bottom $dstrip top $pstrip none 0 bottom $dstrip none 0 top $pstrip bottom $dstrip]
+    set n [strip n sg13_lv_nmos $left [expr {$ntop - [u $wn]}] $wn $l top $nends]
+    set p [strip p sg13_lv_pmos $left $pbottom $wp $l bottom $pends]
+    set columns [dict get $n columns]
+    lassign $columns enb_x source - x_x - - q_x
+    set q_bar [expr {$q_x + $offset}]
+    set en_x [lindex [dict get $n gates] 1]
+
+    # Sources to the rails
+    foreach k {1 5} {
+        column_to [lindex $columns $k] $n 0 $nstrip
+        column_to [lindex $columns $k] $p [dict get $f top] $pstrip
+    }
+
+    # Gate nets from left to right, and the level of each net, 0 at the
+    # gate contacts. The clocked inverters' en and enb gates change places
+    # between the rows, so en takes a level of its own.
+    set nets {n {en d en enb q x} p {en d enb en q x}}
+    set level {d 0 x 0 enb 1 q 1 en 2}
+    set ends {}
+    set pad [expr {int(ceil($diglap::rule(metal_area) / $diglap::grid / $diglap::grid / 40 / 2))}]
+    foreach side {n p} device [list $n $p] sign {1 -1} {
+        set gate_y [dict get $device gate_y]
+        set points [dict create d $track_d x $x_x enb $enb_x q $q_bar en $en_x]
+        foreach net [dict get $nets $side] x [dict get $device gates] {
+            gate_up $x $gate_y [expr {$gate_y + $sign * [dict get $level $net] * $wire}] $sign
+            dict lappend points $net $x
+        }
+        dict for {net xs} $points {
+            set y [expr {$gate_y + $sign * [dict get $level $net] * $wire}]
+            level_wire $y $xs
+            dict set ends $side $net $y
+        }
+        foreach net {d x enb en} x [list $track_d $x_x $enb_x $en_x] {
+            via2_min $x [dict get $ends $side $net]
+        }
+
+        # Drains of enb and x to metal3 on pads long enough for the metal2
+        # area rule, and q's drain to the bar right of the devices
+        foreach net {enb x} x [list $enb_x $x_x] {
+            set y [drain_via $x $device h]
+            rect m2 [expr {$x - $pad}] [expr {$y - 20}] [expr {$x + $pad}] [expr {$y + 20}]
+            via2_min $x $y
+            dict set ends $side drain_$net $y
+        }
+        set y [drain_via $q_x $device h]
+        rect m2 [expr {$q_x - 30}] [expr {$y - 20}] [expr {$q_bar + 20}] [expr {$y + 20}]
+        dict set ends $side drain_q $y
+    }
+
+    # Tracks across the band: d, en, enb and x on metal3, q on metal2
+    foreach x [list $track_d $en_x $enb_x $x_x] key {d en drain_enb drain_x} {
+        rect m3 [expr {$x - 21}] [dict get $ends n $key] [expr {$x + 21}] [dict get $ends p $key]
+    }
+    rect m2 [expr {$q_bar - 20}] [dict get $ends n drain_q] [expr {$q_bar + 20}] [dict get $ends p drain_q]
+
+    # Pins and abutment box
+    set width [expr {$q_bar + [u $diglap::frame(edge_margin)]}]
+    set band_y [expr {(2 * [dict get $f nrow] + [dict get $f gap]) / 2}]
+    pin d m3 [expr {$track_d - 21}] [expr {$band_y - 21}] [expr {$track_d + 21}] [expr {$band_y + 21}]
+    pin en m3 [expr {$en_x - 21}] [expr {$band_y - 21}] [expr {$en_x + 21}] [expr {$band_y + 21}]
+    pin q m2 [expr {$q_bar - 20}] [expr {$band_y - 20}] [expr {$q_bar + 20}] [expr {$band_y + 20}]
+    pin vss m1 [expr {$source - 26}] 0 [expr {$source + 26}] 32
+    pin vdd m1 [expr {$source - 26}] [expr {[dict get $f top] - 32}] [expr {$source + 26}] [dict get $f top]
+    abutment $width [dict get $f top]
+    return [dict create width $width height [dict get $f top] pitch $width d $track_d en $en_x \
+        q $q_bar gate_y [dict get $n gate_y]]
 }
 
 # Taps and rings

@@ -10,6 +10,9 @@ array set diglap::instances {
     tap_strap_test      {tap_strap -length 0.36}
     matched_pair_test   {matched_pair -type sg13_lv_nmos -w 2.0 -l 0.5 -fingers 4}
     dummy_row_test      {dummy_row -type sg13_lv_pmos -w 1.0 -l 0.13 -count 3}
+    nand2_test          {nand2 -wn 0.5 -ratio 2 -l 0.13}
+    nor2_test           {nor2 -wn 0.5 -ratio 2 -l 0.13}
+    latch_test          {latch -wn 0.5 -ratio 2 -l 0.13}
 }
 
 # Pins of a cell as name, layer and box. Magic gives no port numbers for a
@@ -184,7 +187,7 @@ proc diglap::strap_blocks {name arguments} {
 proc diglap::test_instance {name} {
     set arguments [lassign $diglap::instances($name) primitive]
     switch $primitive {
-        inverter - switched_load {
+        inverter - switched_load - nand2 - nor2 - latch {
             ringed $name $primitive $arguments
         }
         substrate_ring {

@@ -43,3 +43,73 @@ set diglap::line_order {u1 b2 u3 b4 u5 sp5 b8 u7 sp4 b16 b1 u2 sp1 u4 sp2 u6 sp3
 set diglap::line_rows {
     {u1 b2 u3 b4 u5 sp5 b8 u7 sp4 b16 b1 u2 sp1 u4 sp2 u6 sp3}
 }
+
+# Stage control. Every NMOS of a gate has the gate's wn and l, and every
+# PMOS wn times ratio. A strobe step is two inverters, sized so that
+# successive taps stay at least 40 ps apart at ff_hot. The latch output
+# drives the control through a buffer and the driver, because the latch's
+# small output inverter alone gave control edges of 100 ps at ss_cold. The
+# change detector compares each code bit with a copy delayed by `delay`
+# long inverters, which sets the width of the strobe pulse.
+array set diglap::control {
+    strobe {wn 1.2 ratio 2 l 0.13}
+    latch  {wn 0.5 ratio 2 l 0.13}
+    buffer {wn 0.8 ratio 2 l 0.13}
+    driver {wn 2.0 ratio 2 l 0.13 fingers 2}
+    gate   {wn 1.2 ratio 2.5 l 0.13}
+    delay  {wn 0.3 ratio 2 l 0.3 stages 4}
+}
+
+# The signal that each stage control follows, in line order: code0 to
+# code4 for the binary cells, t1 to t7 (code7..5 >= k) for the unary cells.
+# t4 is code7 itself.
+proc diglap::control_sources {} {
+    set bits {b1 code0 b2 code1 b4 code2 b8 code3 b16 code4}
+    set sources {}
+    foreach instance $diglap::line_order {
+        set cell [dict get $diglap::line_instances $instance]
+        if {$cell eq "spacer"} {
+            continue
+        }
+        set source [expr {$cell eq "unary" ? "t[string range $instance 1 end]" : [dict get $bits $cell]}]
+        for {set k 0} {$k < [dict get $diglap::sizes($cell) stages]} {incr k} {
+            lappend sources $source
+        }
+    }
+    return $sources
+}
+
+# Controls in the order in which the strobe reaches them: from the stage
+# nearest the line's output back to its input
+proc diglap::strobe_order {} {
+    set controls {}
+    for {set k [llength [diglap::control_sources]]} {$k >= 1} {incr k -1} {
+        lappend controls c$k
+    }
+    return $controls
+}
+
+# Decoder of the unary lines and the change detector's tree, as gate,
+# name, inputs and output. any56_b and both56_b are the NOR and NAND of
+# code5 and code6.
+set diglap::control_gates {
+    nor2 o56 {code5 code6} any56_b
+    nand2 a56 {code5 code6} both56_b
+    inv i7 code7 code7_b
+    inv i6 code6 code6_b
+    nand2 t1 {code7_b any56_b} t1
+    nand2 t2 {code7_b code6_b} t2
+    nand2 t3 {code7_b both56_b} t3
+    nor2 t5 {code7_b any56_b} t5
+    nor2 t6 {code7_b code6_b} t6
+    nor2 t7 {code7_b both56_b} t7
+    nor2 r01 {change0 change1} quiet01
+    nor2 r23 {change2 change3} quiet23
+    nor2 r45 {change4 change5} quiet45
+    nor2 r67 {change6 change7} quiet67
+    nand2 r03 {quiet01 quiet23} change03
+    nand2 r47 {quiet45 quiet67} change47
+    nor2 rq {change03 change47} quiet
+    inv ir rst rst_b
+    nand2 st {quiet rst_b} strobe
+}

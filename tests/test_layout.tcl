@@ -246,6 +246,220 @@ test load-4.2 {another kit is refused} \
 test load-4.3 {a large capacitor is drawn clean} \
     -body {drawn switched_load {-cap_w 2.0 -cap_l 1.0 -switch_w 2.0 -tie_w 0.5}} -result {drc 0}
 
+# nand2, nor2 and latch
+
+set logic {-wn 0.5 -ratio 2 -l 0.13}
+
+# Row heights that each needs with the devices of $logic
+array set logic_rows {nand2 {1.82 2.32} nor2 {1.82 2.32} latch {2.28 2.78}}
+
+# Pin boxes in internal units, and the abutment box
+proc pin_places {name pins} {
+    load $name
+    set places {}
+    foreach pin $pins {
+        findlabel $pin
+        units internal
+        lappend places $pin [box values]
+        units microns
+    }
+    select clear
+    units internal
+    lappend places bbox [property FIXED_BBOX]
+    units microns
+    return $places
+}
+
+foreach generator {nand2 nor2 latch} {
+    lassign $logic_rows($generator) nrow prow
+    test $generator-1.1 "$generator with devices at the 0.3 um limit is drawn clean" \
+        -body [list drawn $generator {-wn 0.3 -ratio 1 -l 0.13}] -result {drc 0}
+    test $generator-1.2 "$generator NMOS width just below the limit is refused" \
+        -body [list refused $generator [with $logic -wn 0.295]] \
+        -match glob -result {*-wn 0.295 um is below the minimum of 0.3 um*}
+    test $generator-1.3 "$generator NMOS width off the grid is refused" \
+        -body [list refused $generator [with $logic -wn 0.5025]] \
+        -match glob -result {*-wn 0.5025 um is off the 0.005 um grid*}
+    test $generator-1.4 "$generator with wide devices is drawn clean" \
+        -body [list drawn $generator {-wn 2.0 -ratio 2.5 -l 0.13}] -result {drc 0}
+    test $generator-2.1 "$generator length just below the kit minimum is refused" \
+        -body [list refused $generator [with $logic -l 0.125]] \
+        -match glob -result {*-l 0.125 um is below the minimum of 0.13 um*}
+    test $generator-2.2 "$generator length off the grid is refused" \
+        -body [list refused $generator [with $logic -l 0.1325]] \
+        -match glob -result {*-l 0.1325 um is off the 0.005 um grid*}
+    test $generator-2.3 "$generator with a long channel is drawn clean" \
+        -body [list drawn $generator [with $logic -l 0.5]] -result {drc 0}
+    test $generator-3.1 "$generator PMOS at the limit is drawn clean" \
+        -body [list drawn $generator {-wn 0.5 -ratio 0.6 -l 0.13}] -result {drc 0}
+    test $generator-3.2 "$generator PMOS just below the limit is refused" \
+        -body [list refused $generator [with $logic -ratio 0.59]] \
+        -match glob -result {*-ratio 0.59 gives PMOS devices of 0.295 um*below the minimum of 0.3 um*}
+    test $generator-3.3 "$generator ratio that puts the PMOS off the grid is refused" \
+        -body [list refused $generator [with $logic -ratio 2.001]] \
+        -match glob -result {*-ratio 2.001 gives PMOS devices of 1.0005 um, off the 0.005 um grid*}
+    test $generator-3.4 "$generator ratio of zero is refused" \
+        -body [list refused $generator [with $logic -ratio 0]] \
+        -match glob -result {*-ratio 0 must be positive*}
+    test $generator-3.5 "$generator ratio that is no number is refused" \
+        -body [list refused $generator [with $logic -ratio two]] \
+        -match glob -result {*-ratio two is not a number*}
+    test $generator-4.1 "$generator with a PMOS as NMOS device type is refused" \
+        -body [list refused $generator [with $logic -ntype sg13_lv_pmos]] \
+        -match glob -result {*-ntype sg13_lv_pmos is not a supported device type, use sg13_lv_nmos*}
+    test $generator-4.2 "$generator with a thick-oxide PMOS is refused" \
+        -body [list refused $generator [with $logic -ptype sg13_hv_pmos]] \
+        -match glob -result {*-ptype sg13_hv_pmos is not a supported device type, use sg13_lv_pmos*}
+    test $generator-4.3 "$generator in another kit is refused" \
+        -body [list refused $generator [with $logic -kit nokit]] \
+        -match glob -result {*-kit nokit is not supported, only ihp-sg13g2*}
+    foreach key {wn ratio l} {
+        test $generator-5.$key "$generator without -$key is refused" \
+            -body [list refused $generator [without $logic -$key]] \
+            -match glob -result "*missing argument -$key*"
+    }
+    test $generator-5.1 "$generator with fingers is refused" \
+        -body [list refused $generator [with $logic -fingers 2]] \
+        -match glob -result {*unknown argument -fingers*}
+    test $generator-5.2 "$generator with an argument without value is refused" \
+        -body [list refused $generator [concat $logic -l]] \
+        -match glob -result {*-name value pairs*}
+    test $generator-6.1 "$generator rows at the heights the devices need are drawn clean" \
+        -body [list drawn $generator [with $logic -nrow $nrow -prow $prow]] -result {drc 0}
+    set below [diglap::um [expr {[diglap::u $nrow] - 1}]]
+    test $generator-6.2 "$generator NMOS row lower than the devices need is refused" \
+        -body [list refused $generator [with $logic -nrow $below]] \
+        -match glob -result "*-nrow $below um is below the $nrow um that its NMOS devices need*"
+    set below [diglap::um [expr {[diglap::u $prow] - 1}]]
+    test $generator-6.3 "$generator PMOS row lower than the devices need is refused" \
+        -body [list refused $generator [with $logic -prow $below]] \
+        -match glob -result "*-prow $below um is below the $prow um that its PMOS devices need*"
+    test $generator-6.4 "$generator gap narrower than two rings and the band is refused" \
+        -body [list refused $generator [with $logic -gap 1.075]] \
+        -match glob -result {*-gap 1.075 um is below the minimum of 1.08 um*}
+    test $generator-6.5 "$generator gap at its 1.08 um minimum is drawn clean" \
+        -body [list drawn $generator [with $logic -gap 1.08]] -result {drc 0}
+    test $generator-6.6 "$generator rows taller than the devices need are drawn clean" \
+        -body [list drawn $generator [with $logic -nrow 3.0 -prow 3.5]] -result {drc 0}
+    test $generator-6.7 "$generator name in use is refused" -body {
+        set name [fresh]
+        diglap::$generator $name {*}$::logic
+        catch {diglap::$generator $name {*}$::logic} message
+        set message
+    } -match glob -result "$generator t* cell t* exists already*"
+    test $generator-7.1 "$generator returns the size of its abutment box" -body {
+        set name [fresh]
+        set drawn [diglap::$generator $name {*}$::logic]
+        set bbox [dict get [pin_places $name {}] bbox]
+        list [expr {[dict get $drawn width] == [lindex $bbox 2]}] \
+            [expr {[dict get $drawn height] == [lindex $bbox 3]}] \
+            [expr {[dict get $drawn pitch] == [dict get $drawn width]}]
+    } -result {1 1 1}
+}
+
+# Places of the pins, as doc/primitives.md gives them. Returns the first
+# input's distance from the left edge, the distance of the last track from
+# the right edge, whether the middle pin lies between them, whether all
+# three are labelled in the band, the bottom of vss and whether vdd reaches
+# the top edge.
+proc logic_pins {generator inputs output} {
+    set name [fresh]
+    diglap::$generator $name {*}$::logic
+    set places [pin_places $name [list {*}$inputs $output vss vdd]]
+    lassign [dict get $places bbox] - - width height
+    set xs {}
+    foreach pin [list {*}$inputs $output] {
+        lassign [dict get $places $pin] x1 - x2
+        dict set xs $pin [expr {($x1 + $x2) / 2}]
+    }
+
+    # nand2 and nor2 have out between a and b, the latch en between d and q
+    if {$generator eq "latch"} {
+        set order [list {*}$inputs $output]
+    } else {
+        set order [list [lindex $inputs 0] $output [lindex $inputs 1]]
+    }
+    lassign [lmap pin $order {dict get $xs $pin}] left middle right
+    set band [expr {[diglap::u [lindex $::logic_rows($generator) 0]] + [diglap::u 0.6]}]
+    set in_band 1
+    foreach pin $order {
+        lassign [dict get $places $pin] - y1 - y2
+        if {$y1 > $band || $y2 < $band} {
+            set in_band 0
+        }
+    }
+    list [diglap::um $left] [diglap::um [expr {$width - $right}]] \
+        [expr {$left < $middle && $middle < $right}] $in_band \
+        [lindex [dict get $places vss] 1] [expr {[lindex [dict get $places vdd] 3] == $height}]
+}
+test nand2-7.2 {nand2 has a and b at the edges, out between them, and the supplies at the rails} \
+    -body {logic_pins nand2 {a b} out} -result {0.5 0.5 1 1 0 1}
+test nor2-7.2 {nor2 has a and b at the edges, out between them, and the supplies at the rails} \
+    -body {logic_pins nor2 {a b} out} -result {0.5 0.5 1 1 0 1}
+test latch-7.2 {latch has d and q at the edges, en between them, and the supplies at the rails} \
+    -body {logic_pins latch {d en} q} -result {0.5 0.5 1 1 0 1}
+
+# Primitives of one frame side by side inside one substrate ring and one
+# n-well ring, as a cell places its stages. With linked 1, each output is
+# linked on Metal3 to the next input at the height of the inverters' NMOS
+# gate contacts, as diglap::cell_core links stages.
+proc framed_row {parts {linked 0}} {
+    set nrow 0
+    set prow 0
+    foreach {primitive arguments} $parts {
+        set f [dict get [diglap::${primitive}_args [fresh] $arguments] rows]
+        set nrow [expr {max($nrow, [dict get $f nrow])}]
+        set prow [expr {max($prow, [dict get $f prow])}]
+    }
+    set frame [list -nrow [diglap::um $nrow] -prow [diglap::um $prow]]
+    set cells {}
+    set ports {}
+    set x 0
+    foreach {primitive arguments} $parts {
+        set name [fresh]
+        set drawn [diglap::$primitive $name {*}$arguments {*}$frame]
+        lappend cells $name $x
+        set keys [dict get {inverter {in out} nand2 {a out} nor2 {a out} latch {d q}} $primitive]
+        lappend ports [expr {$x + [dict get $drawn [lindex $keys 0]]}] \
+            [expr {$x + [lindex [dict get $drawn [lindex $keys 1]] 0]}]
+        if {$primitive eq "inverter"} {
+            set link_y [dict get $drawn gate_y]
+        }
+        incr x [dict get $drawn pitch]
+    }
+    set r [diglap::u 0.36]
+    set side [diglap::u 0.35]
+    set inner [diglap::um [expr {$x + 2 * $side}]]
+    set substrate [fresh]
+    set well [fresh]
+    diglap::substrate_ring $substrate -width $inner -height [diglap::um $nrow]
+    diglap::nwell_ring $well -width $inner -height [diglap::um $prow]
+    set parent [fresh]
+    diglap::new_cell $parent
+    diglap::place $substrate 0 0
+    diglap::place $well 0 [expr {$nrow + [diglap::u [diglap::default_gap]]}]
+    foreach {name x} $cells {
+        diglap::place $name [expr {$r + $side + $x}] $r
+    }
+    if {$linked} {
+        set from ""
+        foreach {input output} $ports {
+            if {$from ne ""} {
+                diglap::link [expr {$r + $side + $from}] [expr {$r + $side + $input}] [expr {$r + $link_y}]
+            }
+            set from $output
+        }
+    }
+    return [drc_count $parent]
+}
+test logic-1.1 {an inverter, nand2, nor2 and a latch abut in one frame under common rings, drawn clean} \
+    -body {framed_row [list inverter $inverter nand2 $logic nor2 $logic latch $logic]} -result {drc 0}
+test logic-1.2 {a latch, a nand2, an inverter and a latch of other sizes abut in one frame, drawn clean} \
+    -body {framed_row [list latch {-wn 0.3 -ratio 2 -l 0.13} nand2 {-wn 1.0 -ratio 1 -l 0.13} \
+        inverter {-wn 1.0 -ratio 2 -l 0.13 -fingers 2} latch $logic]} -result {drc 0}
+test logic-1.3 {a latch, an inverter and a latch linked q to in and out to d in one frame are drawn clean} \
+    -body {framed_row [list latch $logic inverter $inverter latch $logic] 1} -result {drc 0}
+
 # tap_strap
 
 test tap-1.1 {a substrate strap at its pSD area limit is drawn clean} \
@@ -572,7 +786,7 @@ proc tiled {primitive arguments pitch} {
     set x 0
     set y 0
     set rings {}
-    if {$primitive in {inverter switched_load}} {
+    if {$primitive in {inverter switched_load nand2 nor2 latch}} {
         set f [dict get [diglap::${primitive}_args [fresh] $arguments] rows]
         set r [diglap::u 0.36]
         set side [diglap::u 0.35]
@@ -637,6 +851,197 @@ test pair-6.2 {both devices of a PMOS pair of six fingers share one centroid} -b
     lassign [centroids $name] a b
     expr {$a == $b}
 } -result 1
+
+# Stage control: control_slice, change_bit and line_control
+
+source $root/layout/sizes.tcl
+source $root/layout/control.tcl
+set slice_sizes [list -strobe $diglap::control(strobe) -latch $diglap::control(latch) \
+    -buffer $diglap::control(buffer) -driver $diglap::control(driver)]
+set change_sizes [list -delay $diglap::control(delay) -gate $diglap::control(gate)]
+
+# Height of a cell's abutment box in internal units
+proc box_height {name} {
+    load $name
+    units internal
+    set height [lindex [property FIXED_BBOX] 3]
+    units microns
+    return $height
+}
+
+test slice-1.1 {a control slice of the project's sizes is drawn clean} \
+    -body {drawn control_slice $slice_sizes} -result {drc 0}
+test slice-1.2 {a control slice has its pins on the documented layers} -body {
+    set name [fresh]
+    diglap::control_slice $name {*}$slice_sizes
+    lindex [readback $name] 2
+} -result [lsort {{c metal2} {d metal2} {sin metal3} {sout metal2} {vdd metal1} {vss metal1}}]
+test slice-1.3 {a control slice takes c out at the bottom edge and d in at the top edge} -body {
+    set name [fresh]
+    diglap::control_slice $name {*}$slice_sizes
+    lassign [pin_box $name c] - c_y1
+    lassign [pin_box $name d] - - - d_y2
+    list $c_y1 [expr {$d_y2 == [box_height $name]}]
+} -result {0 1}
+test slice-1.4 {a latch without wn is refused} \
+    -body {refused control_slice [with $slice_sizes -latch {ratio 2 l 0.13}]} \
+    -match glob -result {*latch has no size wn*}
+test slice-1.5 {a size that no primitive takes is refused} \
+    -body {refused control_slice [with $slice_sizes -strobe {wn 0.5 ratio 2 l 0.13 stages 2}]} \
+    -match glob -result {*unknown size stages in strobe*}
+test slice-1.6 {a driver whose fingers fall below 0.3 um is refused} \
+    -body {refused control_slice [with $slice_sizes -driver {wn 0.5 ratio 2 l 0.13 fingers 2}]} \
+    -match glob -result {*NMOS fingers of 0.25 um*below the minimum of 0.3 um*}
+test slice-1.7 {a control slice in another kit is refused} \
+    -body {refused control_slice [concat $slice_sizes -kit nokit]} \
+    -match glob -result {*-kit nokit is not supported*}
+
+test change-1.1 {a change detector of the project's sizes is drawn clean} \
+    -body {drawn change_bit $change_sizes} -result {drc 0}
+test change-1.2 {a change detector of two short delay stages is drawn clean} \
+    -body {drawn change_bit [with $change_sizes -delay {wn 0.3 ratio 2 l 0.13 stages 2}]} -result {drc 0}
+test change-1.3 {a change detector has a at the bottom edge and x on metal2} -body {
+    set name [fresh]
+    diglap::change_bit $name {*}$change_sizes
+    lassign [pin_box $name a] - a_y1
+    list [lindex [readback $name] 2] $a_y1
+} -result [list [lsort {{a metal2} {vdd metal1} {vss metal1} {x metal2}}] 0]
+test change-1.4 {an odd number of delay stages is refused} \
+    -body {refused change_bit [with $change_sizes -delay {wn 0.3 ratio 2 l 0.13 stages 3}]} \
+    -match glob -result {*even number of stages*not 3*}
+test change-1.5 {a delay without its stage count is refused} \
+    -body {refused change_bit [with $change_sizes -delay {wn 0.3 ratio 2 l 0.13}]} \
+    -match glob -result {*delay has no size stages*}
+test change-1.6 {a gate without l is refused} \
+    -body {refused change_bit [with $change_sizes -gate {wn 0.5 ratio 2}]} \
+    -match glob -result {*gate has no size l*}
+
+set control_args [list -sizes [array get diglap::control] -gates $diglap::control_gates \
+    -sources [diglap::control_sources] -order [diglap::strobe_order]]
+
+# Draw a line_control with cells of its own; returns its name and dict
+proc control_drawn {arguments} {
+    set name [fresh]
+    set drawn [diglap::line_control $name {*}$arguments -slice [fresh] -change [fresh]]
+    return [list $name $drawn]
+}
+
+# The project's line_control, drawn once for the tests of its pins
+proc project_control {} {
+    if {![info exists ::project_control]} {
+        set ::project_control [control_drawn $::control_args]
+    }
+    return $::project_control
+}
+
+# Names c1 to cN, or another prefix
+proc numbered {prefix count} {
+    set names {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend names $prefix$k
+    }
+    return $names
+}
+
+# Label boxes in a cell in internal units, "" where a label is missing
+proc label_boxes {name labels} {
+    load $name
+    units internal
+    set boxes {}
+    foreach label $labels {
+        box values 0 0 0 0
+        catch {findlabel $label}
+        set box [box values]
+        lappend boxes [expr {$box eq {0 0 0 0} ? "" : $box}]
+    }
+    units microns
+    select clear
+    return $boxes
+}
+
+set control_count [llength [diglap::control_sources]]
+set code_pins {code0 code1 code2 code3 code4 code5 code6 code7}
+
+test control-1.1 {the project's line_control is drawn clean} -body {
+    lassign [project_control] name
+    drc_count $name
+} -result {drc 0}
+test control-1.2 {line_control has its pins on the documented layers} -body {
+    lassign [project_control] name
+    lindex [readback $name] 2
+} -result [lsort [concat [lmap pin [concat $code_pins rst [numbered c $control_count]] {list $pin metal2}] \
+    {{vdd metal3} {vss metal3}}]]
+test control-1.3 {the code bits and rst enter at the bottom edge, the controls leave at the top edge} -body {
+    lassign [project_control] name
+    set height [box_height $name]
+    set bottom [lsort -unique [lmap box [label_boxes $name [concat $::code_pins rst]] {lindex $box 1}]]
+    set top [lsort -unique [lmap box [label_boxes $name [numbered c $::control_count]] {lindex $box 3}]]
+    list $bottom [expr {$top eq $height}]
+} -result {0 1}
+test control-1.4 {c1 to c37 lie in order along the top edge} -body {
+    lassign [project_control] name
+    set xs [lmap box [label_boxes $name [numbered c $::control_count]] {lindex $box 0}]
+    expr {$xs eq [lsort -integer -increasing $xs] && [llength [lsort -unique $xs]] == $::control_count}
+} -result 1
+test control-1.5 {every strobe tap and the strobe are labelled in the top cell} -body {
+    lassign [project_control] name
+    llength [lsearch -all -exact [label_boxes $name [concat [numbered tap $::control_count] strobe]] ""]
+} -result 0
+test control-1.6 {the strobe runs in strobe_order, each step to the neighbouring control in the other row} -body {
+    lassign [project_control] name drawn
+    set order [diglap::strobe_order]
+    set steps [lmap link [dict get $drawn links] {lrange $link 0 1}]
+    set boxes [label_boxes $name [lmap control $order {string map {c tap} $control}]]
+    set alternate 1
+    foreach one [lrange $boxes 0 end-1] two [lrange $boxes 1 end] {
+        if {[lindex $one 1] == [lindex $two 1]} {
+            set alternate 0
+        }
+    }
+    list [expr {$steps eq [lmap from [lrange $order 0 end-1] to [lrange $order 1 end] {list $from $to}]}] $alternate
+} -result {1 1}
+test control-1.7 {every strobe step is drawn with the same length} -body {
+    lassign [project_control] name drawn
+    llength [lsort -unique [lmap link [dict get $drawn links] {lindex $link 2}]]
+} -result 1
+test control-1.8 {a forward strobe is drawn clean, enters at c1 and ends at c37} -body {
+    lassign [control_drawn [with $control_args -order [lreverse [diglap::strobe_order]]]] name drawn
+    set strobe [lindex [label_boxes $name strobe] 0 0]
+    set c1 [lindex [label_boxes $name c1] 0 0]
+    list [drc_count $name] [lindex [dict get $drawn links] 0 0] [lindex [dict get $drawn links] end 1] \
+        [expr {abs($strobe - $c1) < [dict get $drawn pitch]}]
+} -result {{drc 0} c1 c37 1}
+test control-2.1 {an unknown source signal is refused} -body {
+    refused line_control [with $control_args -sources [lreplace [diglap::control_sources] 4 4 t9]]
+} -match glob -result {*unknown source signal t9 for c5; a stage follows code0 to code7 or a decoder output*}
+test control-2.2 {sizes without the latch are refused} -body {
+    refused line_control [with $control_args -sizes [dict remove [array get diglap::control] latch]]
+} -match glob -result {*-sizes has no sizes for latch*}
+test control-2.10 {sizes without the buffer are refused} -body {
+    refused line_control [with $control_args -sizes [dict remove [array get diglap::control] buffer]]
+} -match glob -result {*-sizes has no sizes for buffer*}
+test control-2.3 {a strobe that skips a control is refused} -body {
+    refused line_control [with $control_args -order [lreplace [diglap::strobe_order] 1 2 c35 c36]]
+} -match glob -result {*the strobe steps from c37 to c35*neighbour*}
+test control-2.4 {a strobe that leaves out a control is refused} -body {
+    refused line_control [with $control_args -order [lrange [diglap::strobe_order] 0 end-1]]
+} -match glob -result {*-order must name each of c1 to c37 once*}
+test control-2.5 {a latch too narrow for the kit stops line_control before any cell is drawn} -body {
+    refused line_control [with $control_args -sizes [dict replace [array get diglap::control] latch {wn 0.25 ratio 2 l 0.13}]]
+} -match glob -result {latch *-wn 0.25 um is below the minimum of 0.3 um*}
+test control-2.6 {line_control in another kit is refused} \
+    -body {refused line_control [concat $control_args -kit nokit]} \
+    -match glob -result {*-kit nokit is not supported*}
+test control-2.7 {a gate kind that the decoder does not draw is refused} -body {
+    refused line_control [with $control_args -gates [concat $diglap::control_gates {xor2 x9 {code0 code1} odd}]]
+} -match glob -result {*gate x9 is a xor2, but the decoder draws inv, nand2 and nor2 only*}
+test control-2.8 {a gate with the wrong number of inputs is refused} -body {
+    refused line_control [with $control_args -gates [concat $diglap::control_gates {nand2 x9 code0 odd}]]
+} -match glob -result {*gate x9, a nand2, has 1 inputs*}
+test control-2.9 {a stage that follows t4 takes code7, as the schematic does} -body {
+    set nets [dict get [diglap::line_control_args [fresh] [concat $control_args -slice [fresh] -change [fresh]]] nets]
+    lsort -unique [lmap source [diglap::control_sources] net $nets {expr {$source eq "t4" ? $net : [continue]}}]
+} -result code7
 
 # Closing count
 set passed $tcltest::numTests(Passed)

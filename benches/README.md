@@ -17,6 +17,21 @@ The line inverts, and the master latch of the divider is taken to be clocked by 
 
 line_4g clocks the line with every stage on at 2LO 4 GHz (a 250 ps period from lo2_p with 40 ps edges and a 125 ps high time at half supply) from a quiet start to 8 ns, and writes v(vdd), v(lo2_p), the net after each cell instance (`xdut.line1` to `xdut.line16`) and v(out) to line_4g.txt. The deck prints line_current_ma, the mean supply current over the 18 periods from 3.5 ns, which includes the stand-in inverters. benches/duty_post.tcl first follows every pulse of lo2_p from the quiet start through each boundary in turn: the k-th crossing at a boundary must come less than a period after the k-th crossing at the boundary before it, with the same sense throughout, and every crossing more than a period before the end of the run must have its successor, so a pulse swallowed anywhere fails the run, the first one too. It then takes the high time of the 20th pulse (the bench's `-pulse 20`) at each boundary and prints high_time_<net>_ps, high_time_ps (the output), duty_error_first_ps, duty_error_max_ps with duty_error_max_boundary (1 for line1, 17 for out), duty_growth_ps, the largest error after the first boundary less the first boundary's, and output_pulses, the whole pulses counted at the output. The own row line_duty holds the growth to 0 at ss_cold, and the stretch row line_current holds the current to 5.0 mA at tt. The script also fails on a missing or garbled file.
 
+## Stage-control benches
+
+code_step, control_codes and control_strobe hold line_control, which signoff extracts with capacitance only, and benches/generate.tcl writes them with the others. Every deck starts from 0 V on every node with the supply ramping over 100 ps (`uic`), because the DC operating point of line_control's stacked gates did not converge at ss_cold. Each strobe tap (`xctl.tap1` to `xctl.tap37`) starts high, so every latch starts transparent and loads the code, and where rst falls at 330 ps the latches close in a wave from c37 to c1 that ends by about 3.4 ns at ss_cold.
+
+code_step also holds delay_line, extracted with capacitance only, with the stand-in inverters after out, and clocks it at 2LO 4 GHz as line_4g does. The code is 255 until `step1` = 4 ns plus the row's parameter `phase` times the 250 ps period, 0 for 7 ns and 255 again, with 30 ps edges on all eight bits. The transient runs to 18.7 ns with a 5 ps largest step, and writes v(vdd), v(lo2_p), v(code7), the boundaries `xdut.line1` to `xdut.line16` and v(out) to code_step.txt. benches/step_post.tcl drops each boundary's crossings from before the first pulse reaches it (the line settling from 0 V), follows every pulse through the boundaries as duty_post.tcl does, and then takes each crossing of code7 as a step. The output must be steady in the 1 ns before each step and before the next step or the end, with high times, and low times, within 2 ps of each other. Each half period from the step to the next steady window is compared with the shorter of its kind's two steady values, and a half period longer than 1.5 times that value is a lost pulse, which fails the run. It prints squeeze_ps, the largest shrink, squeeze_down_ps and squeeze_up_ps for the two steps, shortest_half_ps and steps. The own row code_step holds squeeze_ps to 35 ps at phases 0 and 0.5 at tt, ss_cold and ff_hot, and `make code-step-phases` runs phases 0, 0.25, 0.5 and 0.75 at all nine corners.
+
+control_codes keeps rst high, so that the strobe holds every latch transparent, and applies codes 0 to 255 in turn from 400 ps, each bit from its own PWL source. A code lasts 400 ps, or 1 ns at the codes 32, 64 and so on where code7..5 changes, because at ss_cold the decoded unary lines reach their latches' outputs up to 660 ps after the code and the binary controls within 250 ps. control_strobe steps the code from 31 to 224 at 4 ns, which turns every binary stage off and every unary stage on, and writes every tap and control. In both, each control is loaded by its own stage's switch and plate tie, as sized in layout/sizes.tcl, and by 5 fF for the route to the line. benches/control_post.tcl reads the controls' sources and the strobe order from layout/sizes.tcl.
+
+| Bench | Figures | Row |
+|---|---|---|
+| control_codes | thermometer_errors, the controls at the wrong level 15 ps before the next code, summed over 256 codes | thermometer_errors, at most 0 |
+| control_strobe | strobe_step_ps, the shortest time between successive taps in strobe order; strobe_span_ps; control_edge_ps, the slowest 10 to 90% control edge; control_delay_ps, the step to the last control's crossing of vdd/2 | strobe_step at least 40 ps, control_edge at most 50 ps |
+
+control_post.tcl fails a run in which the code bits do not give the code that is due, a tap does not rise after the step, or a control is not at its old level at the step and its new one at the end.
+
 ## Stage wiring
 
 The command bench stage_wiring runs benches/stage_wiring.tcl on the netlist that signoff simulates for delay_line (`$SIGNOFF_NETLIST`). It finds every stage output from the line order and stage counts of layout/sizes.tcl (`x<instance>_n<k>` inside a cell, `line<k>` after the k-th instance and `out`), sums every capacitor on each of them, coupling to other nets included in full, and prints stage_wiring_ff (the largest), stage_wiring_mean_ff and stage_nets, with the net of the largest on a line of its own. The own row stage_wiring holds the largest to 2.5 fF at tt. `-net NAME` prints net_wiring_ff for one net. It fails on a missing or empty netlist, a garbled capacitor line, a stage output without any capacitor and a sizes file that lacks a key.

@@ -8,7 +8,7 @@ diglap::inverter inv_a -wn 1.2 -ratio 2 -l 0.13 -fingers 1
 diglap::substrate_ring ring_a -width 3 -height 2
 ```
 
-There are seven primitives. The inverter and the switched load are the two halves of a delay stage and share a two-row frame, so that stages tile into rows under common rings. The substrate ring, the n-well ring and the tap strap tie the substrate and the n-well. The matched pair and the dummy row are self-contained rows of equal devices inside their own ring, for the latches, input pairs and other devices that must match.
+There are ten primitives. The inverter and the switched load are the two halves of a delay stage and share a two-row frame, so that stages tile into rows under common rings. The two-input NAND (`nand2`), the two-input NOR (`nor2`) and the latch are the logic of the line's control and use the same frame, so that they tile with the stages and with each other. The substrate ring, the n-well ring and the tap strap tie the substrate and the n-well. The matched pair and the dummy row are self-contained rows of equal devices inside their own ring, for the latches, input pairs and other devices that must match.
 
 ## Grid, units and errors
 
@@ -20,13 +20,30 @@ Device widths have a lower limit of 0.30 µm, which is above the kit minimum of 
 
 ## Two-row frame
 
-The inverter and the switched load share one frame, so that they can sit side by side under common rings. The NMOS row starts at y = 0 and is `-nrow` high. Above it lies a gap of `-gap` µm for the top side of the substrate ring, a band and the bottom side of the n-well ring. The PMOS row of `-prow` µm ends the cell. NMOS gates are contacted on their top side and PMOS gates on their bottom side, facing the band, so that sources can run straight to the rails on Metal1. The inverter's devices and the switched load's capacitor sit against the band, with their gate contacts 0.65 µm from the row's band-side edge, because every wire of a stage output crosses from there. The switch and the plate tie stand 0.45 µm from the rail side, where the plate's vias to Metal2 lie.
+The inverter, the switched load, nand2, nor2 and the latch share one frame, so that they can sit side by side under common rings. The NMOS row starts at y = 0 and is `-nrow` high. Above it lies a gap of `-gap` µm for the top side of the substrate ring, a band and the bottom side of the n-well ring. The PMOS row of `-prow` µm ends the cell. NMOS gates are contacted on their top side and PMOS gates on their bottom side, facing the band, so that sources can run straight to the rails on Metal1. The inverter's devices and the switched load's capacitor sit against the band, with their gate contacts 0.65 µm from the row's band-side edge, because every wire of a stage output crosses from there. The switch and the plate tie stand 0.45 µm from the rail side, where the plate's vias to Metal2 lie.
 
-When `-nrow` or `-prow` is left out, the primitive takes the height that its own devices need: 0.45 µm + finger width + 0.37 µm + 0.50 µm. A cell that holds several primitives passes the largest of these to all of them. The default gap is 1.20 µm: two ring sides of 0.36 µm and a band of 0.48 µm, the n-well's 0.24 µm beyond the n-well ring (NW.e) and its 0.24 µm space to the substrate ring (NW.f).
+When `-nrow` or `-prow` is left out, the primitive takes the height that its own devices need: 0.45 µm + finger width + 0.37 µm + 0.50 µm. The latch needs 0.46 µm more in each row for its wiring (see Logic gates and the latch). A cell that holds several primitives passes the largest of these to all of them. The default gap is 1.20 µm: two ring sides of 0.36 µm and a band of 0.48 µm, the n-well's 0.24 µm beyond the n-well ring (NW.e) and its 0.24 µm space to the substrate ring (NW.f).
 
 The wiring between the rows is on Metal2 and Metal3, which cross the rings' Metal1, and the band holds no track. The inverter takes each drain by a via at the band end of its contacts onto one Metal2 bar from the NMOS drain to the PMOS drain, and its input by a Metal3 track from the NMOS gate row to the PMOS gate row. Its sources keep contacts only on the half of each finger towards the rail, and each drain has one contact at its band end, so that no drain contact lies beside a source contact. Only the first finger's gate has a contact, and a poly bar just past the diffusion joins the others to it. These measures keep the wiring on every stage output of the delay line under 2.5 fF (doc/notes.md, Stage wiring). A cell links a stage's drain bar to the next stage's input track on Metal3 at the height of the NMOS gate contacts, where it passes over the capacitor's top contact and crosses the control and plate lines on Metal2.
 
-The diffusion of a two-row primitive lies only half the diffusion spacing (0.105 µm) inside the side of its abutment box where another primitive abuts. A ring placed beside such a side must stand at least 0.35 µm further out, as the test instances do.
+The diffusion of a two-row primitive lies only half the diffusion spacing (0.105 µm) inside the side of its abutment box where another primitive abuts. A ring placed beside such a side must stand at least 0.35 µm further out, as the test instances do. nand2, nor2 and the latch have their input and output tracks beside their devices, and their diffusions lie 0.90 µm inside both sides.
+
+## Logic gates and the latch
+
+nand2 and nor2 place two single-finger devices on one diffusion in each row, each device `-wn` wide in the NMOS row and `-wn` × `-ratio` wide in the PMOS row. In the row that holds the two devices in series, out is the end column next to gate a, the rail is the other end column next to gate b, and the node between the gates is bare diffusion without a contact. In the row that holds them in parallel, out is the middle column and the rails are the outer columns. nand2 has its NMOS in series and its PMOS in parallel, and nor2 the reverse.
+
+Input a takes a Metal3 track 0.50 µm from the left edge, as the inverter's input does, and input b takes one 0.50 µm from the right edge. Both gate contacts of a row sit at one height, so b leaves to the right, where its Metal1 does not cross a's. The out bar crosses the band on Metal2 over the middle column. A short Metal2 step at the height of the drain via joins the series row's end column to it, and this step lies in the row, because the band holds no track. Sources keep the rail half of their contacts and out has one contact at its band end, as in the inverter. A Metal3 link from the left reaches a in the same way as an inverter's input, and you reach b from above or from the right.
+
+The latch holds twelve devices of one finger, all `-wn` wide in the NMOS row and `-wn` × `-ratio` wide in the PMOS row. An enable inverter makes enb from en. An input clocked inverter drives the node x from d, an output inverter drives q from x, and a feedback clocked inverter drives x from q. While en is high, the input clocked inverter is on and q follows d. While en is low, the feedback clocked inverter is on and q holds. The table gives each series stack from its supply to x. A schematic must keep this order for LVS, because the devices of a stack do not swap.
+
+| Part | PMOS from vdd | NMOS from vss |
+|---|---|---|
+| enable inverter | en to enb | en to enb |
+| input clocked inverter | d, then enb, to x | d, then en, to x |
+| output inverter | x to q | x to q |
+| feedback clocked inverter | q, then en, to x | q, then enb, to x |
+
+Each row of the latch is one diffusion with the enable inverter, the input clocked inverter, the feedback clocked inverter and the output inverter from left to right. Its columns are enb, the rail, a bare node, x, a bare node, the rail and q, and its gates are en, d, en, enb, q and x in the NMOS row, and en, d, enb, en, q and x in the PMOS row. Three Metal2 levels, 0.41 µm apart, lie between the gate contacts and the band, the first at the height of the gate contacts, where its vias sit on the contacts. d and x run on the first level, enb and q on the second and en on the third. en needs a level of its own, because the clocked inverters swap en and enb between the rows. Metal3 tracks take d (0.50 µm from the left edge), en (over the second gate), enb and x (each over its drain column) across the band. q crosses on a Metal2 bar 0.55 µm right of its drain column, 0.50 µm from the right edge, because a bar over the drain column would leave no room for x's level wire to the gate beside it. The two further levels and the Metal1 space from the third level's vias to the ring make each row 0.46 µm taller than the devices alone need, and the latch's gate contacts stand 1.11 µm from the row's band-side edge. A Metal3 link from the left reaches d at any height between the gate rows, en is reached from above, and q is linked onwards from its bar like an inverter's out.
 
 ## Device rows
 
@@ -73,6 +90,18 @@ The row holds `-count` equal devices with a dummy of the same size at each end, 
 | `-tie_w` | width of the PMOS plate tie, at minimum length | 0.30 µm or more |
 | `-cap_type` | capacitor device type | `sg13_lv_nmos` (the default) |
 | `-nrow`, `-prow`, `-gap` | frame heights | as for the inverter |
+
+### nand2, nor2 and latch
+
+All three take the same arguments, and every device has one finger.
+
+| Argument | Meaning | Limit |
+|---|---|---|
+| `-wn` | width of each NMOS | 0.30 µm or more, on the grid |
+| `-ratio` | width of each PMOS over `-wn` | PMOS 0.30 µm or more, on the grid |
+| `-l` | channel length of every device | 0.13 µm or more |
+| `-ntype`, `-ptype` | device types | `sg13_lv_nmos`, `sg13_lv_pmos` (the defaults) |
+| `-nrow`, `-prow`, `-gap` | frame heights | as for the inverter, with the latch's 0.46 µm more in each row |
 
 ### substrate_ring and nwell_ring
 
@@ -123,6 +152,14 @@ A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µ
 | switched_load | `top` | Metal2 | pad over the capacitor's gate contact, reaching left, at the NMOS gate row |
 | switched_load | `control` | Metal2 | track over the switch source, from the bottom edge to the PMOS gate row |
 | switched_load | `vss`, `vdd` | Metal1 | ends of the source columns at the bottom and top edges |
+| nand2, nor2 | `a` | Metal3 | track 0.50 µm from the left edge, from gate row to gate row |
+| nand2, nor2 | `b` | Metal3 | track 0.50 µm from the right edge, from gate row to gate row |
+| nand2, nor2 | `out` | Metal2 | over the middle column, from the NMOS drain via to the PMOS drain via |
+| nand2, nor2 | `vss`, `vdd` | Metal1 | ends of the source columns at the bottom and top edges |
+| latch | `d` | Metal3 | track 0.50 µm from the left edge, from gate row to gate row |
+| latch | `en` | Metal3 | track over the second gate, between the third levels of both rows |
+| latch | `q` | Metal2 | bar 0.50 µm from the right edge, from the NMOS drain via to the PMOS drain via |
+| latch | `vss`, `vdd` | Metal1 | ends of the source columns at the bottom and top edges |
 | substrate_ring | `vss` | Metal1 | bottom side |
 | nwell_ring | `vdd` | Metal1 | bottom side |
 | tap_strap | `vss` (type p) or `vdd` (type n) | Metal1 | the whole strap |
@@ -137,7 +174,7 @@ A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µ
 
 The abutment box of each primitive runs from its origin to its width and height, and the pitch in the reference table below is where the origin of the next instance to the right goes.
 
-An inverter and a switched load with the same frame abut directly: place the load at x equal to the inverter's width. Their diffusions are then 0.21 µm apart, and the cell connects `out` to `top` with a Metal2 bar at the height of the capacitor's gate contact, which is that of the inverter's NMOS gate contact. Two stage cores, each an inverter and its load, abut in the same way with no further spacing, so the pitch of both primitives is their width. This holds inside an n-well ring, whose n-well fills the gap between the n-wells of neighbouring PMOS devices, and two bare inverters side by side break the n-well spacing (NW.b).
+An inverter and a switched load with the same frame abut directly: place the load at x equal to the inverter's width. Their diffusions are then 0.21 µm apart, and the cell connects `out` to `top` with a Metal2 bar at the height of the capacitor's gate contact, which is that of the inverter's NMOS gate contact. Two stage cores, each an inverter and its load, abut in the same way with no further spacing, so the pitch of both primitives is their width. This holds inside an n-well ring, whose n-well fills the gap between the n-wells of neighbouring PMOS devices, and two bare inverters side by side break the n-well spacing (NW.b). nand2, nor2 and the latch abut with each other and with the stages in the same way, and their pitch is their width too. The unit tests place an inverter, a nand2, a nor2 and a latch side by side in one frame under common rings and check that Magic's DRC finds nothing.
 
 A ring's origin is its outer lower-left corner. To enclose a row of stage cores, draw the substrate ring with an inner width equal to the row's width and an inner height equal to `-nrow`, place it at (0, 0), and place the first core at (ring, ring). The n-well ring takes `-prow` as its inner height and is placed at y = 2 × ring + nrow + band, so that its inner area starts where the PMOS row starts.
 
@@ -168,6 +205,9 @@ The unit tests draw each of these, compare the abutment box and the pins that Ma
 | matched_pair | -type sg13_lv_pmos -w 1.0 -l 0.13 -fingers 2 | 7.98 | 5.22 | 9.08 | b metal1, da metal2, db metal2, ga metal2, gb metal2, sa metal2, sb metal2 |
 | dummy_row | -type sg13_lv_pmos -w 1.0 -l 0.13 -count 3 | 6.87 | 4.16 | 7.97 | b metal1, d1 metal2, d2 metal2, d3 metal2, g1 metal2, g2 metal2, g3 metal2, s1 metal2, s2 metal2, s3 metal2 |
 | dummy_row | -type sg13_lv_nmos -w 1.0 -l 0.13 -count 2 | 5.76 | 4.16 | 6.13 | b metal1, d1 metal2, d2 metal2, g1 metal2, g2 metal2, s1 metal2, s2 metal2 |
+| nand2 | -wn 0.5 -ratio 2 -l 0.13 | 3.12 | 5.34 | 3.12 | a metal3, b metal3, out metal2, vdd metal1, vss metal1 |
+| nor2 | -wn 0.5 -ratio 2 -l 0.13 | 3.12 | 5.34 | 3.12 | a metal3, b metal3, out metal2, vdd metal1, vss metal1 |
+| latch | -wn 0.5 -ratio 2 -l 0.13 | 5.16 | 6.26 | 5.16 | d metal3, en metal3, q metal2, vdd metal1, vss metal1 |
 
 ## Test instances
 
@@ -182,5 +222,8 @@ Each primitive has a test instance with fixed sizes, named after it with the suf
 | tap_strap_test | a P+ strap between two NMOS in a substrate ring, beside an N+ strap between two PMOS in an n-well ring |
 | matched_pair_test | the NMOS reference pair above |
 | dummy_row_test | the PMOS reference row above |
+| nand2_test | the reference nand2 above, NMOS of 0.5 µm and PMOS of 1 µm, inside both rings |
+| nor2_test | the reference nor2 above, inside both rings |
+| latch_test | the reference latch above, inside both rings |
 
 The bench `load_ratio` holds switched_load_test and prints `on_off_ratio`, the charge that the capacitor's top terminal draws over a 0 to 1.2 V ramp with the control high, divided by the same with the control low. The locked row `load_ratio` holds it to at least 2.5 at every corner after extraction.

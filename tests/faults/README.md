@@ -7,4 +7,5 @@ Patches that a test applies to a copy of the project. The first lines of each sa
 | well_spacing_cut.patch | primitives.toml | drc |
 | guard_ring_deleted.patch | primitives.toml | the guard-ring check (`make check-rings`) |
 | msb_cap_halved.patch | phase_shifter.toml | spec:tuning_range: the unary capacitors' W halved in cells/unary.sch and layout/sizes.tcl |
+| strobe_forward.patch | phase_shifter.toml | spec:code_step: the strobe order in layout/sizes.tcl runs from c1 to c37, and the generated line_control schematic follows it; the layout draws the same order |
 | lsb_switch_open.patch | phase_shifter.toml | lvs: the source of b1's switch left unconnected in the layout only; spec:dnl_min cannot see it, since signoff extracts no netlist from a layout that fails LVS (signoff/pending) |

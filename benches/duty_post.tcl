@@ -74,7 +74,10 @@ proc main {arguments} {
     foreach name [lrange $names 3 end] {
         regexp {^v\((?:xdut\.)?(.*)\)$} $name -> net
         set after [crossings $times [set data($name)] $level]
-        follow $before $net $after $end $options(-period)
+        set problem [follow $before $net $after $end $options(-period)]
+        if {$problem ne ""} {
+            stop $problem
+        }
         set before $after
     }
     set output_pulses [llength [lsearch -all -index 1 $before 1]]

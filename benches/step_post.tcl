@@ -8,19 +8,21 @@
 # a node may cross vdd/2 once as the line settles, before the first pulse
 # reaches it: crossings of a node before the first kept crossing of the
 # node ahead of it are dropped. Every pulse of lo2_p must then pass each
-# boundary in turn, as in duty_post.tcl, so a pulse lost anywhere fails the
-# run. Each crossing of
-# code7 is a code step. The output is steady in the last -steady periods
-# before a step and before the next step or the end of the run: within each
-# such window the high times, and the low times, may differ by no more than
-# 2 ps, or the run fails. Every half period between a step and the next
-# steady window is compared with the shorter of the two steady values of
-# its kind (high or low), so that the change of the duty cycle between the
-# two codes does not count as a shrink, and the shrink is that steady
-# value less the half period. A half period of more than 1.5 times its steady value is a lost
-# pulse and fails the run too. Prints squeeze_ps, the largest shrink over
-# all steps, squeeze_down_ps and squeeze_up_ps for the steps on which code7
-# falls and rises, shortest_half_ps and steps.
+# boundary in turn, as in duty_post.tcl. Each crossing of code7 is a code
+# step. The output is steady in the last -steady periods before a step and
+# before the next step or the end of the run: within each such window the
+# high times, and the low times, may differ by no more than 2 ps, or the
+# run fails. Every half period between a step and the next steady window is
+# compared with the shorter of the two steady values of its kind (high or
+# low), so that the change of the duty cycle between the two codes does not
+# count as a shrink, and the shrink is that steady value less the half
+# period. A half period of more than 1.5 times its steady value is a lost
+# pulse too. Prints squeeze_ps, the largest shrink over all steps,
+# squeeze_down_ps and squeeze_up_ps for the steps on which code7 falls and
+# rises, shortest_half_ps, steps and lost_pulses. A lost pulse is a half
+# period that shrank to nothing, so it sets squeeze_ps to half the 2LO
+# period and shortest_half_ps to 0, which fails the row, and the reason
+# goes to standard error.
 
 set post_name step_post
 source [file join [file dirname [file normalize [info script]]] waves.tcl]
@@ -78,6 +80,12 @@ proc steady {halves from to limit what} {
     return $result
 }
 
+# Figures of a run that lost a pulse
+proc lost {reason period} {
+    puts stderr "step_post: $reason"
+    puts [join [list [figure squeeze_ps [expr {$period / 2 * 1e12}]] [figure shortest_half_ps 0] "lost_pulses = 1"] \n]
+}
+
 proc figure {name value} {
     return [format "%s = %.4f" $name $value]
 }
@@ -109,7 +117,11 @@ proc main {arguments} {
                 lappend after $edge
             }
         }
-        follow $before $net $after $end $period
+        set problem [follow $before $net $after $end $period]
+        if {$problem ne ""} {
+            lost $problem $period
+            return
+        }
         set before $after
     }
 
@@ -148,7 +160,8 @@ proc main {arguments} {
                 continue
             }
             if {$length > 1.5 * $reference($kind)} {
-                stop "$what: pulse lost at out: a [expr {$kind ? "high" : "low"}] time of [ps $length] ps at [ps $begin] ps, against [ps $reference($kind)] ps steady"
+                lost "$what: pulse lost at out: a [expr {$kind ? "high" : "low"}] time of [ps $length] ps at [ps $begin] ps, against [ps $reference($kind)] ps steady" $period
+                return
             }
             set shrink [expr {$reference($kind) - $length}]
             if {$worst eq "" || $shrink > $worst} {
@@ -175,7 +188,7 @@ proc main {arguments} {
             lappend lines [figure squeeze_${name}_ps [expr {$by_direction($name) * 1e12}]]
         }
     }
-    lappend lines [figure shortest_half_ps [expr {$shortest * 1e12}]] "steps = [llength $steps]"
+    lappend lines [figure shortest_half_ps [expr {$shortest * 1e12}]] "steps = [llength $steps]" "lost_pulses = 0"
     puts [join $lines \n]
 }
 

@@ -88,11 +88,12 @@ proc crossings {times wave level} {
 }
 
 # Check that every crossing of the node before reaches this node: pairs in
-# order, each less than a period later, with one sense, and none missing
+# order, each less than a period later, with one sense, and none missing.
+# Returns what is wrong, or nothing.
 proc follow {before name after end period} {
     set count [llength $after]
     if {$count > [llength $before]} {
-        stop "extra crossing at $name: [llength $before] crossings before it, $count at it"
+        return "extra crossing at $name: [llength $before] crossings before it, $count at it"
     }
     set sense ""
     for {set k 0} {$k < $count} {incr k} {
@@ -100,18 +101,19 @@ proc follow {before name after end period} {
         lassign [lindex $after $k] t1 d1
         set delay [expr {$t1 - $t0}]
         if {$delay <= 0 || $delay >= $period} {
-            stop "pulse lost at $name: crossing [expr {$k + 1}] comes [format %.1f [expr {$delay * 1e12}]] ps after the one before it, not within a period"
+            return "pulse lost at $name: crossing [expr {$k + 1}] comes [format %.1f [expr {$delay * 1e12}]] ps after the one before it, not within a period"
         }
         set same [expr {$d0 == $d1}]
         if {$sense eq ""} {
             set sense $same
         } elseif {$same != $sense} {
-            stop "pulse lost at $name: crossing [expr {$k + 1}] has the other sense"
+            return "pulse lost at $name: crossing [expr {$k + 1}] has the other sense"
         }
     }
     foreach edge [lrange $before $count end] {
         if {[lindex $edge 0] < $end - $period} {
-            stop "pulse lost at $name: [llength $before] crossings before it, only $count at it"
+            return "pulse lost at $name: [llength $before] crossings before it, only $count at it"
         }
     }
+    return ""
 }

@@ -118,7 +118,7 @@ step_1() {
     out=$(step_case second_larger) || return 1
     near "$(figure_of "$out" squeeze_ps)" 13 && near "$(figure_of "$out" squeeze_down_ps)" 13 \
         && near "$(figure_of "$out" squeeze_up_ps)" 0 && near "$(figure_of "$out" shortest_half_ps)" 112 \
-        && [ "$(figure_of "$out" steps)" = 2 ]
+        && [ "$(figure_of "$out" steps)" = 2 ] && [ "$(figure_of "$out" lost_pulses)" = 0 ]
 }
 check "step-1 two shrinks after one step, the larger second, give its 13 ps" step_1
 
@@ -153,9 +153,12 @@ step_5() {
 check "step-5 a new duty cycle is no shrink, and a high time of 115 against 120 and 130 ps is 5 ps" step_5
 
 step_6() {
-    ! step_case long_half > /dev/null && grep -q "pulse lost at out: a high time of 188.8 ps" "$work/long_half.err"
+    local out
+    out=$(step_case long_half) || return 1
+    near "$(figure_of "$out" squeeze_ps)" 125 && [ "$(figure_of "$out" lost_pulses)" = 1 ] \
+        && grep -q "pulse lost at out: a high time of 188.8 ps" "$work/long_half.err"
 }
-check "step-6 a half period 1.51 times its steady value fails as a lost pulse" step_6
+check "step-6 a half period 1.51 times its steady value is a lost pulse, a squeeze of half the period" step_6
 
 step_7() {
     near "$(figure_of "$(step_case almost_long)" squeeze_ps)" 61.25
@@ -173,9 +176,12 @@ step_9() {
 check "step-9 high times 1.9 ps apart in a steady window pass" step_9
 
 step_10() {
-    ! step_case missing_pulse > /dev/null && grep -q "pulse lost at out" "$work/missing_pulse.err"
+    local out
+    out=$(step_case missing_pulse) || return 1
+    near "$(figure_of "$out" squeeze_ps)" 125 && near "$(figure_of "$out" shortest_half_ps)" 0 \
+        && [ "$(figure_of "$out" lost_pulses)" = 1 ] && grep -q "pulse lost at out" "$work/missing_pulse.err"
 }
-check "step-10 a pulse missing at the output fails" step_10
+check "step-10 a pulse missing at the output gives a squeeze of half the period and one lost pulse" step_10
 
 step_11() {
     ! step_case no_step > /dev/null && grep -q "code7 never crosses vdd/2" "$work/no_step.err"

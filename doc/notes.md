@@ -163,6 +163,50 @@ The supply current at tt is 5.035 mA, the stand-in inverters included, against 5
 
 Between codes 0 and 255 the duty error of each sample changes by -7.09 ps on average with σ 17.41 ps, 61.0 ps at 3.5 σ, over the 29 samples that keep the clock at code 255. At code 255 sample 27 loses the clock, sample 7 keeps it 96.5 ps short and sample 23 49.0 ps short, and the other 27 lie within 23 ps; the σ of that code is set by those few samples. With drain contacts over half of each finger the same command gave σ 14.35 ps at code 255 over 28 samples, the worst 51.9 ps short and two samples without a clock, and a change from code 0 to 255 with σ 9.62 ps: the same samples sit at the edge of losing the clock, and one of them now keeps it by a few ps. So the line does not yet pass 2LO 4 GHz in every sample, which the architecture asks of it before a corrector can sense its output. The input duty error that the line tolerates at ss_cold is less than 5 ps: 5 ps of it come out 30 ps long in the line's inverted output, and 5 ps the other way lose the clock. These figures set the corrector's range and the input stage's duty budget.
 
+## Stage control
+
+line_control sets the line's 37 stage controls from the code, and doc/line_control.md gives its ports and layout. Each code bit has a change detector (change_bit), the XOR of the bit and a copy of it delayed by four inverters of 0.3 µm length, which gives a pulse of about 400 ps on every change of the bit. A tree of NOR and NAND gates joins the eight pulses and rst into `strobe`. The strobe then runs through one control slice per stage, from c37, the stage nearest the line's output, back to c1, two inverters a slice. While the output of a slice's second inverter (its tap, `tapK`) is high, the slice's latch follows the control's source, and a buffer and a driver of 2 µm and 4 µm in two fingers take the latch's output to the control. The sources are code0 to code4 for the binary cells and the decoded unary lines t1 to t7 (code7..5 >= k), of which t4 is code7 itself. While rst is high the strobe stays high, so every latch follows the code. The latch is the clocked-inverter latch of the primitives, so no device fights a write.
+
+The sizes are in layout/sizes.tcl. Several of them came from runs that failed first:
+
+- With the delayed copy made of four minimum inverters, a falling bit gave a runt that peaked at 0.46 V and died in the tree at tt, and the latches kept the old code. The long inverters give a strobe pulse of about 400 ps at tt.
+- The latch's own output inverter drove the control with edges of about 100 ps at ss_cold, so a buffer and the driver follow it.
+- Each tap carries 6.3 fF of wiring in the extracted cell. With strobe inverters of 0.8 µm a step took 66 ps at ff_hot and 98 ps at ss_cold on the extracted cell, and the wave of a code change then outlasted the code step's schedule at ss_cold, so the strobe inverters are 1.2 µm.
+- Each unary line runs to four latches and carries about 85 fF of wiring (t3), so at ss_cold t3, t5 and t7 reach their controls 625 to 657 ps after code5 changes, against about 250 ps for a binary control. control_codes therefore gives each code from 32, 64 and so on 1 ns instead of 400 ps.
+
+The DC operating point of line_control did not converge at ss_cold in ngspice, with gmin and source stepping, because of the floating nodes inside its series stacks, so its benches start from 0 V with the supply ramping and every tap set high (benches/README.md).
+
+The table gives the own rows on the extracted cell, from the CI run of fa8065a (`signoff run signoff/phase_shifter.toml`). The edges are 10 to 90%, and each control is loaded by its stage's switch and plate tie and 5 fF.
+
+| Corner | Strobe step | Strobe span, c37 to c1 | Slowest control edge | Code step to the last control | Thermometer errors over 256 codes |
+|---|---|---|---|---|---|
+| ff_hot | 47.55 ps | 1.98 ns | 35.39 ps | 2.36 ns | 0 |
+| tt | 58.31 ps | 2.41 ns | 37.67 ps | 2.86 ns | 0 |
+| ss_cold | 70.92 ps | 2.90 ns | 40.67 ps | 3.44 ns | 0 |
+
+The rows strobe_step (at least 40 ps), control_edge (at most 50 ps) and thermometer_errors (none) hold at all three corners. The strobe step has its least margin at ff_hot, 7.6 ps, and the control edge at ss_cold, 9.3 ps. `make control-corners` runs both benches at all nine corners outside CI.
+
+line_control is 264.15 µm by 29.6 µm, 8136 µm², more than three times the 2472 µm² of delay_line, because every slice and every change detector has its own rings. The block's area limit of 15000 µm² then leaves about 4400 µm² for the divider, the corrector, the swap and the clock input, which the top cell's layout must check (phase_shifter:spec:area). Slices stacked two rows high, or slices that share their rings, would shorten it.
+
+### The code step
+
+code_step holds the extracted line_control and delay_line and steps the code from 255 to 0 or from 0 to 255 at 2LO 4 GHz (benches/README.md). Its post script compares every half period at the output after a step with the shorter of the two steady values of its kind, so that a change of the duty cycle between the codes is not counted, and counts a lost pulse as a half period that shrank to nothing.
+
+| Corner | Phase | Squeeze, 255 to 0 | Squeeze, 0 to 255 | Shortest half period |
+|---|---|---|---|---|
+| tt | 0 | 16.31 ps | 4.23 ps | 103.64 ps |
+| tt | 0.5 | 15.03 ps | 7.28 ps | 104.93 ps |
+| ss_cold | 0 | 12.66 ps | 19.52 ps | 96.89 ps |
+| ss_cold | 0.5 | 21.06 ps | 21.81 ps | 94.60 ps |
+| ff_hot | 0 | 14.26 ps | 1.48 ps | 107.09 ps |
+| ff_hot | 0.5 | 16.15 ps | 2.57 ps | 105.20 ps |
+
+These figures come from the same CI run, in which each run of code_step made both steps, 255 to 0 at the phase and 0 to 255 at the same phase 7 ns later. The bench now makes one step a run, and a run of the step from 0 to 255 at tt, phase 0.5, gave the same 7.28 ps (`signoff sim signoff/phase_shifter.toml code_step --corner tt --at phase=0.5 --at up=1`). The row code_step holds the squeeze to 35 ps, and the largest, 21.8 ps at ss_cold, leaves 13.2 ps. No run lost a pulse. The shortest half period at the output, 94.6 ps, is the figure that the divider must take (Divider, corrector and swap in the architecture), before the duty error that the corrector has not yet removed.
+
+The time step is 5 ps at most. At ss_cold, phase 0, the step from 0 to 255 gave a squeeze of 36.09 ps with 10 ps, 19.52 ps with 5 ps, 18.14 ps with 4 ps and 16.89 ps with 2.5 ps, on the run's own deck and netlist. So the figure at 5 ps is not converged to better than about 2.6 ps at ss_cold, but a coarser step overstates the squeeze, and a 2.5 ps step would make each run about 1.6 times as long (504 s against 306 s). At tt on the schematic, 2 ps and 5 ps gave half periods within 0.2 ps of each other after the line had settled.
+
+The schematic line lost a pulse at ss_cold on both steps in the same bench (the output's high time fell to about 102 ps while the wave passed, and a narrower pulse inside the line did not reach the output), while the extracted line kept every pulse. The wave of a code change takes about 3.4 ns at ss_cold from the code edge to the last control, and the output settles about 5.8 ns after the edge, so each run of the bench ends 7 ns after its step. The architecture asks the datasheet for a code that stays still for 2 ns after a change; at ss_cold it must stay still for about 3.5 ns.
+
 ## Run time against the budget
 
 Every deck ends with `rusage time`, and `make signoff` prints the core time of each run, of each bench and of all runs with benches/run_times.tcl, in CI too. The table gives the figures of `make signoff` on the tree of 2dd77bc, run on the 8-core machine with nothing else running (1984 s of wall time for signoff/phase_shifter.toml, 43 s for signoff/primitives.toml), beside the budget of the architecture's table.
@@ -179,6 +223,8 @@ Every deck ends with `rusage time`, and `make signoff` prints the core time of e
 endpoints with its fault and line_4g stay within their lines. code_sweep takes 214.7 core-minutes against 190, so it stands in signoff/pending (release2:study:run_time). Its runs took 5.5 core-minutes on average, against 4.65 on the four-spacer line, and a state already stops after the master edge of its last period. The time step is the lever left, and 2 ps is the longest of the steps tried (2, 2.5 and 3 ps) that meets the convergence rule on this line (doc/sizing.md). All simulation together, 231.1 core-minutes, is within the 294 of a quiet machine.
 
 The CI run of the same commit (.ci/run on a clean clone, 2741 s in all, 2469 s of it in signoff/phase_shifter.toml) shared the machine with two or three other simulations, so its runs were slower than a CI run alone. There code_sweep took 281.3 core-minutes (365.2 s a run at ff_hot, 414.1 s at tt, 460.3 s at ss_cold), line_4g 11.6 (504.6 s at tt), endpoints 5.7 and its fault 3.3, and all simulation 301.8 core-minutes, within the 382 of a CI run 1.3 times slower.
+
+The CI run of fa8065a, which brought line_control, took 3211 s in all, 2949 s of them in signoff/phase_shifter.toml and 1022 s of those in the faults. Its line_control benches took 52.5 core-minutes (code_step 32.1 in 6 runs of 306 to 334 s, control_codes 16.7 in 3 runs of 316 to 365 s, control_strobe 3.7 in 3 runs of 72 to 75 s) and the fault strobe_forward 32.5 more, 85.0 core-minutes against the 15 of the table's line for code_step, strobe_forward and line_control's rows. code_sweep took 165.7 core-minutes in that run, and all simulation 264.5. signoff runs a fault's corners one after another, each corner's runs at once, so strobe_forward's three corners of about 5.5 minutes each made most of the faults' 1022 s. code_step now makes one step a run, 11.2 ns against 18.7 ns with both steps, so that each corner's four runs go at once and a corner takes about 3.3 minutes (194 s for one run at tt on an otherwise quiet machine). The line_control benches stand over their line in signoff/pending (release2:study:run_time). The control logic is why: a run holds the line's 299 devices and line_control's 1076, and the time step that the line's edges need applies to both.
 
 lsb_switch_open adds no simulation, since LVS catches it (signoff/pending says why).
 

@@ -1,6 +1,6 @@
 # line_control layout
 
-line_control is the stage control of the delay line: the change detector of each code bit, the decoder of the unary lines and the detector's tree, a strobe chain of one control slice per stage, and in each slice the latch that holds the stage's control and the buffer and driver that take it out. `diglap::line_control` in `layout/control.tcl` draws it from the same inputs as the schematic that `cells/control.tcl` writes: the sizes `diglap::control`, the gate list `diglap::control_gates`, the source of each stage `diglap::control_sources` and the strobe order `diglap::strobe_order`, all in `layout/sizes.tcl`. `make build/gds/line_control.gds` builds it, and the build log gives its size (`layout: line_control 264.15 um by 29.6 um, strobe from c37`).
+line_control is the stage control of the delay line: the change detector of each code bit, the decoder of the unary lines and the detector's tree, a strobe chain of one control slice per stage, and in each slice the latch that holds the stage's control and the buffer and driver that take it out. `diglap::line_control` in `layout/control.tcl` draws it from the same inputs as the schematic that `cells/control.tcl` writes: the sizes `diglap::control`, the gate list `diglap::control_gates`, the source of each stage `diglap::control_sources` and the strobe order `diglap::strobe_order`, all in `layout/sizes.tcl`. `make build/gds/line_control.gds` builds it, and the build log gives its size (`layout: line_control 264.15 um by 30.8 um, strobe from c37`).
 
 The cell holds three rows of ringed cells. Every cell of a row has its own closed substrate ring and n-well ring, because control_slice and change_bit are signed off on their own, and the cells of a row stand 0.1 µm apart with the gap between their rings filled with tap and Metal1 but no contact. The rings of a row therefore form one substrate ring and one n-well ring with a double wall between neighbours.
 
@@ -30,7 +30,7 @@ The top cell also names nets that are not ports, so that a bench can address the
 
 Control cK has slot K − 1, and slot k stands k × 6.875 µm right of slot 0, half the slice pitch of 13.75 µm for every slot. Even slots are in the upper row and odd slots in the lower row, so each row holds every other control at the full pitch, and the two rows are offset by half a pitch. The controls leave in order along the top edge, because the slots run in control order in both rows.
 
-The strobe runs in the order of `diglap::strobe_order` only, and the same order goes into the schematic, so both follow a change of that procedure. Every step goes from one slice to the neighbouring control, which stands in the other row half a pitch away. A step leaves the slice's output bar on a via stack to Metal4, runs through the half row to a Metal3 jog in the channel between the rows, and continues on Metal4 to the next slice's input track near its PMOS gate row. Steps down jog 0.4 µm below the upper row and steps up 0.4 µm above the lower row, so that both directions have the same length, 13.51 µm for the backward strobe. The slices are turned over about the vertical axis because their input track then faces the direction of the backward strobe, and a step jogs 4.0 µm instead of 9.75 µm. A forward strobe draws and signs off too, with longer steps. The generator refuses an order in which a step skips a control.
+The strobe runs in the order of `diglap::strobe_order` only, and the same order goes into the schematic, so both follow a change of that procedure. Every step goes from one slice to the neighbouring control, which stands in the other row half a pitch away. A step leaves the slice's output bar on a via stack to Metal4, runs through the half row to a Metal3 jog in the channel between the rows, and continues on Metal4 to the next slice's input track near its PMOS gate row. Steps down jog 0.4 µm below the upper row and steps up 0.4 µm above the lower row, so that both directions have the same length, 14.31 µm for the backward strobe at the sizes of layout/sizes.tcl. The slices are turned over about the vertical axis because their input track then faces the direction of the backward strobe, which shortens the jog. A forward strobe draws and signs off too, with longer steps. The generator refuses an order in which a step skips a control.
 
 The lower slices take their control on Metal2 down through their substrate ring, along the ring side on Metal3 to a Metal4 column, up past the upper row and down to Metal2 above the top strap. The upper slices take theirs straight up on Metal2. Each run of neighbouring stages on one source shares a Metal2 segment in the channel, which both rows reach on Metal2 stubs from their latch inputs. The lower slices' Metal4 columns and the Metal4 feeds of the segments stand midway between a step-down and a step-up column, so that they load both kinds of step alike.
 
@@ -81,16 +81,16 @@ All three take `-kit` and `-ring` as the primitives do.
 
 ## Figures
 
-These are the figures of the cell at the sizes in `layout/sizes.tcl` when its sign-off run passed DRC, LVS and extraction (`signoff run signoff/phase_shifter.toml --only drc,lvs,pex`). The tap wiring is the sum of the capacitors on each tap net in `build/extracted/line_control.spice`, coupling to other nets counted in full.
+These are the figures of the cell at the sizes in `layout/sizes.tcl` of commit fa8065a, whose CI run passed DRC, LVS and extraction. The sizes are the layouts' bounding boxes, and the tap wiring is the sum of the capacitors on each tap net in the extracted netlist of that run's control_strobe bench, coupling to other nets counted in full.
 
 | Figure | Value |
 |---|---|
-| line_control | 264.15 µm × 29.6 µm |
-| control_slice | 13.65 µm × 7.56 µm |
-| change_bit | 21.14 µm × 8.76 µm |
+| line_control | 264.15 µm × 30.8 µm, 8136 µm² |
+| control_slice | 14.13 µm × 8.43 µm |
+| change_bit | 21.62 µm × 9.03 µm |
 | transistors | 1076 |
-| strobe step | 13.51 µm, the same for every step |
-| wiring on tap2 to tap37 | 6.27 to 6.43 fF |
-| wiring on tap1, the last tap | 3.55 fF |
+| strobe step | 14.31 µm, the same for every step (the generator's link lengths) |
+| wiring on tap2 to tap37 | 6.30 to 6.47 fF |
+| wiring on tap1, the last tap | 3.53 fF |
 
 The slice rows set the width, which is 18% more than delay_line's 224.5 µm.

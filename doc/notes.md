@@ -171,7 +171,7 @@ The sizes are in layout/sizes.tcl. Several of them came from runs that failed fi
 
 - With the delayed copy made of four minimum inverters, a falling bit gave a runt that peaked at 0.46 V and died in the tree at tt, and the latches kept the old code. The long inverters give a strobe pulse of about 400 ps at tt.
 - The latch's own output inverter drove the control with edges of about 100 ps at ss_cold, so a buffer and the driver follow it.
-- Each tap carries 6.3 fF of wiring in the extracted cell. With strobe inverters of 0.8 µm a step took 66 ps at ff_hot and 98 ps at ss_cold on the extracted cell, and the wave of a code change then outlasted the code step's schedule at ss_cold, so the strobe inverters are 1.2 µm.
+- Each tap carries 6.3 to 6.5 fF of wiring in the extracted cell. With strobe inverters of 0.8 µm a step took 66 ps at ff_hot and 98 ps at ss_cold on the extracted cell, and the wave of a code change then outlasted the code step's schedule at ss_cold, so the strobe inverters are 1.2 µm.
 - Each unary line runs to four latches and carries about 85 fF of wiring (t3), so at ss_cold t3, t5 and t7 reach their controls 625 to 657 ps after code5 changes, against about 250 ps for a binary control. control_codes therefore gives each code from 32, 64 and so on 1 ns instead of 400 ps.
 
 The DC operating point of line_control did not converge at ss_cold in ngspice, with gmin and source stepping, because of the floating nodes inside its series stacks, so its benches start from 0 V with the supply ramping and every tap set high (benches/README.md).

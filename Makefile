@@ -102,13 +102,13 @@ line-4g-mc: layouts netlists
 	signoff extract signoff/phase_shifter.toml delay_line
 	$(PYTHON_EXE) analysis/line_runs.py layout/sizes.tcl mc4g --extracted build/extracted/delay_line.spice
 
-# The code step in both directions at four phases of the 2LO period and all
-# nine corners, on the extracted line_control and delay_line, outside CI.
-# Its table is in doc/notes.md.
+# The code step at four phases of the 2LO period and all nine corners, on
+# the extracted line_control and delay_line, outside CI. Its table is in
+# doc/notes.md.
 code-step-phases: build
 	@status=0; \
 	for corner in tt tt_cold tt_hot ff ff_cold ff_hot ss ss_cold ss_hot; do \
-		signoff sim signoff/phase_shifter.toml code_step --corner $$corner --at phase=0,0.25,0.5,0.75 --at up=0,1 || status=1; \
+		signoff sim signoff/phase_shifter.toml code_step --corner $$corner --at phase=0,0.25,0.5,0.75 || status=1; \
 	done; \
 	exit $$status
 

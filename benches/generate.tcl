@@ -273,24 +273,22 @@ proc tap_ic {} {
     return "C {code_shown.sym} -500 1000 0 0 {name=ic only_toplevel=false value=\".ic [join $values]\"}"
 }
 
-# One code step at 2LO 4 GHz: from 255 to 0 where the parameter up is 0,
-# from 0 to 255 where it is 1, at step1. The step's place within the clock
-# period is the parameter phase, in periods. The row sets both, so that
-# signoff runs each step and phase at once. Every tap starts high, so every
-# latch is transparent at the start and loads the first code, and rst
-# closes them in a wave that ends by about 3.3 ns at ss_cold; the step
-# comes after it, and the run ends 7 ns after the step, once the output has
-# settled at every corner. The line output and every cell boundary are
-# written for the post script.
+# The code steps from 255 to 0 at step1 and back to 255 7 ns later, with
+# the line clocked at 2LO 4 GHz. The step's place within the clock period
+# is the parameter phase, in periods, that the row sets. Every tap starts
+# high, so every latch is transparent at the start and loads code 255, and
+# rst closes them in a wave that ends by about 3.4 ns at ss_cold; the first
+# step comes after it. The line output and every cell boundary are written
+# for the post script.
 proc step_bench {name title} {
     global label_count
     set label_count 0
-    set code "pwl(0 \\{first\\} \\{step1\\} \\{first\\} \\{step1 + 30p\\} \\{vdd - first\\})"
+    set code "pwl(0 \\{vdd\\} \\{step1\\} \\{vdd\\} \\{step1 + 30p\\} 0 \\{step1 + 7n\\} 0 \\{step1 + 7.03n\\} \\{vdd\\})"
     set lines [header $title]
     lappend lines {*}[control_part -1500 "pwl(0 \\{vdd\\} 300p \\{vdd\\} 330p 0)" [lrepeat 8 $code]] \
         "C {vsource.sym} -500 200 0 0 {name=Vlo2_p value=\"pulse(0 \\{vdd\\} 200p 40p 40p 85p 250p)\" savecurrent=false}" \
         [label -500 170 lo2_p 0] [label -500 230 0 0] \
-        "C {code_shown.sym} -500 950 0 0 {name=steps only_toplevel=false value=\".param shift=\\{phase\\}\n.param rise=\\{up\\}\n.param step1=\\{4n + shift * 250p\\}\n.param first=\\{vdd * (1 - rise)\\}\"}"
+        "C {code_shown.sym} -500 950 0 0 {name=steps only_toplevel=false value=\".param shift=\\{phase\\}\n.param step1=\\{4n + shift * 250p\\}\"}"
     set count [llength [control_cells]]
     set half [expr {10 * ($count + 1)}]
     lappend lines "C {delay_line.sym} 0 0 0 0 {name=xdut}" \
@@ -304,7 +302,7 @@ proc step_bench {name title} {
     foreach {net stages} [taps] {
         lappend vectors [expr {$net eq "out" ? "v(out)" : "v(xdut.$net)"}]
     }
-    lappend lines [control_block [list "tran 2p 11.2n 0 5p uic" "wrdata $name.txt $vectors" "echo wrote $name.txt" "rusage time"]]
+    lappend lines [control_block [list "tran 2p 18.7n 0 5p uic" "wrdata $name.txt $vectors" "echo wrote $name.txt" "rusage time"]]
     write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
 }
 
@@ -400,6 +398,6 @@ proc strobe_bench {name title} {
 bench endpoints "Endpoints: the delay line all off and all on, 2LO at 2 GHz from a quiet start"
 bench code_sweep "Code sweep: the delay line off, each cell alone, all on and the carry codes, 2LO at 2 GHz from a quiet start"
 clock_bench line_4g "Line at 2LO 4 GHz: every stage on for 8 ns, the clock at every cell boundary"
-step_bench code_step "Code step: 255 to 0 or 0 to 255 at 2LO 4 GHz, line_control driving the line"
+step_bench code_step "Code step: 255 to 0 and back at 2LO 4 GHz, line_control driving the line"
 codes_bench control_codes "line_control with every latch transparent: all 256 codes in turn"
 strobe_bench control_strobe "line_control: code 31 loaded at the start, then a step to 224 runs the strobe"

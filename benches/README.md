@@ -21,7 +21,7 @@ line_4g clocks the line with every stage on at 2LO 4 GHz (a 250 ps period from l
 
 code_step, control_codes and control_strobe hold line_control, which signoff extracts with capacitance only, and benches/generate.tcl writes them with the others. Every deck starts from 0 V on every node with the supply ramping over 100 ps (`uic`), because the DC operating point of line_control's stacked gates did not converge at ss_cold. Each strobe tap (`xctl.tap1` to `xctl.tap37`) starts high, so every latch starts transparent and loads the code, and where rst falls at 330 ps the latches close in a wave from c37 to c1 that ends by about 3.4 ns at ss_cold.
 
-code_step also holds delay_line, extracted with capacitance only, with the stand-in inverters after out, and clocks it at 2LO 4 GHz as line_4g does. Each run makes one code step, at `step1` = 4 ns plus the row's parameter `phase` times the 250 ps period: from 255 to 0 where the row's parameter `up` is 0, and from 0 to 255 where it is 1, with 30 ps edges on all eight bits. The transient runs to 11.2 ns with a 5 ps largest step, and writes v(vdd), v(lo2_p), v(code7), the boundaries `xdut.line1` to `xdut.line16` and v(out) to code_step.txt. benches/step_post.tcl drops each boundary's crossings from before the first pulse reaches it (the line settling from 0 V), follows every pulse through the boundaries as duty_post.tcl does, and then takes each crossing of code7 as a step. The output must be steady in the 1 ns before each step and before the next step or the end, with high times, and low times, within 2 ps of each other, or the run fails. Each half period from the step to the next steady window is compared with the shorter of its kind's two steady values. It prints squeeze_ps, the largest shrink, squeeze_down_ps or squeeze_up_ps for the step, shortest_half_ps, steps and lost_pulses. A pulse lost at any boundary, or a half period longer than 1.5 times its steady value, is a half period that shrank to nothing: squeeze_ps is then 125 ps and shortest_half_ps 0, so the row fails, and the reason goes to post.log. The own row code_step holds squeeze_ps to 35 ps at both steps and phases 0 and 0.5 at tt, ss_cold and ff_hot, and `make code-step-phases` runs phases 0, 0.25, 0.5 and 0.75 at all nine corners.
+code_step also holds delay_line, extracted with capacitance only, with the stand-in inverters after out, and clocks it at 2LO 4 GHz as line_4g does. The code is 255 until `step1` = 4 ns plus the row's parameter `phase` times the 250 ps period, 0 for 7 ns and 255 again, with 30 ps edges on all eight bits. The transient runs to 18.7 ns with a 5 ps largest step, and writes v(vdd), v(lo2_p), v(code7), the boundaries `xdut.line1` to `xdut.line16` and v(out) to code_step.txt. benches/step_post.tcl drops each boundary's crossings from before the first pulse reaches it (the line settling from 0 V), follows every pulse through the boundaries as duty_post.tcl does, and then takes each crossing of code7 as a step. The output must be steady in the 1 ns before each step and before the next step or the end, with high times, and low times, within 2 ps of each other, or the run fails. Each half period from the step to the next steady window is compared with the shorter of its kind's two steady values. It prints squeeze_ps, the largest shrink, squeeze_down_ps and squeeze_up_ps for the two steps, shortest_half_ps, steps and lost_pulses. A pulse lost at any boundary, or a half period longer than 1.5 times its steady value, is a half period that shrank to nothing: squeeze_ps is then 125 ps and shortest_half_ps 0, so the row fails, and the reason goes to post.log. The own row code_step holds squeeze_ps to 35 ps at phases 0 and 0.5 at tt, ss_cold and ff_hot, and `make code-step-phases` runs phases 0, 0.25, 0.5 and 0.75 at all nine corners.
 
 control_codes keeps rst high, so that the strobe holds every latch transparent, and applies codes 0 to 255 in turn from 400 ps, each bit from its own PWL source. A code lasts 400 ps, or 1 ns at the codes 32, 64 and so on where code7..5 changes, because at ss_cold the decoded unary lines reach their latches' outputs up to 660 ps after the code and the binary controls within 250 ps. control_strobe steps the code from 31 to 224 at 4 ns, which turns every binary stage off and every unary stage on, and writes every tap and control. In both, each control is loaded by its own stage's switch and plate tie, as sized in layout/sizes.tcl, and by 5 fF for the route to the line. benches/control_post.tcl reads the controls' sources and the strobe order from layout/sizes.tcl.
 

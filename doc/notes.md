@@ -190,7 +190,7 @@ line_control is 264.15 µm by 29.6 µm, 8136 µm², more than three times the 24
 
 ### The code step
 
-code_step holds the extracted line_control and delay_line and steps the code from 255 to 0 or from 0 to 255 at 2LO 4 GHz (benches/README.md). Its post script compares every half period at the output after a step with the shorter of the two steady values of its kind, so that a change of the duty cycle between the codes is not counted, and counts a lost pulse as a half period that shrank to nothing.
+code_step holds the extracted line_control and delay_line and steps the code from 255 to 0 and back at 2LO 4 GHz (benches/README.md). Its post script compares every half period at the output after a step with the shorter of the two steady values of its kind, so that a change of the duty cycle between the codes is not counted, and counts a lost pulse as a half period that shrank to nothing.
 
 | Corner | Phase | Squeeze, 255 to 0 | Squeeze, 0 to 255 | Shortest half period |
 |---|---|---|---|---|
@@ -201,11 +201,11 @@ code_step holds the extracted line_control and delay_line and steps the code fro
 | ff_hot | 0 | 14.26 ps | 1.48 ps | 107.09 ps |
 | ff_hot | 0.5 | 16.15 ps | 2.57 ps | 105.20 ps |
 
-These figures come from the same CI run, in which each run of code_step made both steps, 255 to 0 at the phase and 0 to 255 at the same phase 7 ns later. The bench now makes one step a run, and a run of the step from 0 to 255 at tt, phase 0.5, gave the same 7.28 ps (`signoff sim signoff/phase_shifter.toml code_step --corner tt --at phase=0.5 --at up=1`). The row code_step holds the squeeze to 35 ps, and the largest, 21.8 ps at ss_cold, leaves 13.2 ps. No run lost a pulse. The shortest half period at the output, 94.6 ps, is the figure that the divider must take (Divider, corrector and swap in the architecture), before the duty error that the corrector has not yet removed.
+These figures come from the same CI run, in which each run of code_step made both steps, 255 to 0 at the phase and 0 to 255 at the same phase 7 ns later, as the bench does now. A version that made one step a run (c268f00 and de3feff) gave the same squeezes within 0.1 ps in the CI run of de3feff. The row code_step holds the squeeze to 35 ps, and the largest, 21.8 ps at ss_cold, leaves 13.2 ps. No run lost a pulse. The shortest half period at the output, 94.6 ps, is the figure that the divider must take (Divider, corrector and swap in the architecture), before the duty error that the corrector has not yet removed.
 
 The time step is 5 ps at most. At ss_cold, phase 0, the step from 0 to 255 gave a squeeze of 36.09 ps with 10 ps, 19.52 ps with 5 ps, 18.14 ps with 4 ps and 16.89 ps with 2.5 ps, on the run's own deck and netlist. So the figure at 5 ps is not converged to better than about 2.6 ps at ss_cold, but a coarser step overstates the squeeze, and a 2.5 ps step would make each run about 1.6 times as long (504 s against 306 s). At tt on the schematic, 2 ps and 5 ps gave half periods within 0.2 ps of each other after the line had settled.
 
-The schematic line lost a pulse at ss_cold on both steps in the same bench (the output's high time fell to about 102 ps while the wave passed, and a narrower pulse inside the line did not reach the output), while the extracted line kept every pulse. The wave of a code change takes about 3.4 ns at ss_cold from the code edge to the last control, and the output settles about 5.8 ns after the edge, so each run of the bench ends 7 ns after its step. The architecture asks the datasheet for a code that stays still for 2 ns after a change; at ss_cold it must stay still for about 3.5 ns.
+The schematic line lost a pulse at ss_cold on both steps in the same bench (the output's high time fell to about 102 ps while the wave passed, and a narrower pulse inside the line did not reach the output), while the extracted line kept every pulse. The wave of a code change takes about 3.4 ns at ss_cold from the code edge to the last control, and the output settles about 5.8 ns after the edge, so the bench leaves 7 ns after each step. The architecture asks the datasheet for a code that stays still for 2 ns after a change; at ss_cold it must stay still for about 3.5 ns.
 
 ## Run time against the budget
 
@@ -224,7 +224,7 @@ endpoints with its fault and line_4g stay within their lines. code_sweep takes 2
 
 The CI run of the same commit (.ci/run on a clean clone, 2741 s in all, 2469 s of it in signoff/phase_shifter.toml) shared the machine with two or three other simulations, so its runs were slower than a CI run alone. There code_sweep took 281.3 core-minutes (365.2 s a run at ff_hot, 414.1 s at tt, 460.3 s at ss_cold), line_4g 11.6 (504.6 s at tt), endpoints 5.7 and its fault 3.3, and all simulation 301.8 core-minutes, within the 382 of a CI run 1.3 times slower.
 
-The CI run of fa8065a, which brought line_control, took 3211 s in all, 2949 s of them in signoff/phase_shifter.toml and 1022 s of those in the faults. Its line_control benches took 52.5 core-minutes (code_step 32.1 in 6 runs of 306 to 334 s, control_codes 16.7 in 3 runs of 316 to 365 s, control_strobe 3.7 in 3 runs of 72 to 75 s) and the fault strobe_forward 32.5 more, 85.0 core-minutes against the 15 of the table's line for code_step, strobe_forward and line_control's rows. code_sweep took 165.7 core-minutes in that run, and all simulation 264.5. signoff runs a fault's corners one after another, each corner's runs at once, so strobe_forward's three corners of about 5.5 minutes each made most of the faults' 1022 s. code_step now makes one step a run, 11.2 ns against 18.7 ns with both steps, so that each corner's four runs go at once and a corner takes about 3.3 minutes (194 s for one run at tt on an otherwise quiet machine). The line_control benches stand over their line in signoff/pending (release2:study:run_time). The control logic is why: a run holds the line's 299 devices and line_control's 1076, and the time step that the line's edges need applies to both.
+The CI run of fa8065a, which brought line_control, took 3211 s in all, 2949 s of them in signoff/phase_shifter.toml and 1022 s of those in the faults. Its line_control benches took 52.5 core-minutes (code_step 32.1 in 6 runs of 306 to 334 s, control_codes 16.7 in 3 runs of 316 to 365 s, control_strobe 3.7 in 3 runs of 72 to 75 s) and the fault strobe_forward 32.5 more, 85.0 core-minutes against the 15 of the table's line for code_step, strobe_forward and line_control's rows. code_sweep took 165.7 core-minutes in that run, and all simulation 264.5. signoff runs a fault's corners one after another, each corner's runs at once, so strobe_forward's three corners of about 5.5 minutes each made most of the faults' 1022 s. A version of code_step that made one step a run, 11.2 ns against 18.7 ns, so that a corner's four runs could go at once, made the CI run of de3feff take longer, not shorter: signoff ran most of the fault's runs two at a time there, its faults took 1394 s against 1022 s, and the whole .ci/run took 3908 s, over the 60 minutes that CI allows. strobe_forward was caught there, every run giving a squeeze over 35 ps or a lost pulse. The bench makes both steps in a run again, as in fa8065a. The line_control benches stand over their line in signoff/pending (release2:study:run_time). The control logic is why: a run holds the line's 299 devices and line_control's 1076, and the time step that the line's edges need applies to both.
 
 lsb_switch_open adds no simulation, since LVS catches it (signoff/pending says why).
 

@@ -20,20 +20,27 @@ export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 DELAY_CELLS := delay_stage b1 b2 b4 b8 b16 unary spacer
 LINE_CELLS := delay_line delay_line_loaded
 TEST_CELLS := inverter_test switched_load_test substrate_ring_test nwell_ring_test \
-	tap_strap_test matched_pair_test dummy_row_test nand2_test nor2_test latch_test
+	tap_strap_test matched_pair_test dummy_row_test nand2_test nor2_test latch_test \
+	transmission_gate_test
 CONTROL_CELLS := control_slice change_bit line_control
-CELLS := $(DELAY_CELLS) $(LINE_CELLS) $(CONTROL_CELLS) $(TEST_CELLS)
-BENCHES := load_ratio endpoints code_sweep line_4g code_step control_codes control_strobe
+OUTPUT_CELLS := lo_output
+CELLS := $(DELAY_CELLS) $(LINE_CELLS) $(CONTROL_CELLS) $(OUTPUT_CELLS) $(TEST_CELLS)
+# iq_divider has a schematic only until the divider's layout is drawn;
+# swap and lo_buffer are drawn within lo_output
+DIVIDER_CELLS := swap lo_buffer iq_divider
+DIVIDER_CANDIDATES := divider_static divider_tspc divider_cml
+BENCHES := load_ratio endpoints code_sweep line_4g code_step control_codes control_strobe divider_toggle rotation
 CONFIGS := primitives phase_shifter
 PYTHON_EXE ?= python3
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(DIVIDER_CELLS:%=build/netlist/%.spice) \
+	$(DIVIDER_CANDIDATES:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 SYMBOLS := $(wildcard cells/*.sym)
 
-.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate line-4g-mc code-step-phases control-corners
+.PHONY: all build layouts netlists decks signoff check-rings range-check test unit clean fit hand generate line-4g-mc code-step-phases control-corners divider-study
 
 all: build signoff
 
@@ -121,6 +128,13 @@ control-corners: build
 	done; \
 	exit $$status
 
+# The three divider candidates at all nine corners, on their schematics,
+# outside CI; the table is in doc/divider.md
+divider-study: $(DIVIDER_CANDIDATES:%=build/netlist/%.spice)
+	@for candidate in $(DIVIDER_CANDIDATES); do \
+		$(PYTHON_EXE) analysis/divider_study.py build/netlist/$$candidate.spice $$candidate || exit 1; \
+	done
+
 # Hand analysis: alpha-power fits at the nine corners, and the hand figures of the 8 LSB stage beside its transient
 fit:
 	$(PYTHON_EXE) analysis/fit.py
@@ -133,8 +147,10 @@ hand:
 generate:
 	tclsh cells/generate.tcl
 	tclsh cells/control.tcl
+	tclsh cells/divider.tcl
 	tclsh cells/stage_table.tcl > doc/delay_line.md
 	tclsh benches/generate.tcl
+	tclsh benches/divider.tcl
 
 unit:
 	@start=$$(date +%s); \

@@ -97,41 +97,6 @@ proc value_at {times wave t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Columns of the file by name, each named in names and in that order
-proc read_table {path names} {
-    if {![file exists $path]} {
-        stop "$path is missing"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        stop "$path holds no waveform"
-    }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne [concat time $names]} {
-        stop "$path: header is not time [join $names]"
-    }
-    foreach name $header {
-        set data($name) {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $header]} {
-            stop "$path: line $row has [llength $values] values, expected [llength $header]"
-        }
-        foreach name $header value $values {
-            if {![string is double -strict $value]} {
-                stop "$path: line $row: $value is not a number"
-            }
-            lappend data($name) $value
-        }
-    }
-    return [array get data]
-}
-
 proc figure {name value} {
     return [format "%s = %.4f" $name $value]
 }
@@ -146,7 +111,7 @@ proc codes {options sources} {
     for {set k 1} {$k <= $count} {incr k} {
         lappend names v(c$k)
     }
-    array set data [read_table [file join $opt(-dir) control_codes.txt] $names]
+    array set data [read_columns [file join $opt(-dir) control_codes.txt] $names]
     set times $data(time)
     set vdd [lindex [set data(v(vdd))] end]
     if {$vdd <= 0} {
@@ -201,7 +166,7 @@ proc strobe {options sources order} {
     for {set k 1} {$k <= $count} {incr k} {
         lappend names v(c$k)
     }
-    array set data [read_table [file join $opt(-dir) control_strobe.txt] $names]
+    array set data [read_columns [file join $opt(-dir) control_strobe.txt] $names]
     set times $data(time)
     set vdd [lindex [set data(v(vdd))] end]
     if {$vdd <= 0} {

@@ -29,10 +29,8 @@ proc parse_options {arguments defaults} {
     return [array get options]
 }
 
-# Columns of a wrdata file by name; every value must be a number. The
-# header must hold time, the leading columns, at least one boundary and
-# v(out), in that order; what names them in the error.
-proc read_waves {path leading what} {
+# Names and columns of a wrdata file; every value must be a number
+proc read_table {path} {
     if {![file exists $path]} {
         stop "$path is missing"
     }
@@ -44,11 +42,6 @@ proc read_waves {path leading what} {
         stop "$path holds no waveform"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set count [llength $leading]
-    if {[lindex $names 0] ne "time" || [llength $names] < $count + 3
-            || [lrange $names 1 $count] ne $leading || [lindex $names end] ne "v(out)"} {
-        stop "$path: header [lindex $lines 0] is not $what"
-    }
     foreach name $names {
         set data($name) {}
     }
@@ -67,6 +60,28 @@ proc read_waves {path leading what} {
         }
     }
     return [list $names [array get data]]
+}
+
+# Columns of a wrdata file by name. The header must hold time, the leading
+# columns, at least one boundary and v(out), in that order; what names
+# them in the error.
+proc read_waves {path leading what} {
+    lassign [read_table $path] names data
+    set count [llength $leading]
+    if {[lindex $names 0] ne "time" || [llength $names] < $count + 3
+            || [lrange $names 1 $count] ne $leading || [lindex $names end] ne "v(out)"} {
+        stop "$path: header [join $names] is not $what"
+    }
+    return [list $names $data]
+}
+
+# Columns of a wrdata file whose header must be exactly time and columns
+proc read_columns {path columns} {
+    lassign [read_table $path] names data
+    if {$names ne [concat time $columns]} {
+        stop "$path: header is not time [join $columns], but [join $names]"
+    }
+    return $data
 }
 
 # Times at which a wave crosses level, rising (1) or falling (0)

@@ -96,7 +96,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - No bench checks that the swap rotates, or that lo_in and lo_qn carry the right phases; a decoder that exchanges rotations passes every row.
      - high
      - Rule in doc/notes.md: the quadrature bench checks all four outputs against lo_ip and lo_ip against the divider's I+ in every rotation. Row ``rotation_order`` in signoff/phase_shifter.toml.
-     - Quadrature bench, step 5 (``phase_shifter:spec:rotation_order``).
+     - The rotation bench on iq_divider (doc/divider.md) checks lo_qp, lo_in and lo_qn against lo_ip and each rotation's added delay from div_ip in all four rotations, in the own rows ``rotation_divider`` at nine corners and ``rotation_typical`` at tt, with the fault rotation_swapped on ``rotation_typical``. Both rows stand open on the schematic (``phase_shifter:spec:rotation_divider``, ``phase_shifter:spec:rotation_typical``), so the fault stands open too (``release2:fault:rotation_swapped``). The quadrature bench on the top cell is step 5 (``phase_shifter:spec:rotation_order``).
    * - 18
      - The divider powers up in either of two states, so two receivers with the same code and rotation can differ by 180°, and there is no reset.
      - high
@@ -121,7 +121,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - rotation_order scored lo_ip against the divider's I+ to 3°, but the output path alone takes 23 to 43° at LO 2 GHz, so a correct swap failed.
      - medium
      - The delay from I+ to lo_ip is scored against rotation 00, whose own delay lies between 0 and a quarter LO period.
-     - Quadrature and rotation benches in all four rotations, with the fault rotation_swapped, step 5 (``phase_shifter:spec:rotation_order``, ``release2:fault:rotation_swapped``).
+     - The rotation bench on iq_divider scores the delay from div_ip to lo_ip against rotation 00's and holds rotation 00's within a quarter LO period (benches/divider_post.tcl, tests divider-4 to divider-8). On the schematic, rotation 00 takes 94 ps at tt against the 125 ps allowed; the rows stand open for the divider's I-to-Q spacing (``phase_shifter:spec:rotation_divider``). The quadrature bench is step 5 (``phase_shifter:spec:rotation_order``, ``release2:fault:rotation_swapped``).
    * - 23
      - Two copies with the same rst edge read 0° whenever reset reaches the divider, so the reset bench saw neither a runt nor the setup and hold of rst.
      - medium
@@ -131,7 +131,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - A transmission-gate divider toggled down to 90 ps at tt but failed at 100 ps at ss_cold, no margin at 2LO 4 GHz.
      - high
      - The divider study compares static, single-phase dynamic and current-mode latches and picks one that toggles at 75 ps at every corner.
-     - The divider_toggle bench at nine corners, step 5, first part; its own row is written with the divider. Until then the rows of the top cell that need a divider stand in ``signoff/pending`` (``phase_shifter:spec:iq_phase_error``).
+     - The divider study in doc/divider.md (``make divider-study``) compares the three kinds of latch at nine corners and chose divider_cml, the fastest; no candidate divides at 75 ps at every corner. divider_toggle on iq_divider at nine corners holds the own row ``divider_half_period``, which stands open with its best figures (``phase_shifter:spec:divider_half_period``).
    * - 25
      - Taps staggered within each cell move down the line with the edges and left half periods of 58 to 76 ps at 2LO 4 GHz, tt, with a lost pulse.
      - high
@@ -141,7 +141,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - The 75 ps divider target left 31 ps for squeeze and duty error together, and for up to 2 µs after rst the line's whole duty error reaches the divider.
      - high
      - Shortest half period budgeted at about 92 ps; the divider must toggle at 75 ps at every corner; the code stays still for 2 µs after rst.
-     - divider_toggle against the code_step bench's shortest half period, steps 4 and 5. The line's own part: the line_4g bench on delay_line_loaded extracted with wire resistance at ss_cold (row ``line_duty``), where the first pulse after the quiet start is swallowed (doc/notes.md), so ``phase_shifter:spec:line_duty`` stands open, and ``make line-4g-mc`` for the line's duty error over 30 samples.
+     - divider_toggle on iq_divider (row ``divider_half_period``, open) against code_step's shortest half period of 94.6 ps, steps 4 and 5. The line's own part: the line_4g bench on delay_line_loaded extracted with wire resistance at ss_cold (row ``line_duty``), where the first pulse after the quiet start is swallowed (doc/notes.md), so ``phase_shifter:spec:line_duty`` stands open, and ``make line-4g-mc`` for the line's duty error over 30 samples.
    * - 27
      - Per-stage control chains in every netlist that holds the line would have made code_sweep take about 490 core-minutes.
      - high

@@ -10,6 +10,7 @@ if {[catch {
     source $here/sizes.tcl
     source $here/instances.tcl
     source $here/control.tcl
+    source $here/divider.tcl
     foreach cell $env(DIGLAP_CELLS) {
         puts "layout: building $cell"
         if {$cell in {delay_line delay_line_loaded}} {
@@ -35,6 +36,10 @@ if {[catch {
             set control [diglap::line_control $cell -sizes [array get diglap::control] \
                 -gates $diglap::control_gates -sources [diglap::control_sources] -order [diglap::strobe_order]]
             puts "layout: line_control [diglap::um [dict get $control width]] um by [diglap::um [dict get $control height]] um, strobe from [lindex [dict get $control order] 0]"
+        } elseif {$cell eq "lo_output"} {
+            set row [diglap::output_row $cell -sizes [array get diglap::swap] -gates $diglap::swap_gates \
+                -phases $diglap::phases]
+            puts "layout: lo_output [diglap::um [dict get $row width]] um by [diglap::um [dict get $row height]] um"
         } elseif {[info exists diglap::sizes($cell)] || $cell eq "spacer"} {
             set arguments {}
             foreach {key value} [expr {$cell eq "spacer" ? $diglap::spacer : $diglap::sizes($cell)}] {

@@ -949,11 +949,17 @@ proc diglap::two_input {name a series} {
 
 # nand2: NMOS in series from out to vss, PMOS in parallel
 
-proc diglap::nand2_args {name arguments} {
-    set proc_name "nand2 $name"
+# Arguments and rows of a logic primitive whose devices need no more
+# height than their width
+proc diglap::logic_frame_args {primitive name arguments} {
+    set proc_name "$primitive $name"
     set a [logic_args $proc_name $name $arguments]
     dict set a rows [rows $proc_name $a [list [dict get $a wn]] [list [dict get $a wp]]]
     return $a
+}
+
+proc diglap::nand2_args {name arguments} {
+    return [logic_frame_args nand2 $name $arguments]
 }
 
 proc diglap::nand2 {name args} {
@@ -963,14 +969,86 @@ proc diglap::nand2 {name args} {
 # nor2: NMOS in parallel, PMOS in series from vdd to out
 
 proc diglap::nor2_args {name arguments} {
-    set proc_name "nor2 $name"
-    set a [logic_args $proc_name $name $arguments]
-    dict set a rows [rows $proc_name $a [list [dict get $a wn]] [list [dict get $a wp]]]
-    return $a
+    return [logic_frame_args nor2 $name $arguments]
 }
 
 proc diglap::nor2 {name args} {
     return [two_input $name [nor2_args $name $args] p]
+}
+
+# transmission_gate: a to out while on is high and on_b low
+
+proc diglap::transmission_gate_args {name arguments} {
+    return [logic_frame_args transmission_gate $name $arguments]
+}
+
+# One device in each row, a in the left column and out in the right. a
+# keeps its contacts at the rail end and crosses the band on metal3 from
+# rail end to rail end, out keeps one contact at the band end as a drain
+# does, so that neither gate wire runs beside a contact. Metal2 wires of
+# a cell can then run along the rows past the rail end of a. on and on_b
+# take metal3 tracks left of the devices, on from the NMOS gate row and
+# on_b from the PMOS gate row, each to the middle of the band.
+proc diglap::transmission_gate {name args} {
+    set a [transmission_gate_args $name $args]
+    dict with a {}
+    set f $rows
+
+    new_cell $name
+    set offset [u $diglap::frame(track_offset)]
+    set track_on [u $diglap::frame(edge_margin)]
+    set track_off [expr {$track_on + $offset}]
+
+    # The via stack of on_b and that of a at the PMOS rail end stand side
+    # by side when the PMOS is narrow, so the devices keep 0.05 um more
+    set left [expr {$track_off + $offset + [u 0.05] - [column_margin]}]
+    set reach [expr {[u $diglap::frame(edge_margin)] + [u $diglap::frame(gate_reach)]}]
+    set ntop [expr {[dict get $f nrow] - $reach}]
+    set pbottom [expr {[dict get $f nrow] + [dict get $f gap] + $reach}]
+
+    set dstrip [fmt $diglap::rule(cont)]
+    set nstrip [half_strip $wn]
+    set pstrip [half_strip $wp]
+    set n [strip n sg13_lv_nmos $left [expr {$ntop - [u $wn]}] $wn $l top [list bottom $nstrip top $dstrip]]
+    set p [strip p sg13_lv_pmos $left $pbottom $wp $l bottom [list top $pstrip bottom $dstrip]]
+    lassign [dict get $n columns] a_x out_x
+
+    # a from rail-end via to rail-end via, out from drain via to drain via
+    set inset [u $diglap::rule(cont_act_encl)]
+    set via_reach [expr {$inset + [u $diglap::rule(via1_m1_end)] + [u $diglap::rule(via1)] / 2}]
+    set a_low [expr {[dict get $n bottom] + $via_reach}]
+    set a_high [expr {[dict get $p top] - $via_reach}]
+    set length [expr {int(ceil($diglap::rule(m1_area) / $diglap::grid / $diglap::grid / 52))}]
+    set n_end [expr {[dict get $n bottom] + $inset}]
+    set p_end [expr {[dict get $p top] - $inset}]
+    rect m1 [expr {$a_x - 26}] $n_end [expr {$a_x + 26}] [expr {$n_end + $length}]
+    rect m1 [expr {$a_x - 26}] [expr {$p_end - $length}] [expr {$a_x + 26}] $p_end
+    via_stack $a_x $a_low v 0
+    via_stack $a_x $a_high v 0
+    rect m3 [expr {$a_x - 21}] $a_low [expr {$a_x + 21}] $a_high
+    set out_low [drain_via $out_x $n v]
+    set out_high [drain_via $out_x $p v]
+    rect m2 [expr {$out_x - 20}] $out_low [expr {$out_x + 20}] $out_high
+
+    # Gates to their tracks
+    set band_y [expr {(2 * [dict get $f nrow] + [dict get $f gap]) / 2}]
+    foreach device [list $n $p] track [list $track_on $track_off] {
+        set y [dict get $device gate_y]
+        set gate [lindex [dict get $device gates] 0]
+        rect m1 $track [expr {$y - 21}] $gate [expr {$y + 21}]
+        via_stack $track $y v 0
+        rect m3 [expr {$track - 21}] [expr {min($y, $band_y - 21)}] [expr {$track + 21}] [expr {max($y, $band_y + 21)}]
+    }
+
+    # Pins and abutment box
+    set width [expr {$out_x + $offset + [u $diglap::frame(edge_margin)]}]
+    pin on m3 [expr {$track_on - 21}] [expr {$band_y - 21}] [expr {$track_on + 21}] [expr {$band_y + 21}]
+    pin on_b m3 [expr {$track_off - 21}] [expr {$band_y - 21}] [expr {$track_off + 21}] [expr {$band_y + 21}]
+    pin a m3 [expr {$a_x - 21}] [expr {$band_y - 21}] [expr {$a_x + 21}] [expr {$band_y + 21}]
+    pin out m2 [expr {$out_x - 20}] [expr {$band_y - 20}] [expr {$out_x + 20}] [expr {$band_y + 20}]
+    abutment $width [dict get $f top]
+    return [dict create width $width height [dict get $f top] pitch $width on $track_on on_b $track_off \
+        a $a_x out $out_x gate_y [dict get $n gate_y] a_low $a_low a_high $a_high]
 }
 
 # latch: q follows d while en is high and holds while en is low

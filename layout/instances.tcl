@@ -13,6 +13,7 @@ array set diglap::instances {
     nand2_test          {nand2 -wn 0.5 -ratio 2 -l 0.13}
     nor2_test           {nor2 -wn 0.5 -ratio 2 -l 0.13}
     latch_test          {latch -wn 0.5 -ratio 2 -l 0.13}
+    transmission_gate_test {transmission_gate -wn 1.0 -ratio 2 -l 0.13}
 }
 
 # Pins of a cell as name, layer and box. Magic gives no port numbers for a
@@ -187,7 +188,7 @@ proc diglap::strap_blocks {name arguments} {
 proc diglap::test_instance {name} {
     set arguments [lassign $diglap::instances($name) primitive]
     switch $primitive {
-        inverter - switched_load - nand2 - nor2 - latch {
+        inverter - switched_load - nand2 - nor2 - latch - transmission_gate {
             ringed $name $primitive $arguments
         }
         substrate_ring {

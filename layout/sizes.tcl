@@ -113,3 +113,40 @@ set diglap::control_gates {
     inv ir rst rst_b
     nand2 st {quiet rst_b} strobe
 }
+
+# Swap and output drivers of iq_divider. Each output selects one divider
+# phase through one transmission gate (pass) and drives its 50 fF load
+# through one inverter (driver), so that rotation 00 adds a gate and one
+# inverter to the divider's output (doc/divider.md).
+array set diglap::swap {
+    pass    {wn 1.5 ratio 2 l 0.13}
+    decoder {wn 0.5 ratio 2 l 0.13}
+    driver  {wn 3.0 ratio 2 l 0.13 fingers 2}
+}
+
+# Rotation decoder, as gate, name, inputs and output: sel<k> is high in
+# rotation k (rot1 rot0 = k) and sel<k>_b is its complement
+set diglap::swap_gates {
+    inv r0 rot0 rot0_b
+    inv r1 rot1 rot1_b
+    nor2 s0 {rot1 rot0} sel0
+    nor2 s1 {rot1 rot0_b} sel1
+    nor2 s2 {rot1_b rot0} sel2
+    nor2 s3 {rot1_b rot0_b} sel3
+    inv n0 sel0 sel0_b
+    inv n1 sel1 sel1_b
+    inv n2 sel2 sel2_b
+    inv n3 sel3 sel3_b
+}
+
+# Divider phases in rotation order: in rotation k, output j takes phase
+# j + k of the table. Its driver inverts, so the gate passes the phase two
+# places further on, the complement.
+set diglap::phases {ip qp in qn}
+
+proc diglap::swap_source {j k} {
+    return [lindex $diglap::phases [expr {($j + $k + 2) % 4}]]
+}
+
+# The divider that the divider study chose (doc/divider.md)
+set diglap::divider_cell divider_cml

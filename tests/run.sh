@@ -24,7 +24,7 @@ read -r passed _ failed _ <<< "${last//,/}"
 
 # The bench tests read the netlists and decks, which take seconds to build
 make -s -C "$root" netlists decks
-for suite in test_build.sh test_benches.sh test_rings.sh test_post.sh test_checks.sh test_control.sh test_wiring.sh test_analysis.sh test_study.sh; do
+for suite in test_build.sh test_benches.sh test_rings.sh test_post.sh test_checks.sh test_control.sh test_divider.sh test_wiring.sh test_analysis.sh test_study.sh; do
     bash "$root/tests/$suite" > "$suite.log" 2>&1 || true
     cat "$suite.log"
     line=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$suite.log" | tail -n 1 || true)

@@ -246,12 +246,12 @@ test load-4.2 {another kit is refused} \
 test load-4.3 {a large capacitor is drawn clean} \
     -body {drawn switched_load {-cap_w 2.0 -cap_l 1.0 -switch_w 2.0 -tie_w 0.5}} -result {drc 0}
 
-# nand2, nor2 and latch
+# nand2, nor2, latch and transmission_gate
 
 set logic {-wn 0.5 -ratio 2 -l 0.13}
 
 # Row heights that each needs with the devices of $logic
-array set logic_rows {nand2 {1.82 2.32} nor2 {1.82 2.32} latch {2.28 2.78}}
+array set logic_rows {nand2 {1.82 2.32} nor2 {1.82 2.32} latch {2.28 2.78} transmission_gate {1.82 2.32}}
 
 # Pin boxes in internal units, and the abutment box
 proc pin_places {name pins} {
@@ -270,7 +270,7 @@ proc pin_places {name pins} {
     return $places
 }
 
-foreach generator {nand2 nor2 latch} {
+foreach generator {nand2 nor2 latch transmission_gate} {
     lassign $logic_rows($generator) nrow prow
     test $generator-1.1 "$generator with devices at the 0.3 um limit is drawn clean" \
         -body [list drawn $generator {-wn 0.3 -ratio 1 -l 0.13}] -result {drc 0}
@@ -399,6 +399,28 @@ test nor2-7.2 {nor2 has a and b at the edges, out between them, and the supplies
 test latch-7.2 {latch has d and q at the edges, en between them, and the supplies at the rails} \
     -body {logic_pins latch {d en} q} -result {0.5 0.5 1 1 0 1}
 
+# The transmission gate's pins from left to right, each labelled in the
+# band, and the distance of the first from the left edge and of the last
+# from the right edge
+test transmission_gate-7.2 {transmission_gate has on, on_b, a and out from left to right in the band} -body {
+    set name [fresh]
+    diglap::transmission_gate $name {*}$::logic
+    set places [pin_places $name {on on_b a out}]
+    lassign [dict get $places bbox] - - width
+    set band [expr {[diglap::u [lindex $::logic_rows(transmission_gate) 0]] + [diglap::u 0.6]}]
+    set xs {}
+    set in_band 1
+    foreach pin {on on_b a out} {
+        lassign [dict get $places $pin] x1 y1 x2 y2
+        lappend xs [expr {($x1 + $x2) / 2}]
+        if {$y1 > $band || $y2 < $band} {
+            set in_band 0
+        }
+    }
+    list [diglap::um [lindex $xs 0]] [diglap::um [expr {$width - [lindex $xs end]}]] \
+        [expr {$xs eq [lsort -integer $xs]}] $in_band
+} -result {0.5 1.05 1 1}
+
 # Primitives of one frame side by side inside one substrate ring and one
 # n-well ring, as a cell places its stages. With linked 1, each output is
 # linked on Metal3 to the next input at the height of the inverters' NMOS
@@ -419,7 +441,7 @@ proc framed_row {parts {linked 0}} {
         set name [fresh]
         set drawn [diglap::$primitive $name {*}$arguments {*}$frame]
         lappend cells $name $x
-        set keys [dict get {inverter {in out} nand2 {a out} nor2 {a out} latch {d q}} $primitive]
+        set keys [dict get {inverter {in out} nand2 {a out} nor2 {a out} latch {d q} transmission_gate {a out}} $primitive]
         lappend ports [expr {$x + [dict get $drawn [lindex $keys 0]]}] \
             [expr {$x + [lindex [dict get $drawn [lindex $keys 1]] 0]}]
         if {$primitive eq "inverter"} {
@@ -459,6 +481,9 @@ test logic-1.2 {a latch, a nand2, an inverter and a latch of other sizes abut in
         inverter {-wn 1.0 -ratio 2 -l 0.13 -fingers 2} latch $logic]} -result {drc 0}
 test logic-1.3 {a latch, an inverter and a latch linked q to in and out to d in one frame are drawn clean} \
     -body {framed_row [list latch $logic inverter $inverter latch $logic] 1} -result {drc 0}
+test logic-1.4 {a nor2, two transmission gates and an inverter abut in one frame, drawn clean} \
+    -body {framed_row [list nor2 $logic transmission_gate $logic transmission_gate {-wn 1.5 -ratio 2 -l 0.13} \
+        inverter $inverter]} -result {drc 0}
 
 # tap_strap
 
@@ -786,7 +811,7 @@ proc tiled {primitive arguments pitch} {
     set x 0
     set y 0
     set rings {}
-    if {$primitive in {inverter switched_load nand2 nor2 latch}} {
+    if {$primitive in {inverter switched_load nand2 nor2 latch transmission_gate}} {
         set f [dict get [diglap::${primitive}_args [fresh] $arguments] rows]
         set r [diglap::u 0.36]
         set side [diglap::u 0.35]

@@ -12,6 +12,7 @@ Run every command from the repository root. Each one uses at most three ngspice 
 | `python3 analysis/hand.py --cell delay_stage --corners tt,ss_cold,ff_hot` | the hand figures beside the transient, with their ratios | 9 s |
 | `python3 analysis/thesis_example.py` | the example of thesis Section 5.3.1 | under 1 s |
 | `bash tests/test_analysis.sh` | the unit tests | 25 s |
+| `make divider-study` | the three divider candidates of doc/divider.md at the nine corners, through analysis/divider_study.py | about 30 min |
 
 `hand.py` takes any cell of the sizes file (`--cell`, `--sizes`). The LSB is the increment of one stage divided by its load in LSB, which is 8 for delay_stage and unary and 1 for b1, as in the cell table of the architecture. A cell outside that table needs `--load-lsb`. For a cell of several stages, `hand.py` also prints the supply current of all its stages, and `--line N` prints it for N stages.
 

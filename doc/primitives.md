@@ -8,7 +8,7 @@ diglap::inverter inv_a -wn 1.2 -ratio 2 -l 0.13 -fingers 1
 diglap::substrate_ring ring_a -width 3 -height 2
 ```
 
-There are ten primitives. The inverter and the switched load are the two halves of a delay stage and share a two-row frame, so that stages tile into rows under common rings. The two-input NAND (`nand2`), the two-input NOR (`nor2`) and the latch are the logic of the line's control and use the same frame, so that they tile with the stages and with each other. The substrate ring, the n-well ring and the tap strap tie the substrate and the n-well. The matched pair and the dummy row are self-contained rows of equal devices inside their own ring, for the latches, input pairs and other devices that must match.
+There are eleven primitives. The inverter and the switched load are the two halves of a delay stage and share a two-row frame, so that stages tile into rows under common rings. The two-input NAND (`nand2`), the two-input NOR (`nor2`) and the latch are the logic of the line's control, and the transmission gate (`transmission_gate`) is the switch of the LO swap. They use the same frame, so that they tile with the stages and with each other. The substrate ring, the n-well ring and the tap strap tie the substrate and the n-well. The matched pair and the dummy row are self-contained rows of equal devices inside their own ring, for the latches, input pairs and other devices that must match.
 
 ## Grid, units and errors
 
@@ -44,6 +44,10 @@ The latch holds twelve devices of one finger, all `-wn` wide in the NMOS row and
 | feedback clocked inverter | q, then en, to x | q, then enb, to x |
 
 Each row of the latch is one diffusion with the enable inverter, the input clocked inverter, the feedback clocked inverter and the output inverter from left to right. Its columns are enb, the rail, a bare node, x, a bare node, the rail and q, and its gates are en, d, en, enb, q and x in the NMOS row, and en, d, enb, en, q and x in the PMOS row. Three Metal2 levels, 0.41 µm apart, lie between the gate contacts and the band, the first at the height of the gate contacts, where its vias sit on the contacts. d and x run on the first level, enb and q on the second and en on the third. en needs a level of its own, because the clocked inverters swap en and enb between the rows. Metal3 tracks take d (0.50 µm from the left edge), en (over the second gate), enb and x (each over its drain column) across the band. q crosses on a Metal2 bar 0.55 µm right of its drain column, 0.50 µm from the right edge, because a bar over the drain column would leave no room for x's level wire to the gate beside it. The two further levels and the Metal1 space from the third level's vias to the ring make each row 0.46 µm taller than the devices alone need, and the latch's gate contacts stand 1.11 µm from the row's band-side edge. A Metal3 link from the left reaches d at any height between the gate rows, en is reached from above, and q is linked onwards from its bar like an inverter's out.
+
+## Transmission gate
+
+`transmission_gate` holds one single-finger NMOS of `-wn` in the NMOS row and one PMOS of `-wn` × `-ratio` in the PMOS row, both from `a` in the left column to `out` in the right column. The NMOS gate is `on` and the PMOS gate `on_b`, so the gate conducts while `on` is high and `on_b` low. `a` keeps its contacts at the rail end of each row and crosses the band on Metal3, from a via stack at the rail end of the NMOS row to one at the rail end of the PMOS row. `out` keeps one contact at the band end, as a drain does, and crosses the band on a Metal2 bar. `on` takes a Metal3 track 0.50 µm from the left edge, from the NMOS gate row to the band, and `on_b` one 0.55 µm further right, from the band to the PMOS gate row. Neither gate wire passes a contact, and a cell can run Metal2 wires along the rows beyond the rail-end vias of `a`.
 
 ## Device rows
 
@@ -103,6 +107,10 @@ All three take the same arguments, and every device has one finger.
 | `-ntype`, `-ptype` | device types | `sg13_lv_nmos`, `sg13_lv_pmos` (the defaults) |
 | `-nrow`, `-prow`, `-gap` | frame heights | as for the inverter, with the latch's 0.46 µm more in each row |
 
+### transmission_gate
+
+`transmission_gate` takes the arguments of nand2, nor2 and the latch above, with the same limits.
+
 ### substrate_ring and nwell_ring
 
 | Argument | Meaning | Limit |
@@ -160,6 +168,10 @@ A P+ strap needs a pSD area of 0.25 µm² (rule pSD.k), with the implant 0.03 µ
 | latch | `en` | Metal3 | track over the second gate, between the third levels of both rows |
 | latch | `q` | Metal2 | bar 0.50 µm from the right edge, from the NMOS drain via to the PMOS drain via |
 | latch | `vss`, `vdd` | Metal1 | ends of the source columns at the bottom and top edges |
+| transmission_gate | `on` | Metal3 | track 0.50 µm from the left edge, from the NMOS gate row to the band |
+| transmission_gate | `on_b` | Metal3 | track 1.05 µm from the left edge, from the band to the PMOS gate row |
+| transmission_gate | `a` | Metal3 | over the left column, from the NMOS rail-end via to the PMOS rail-end via |
+| transmission_gate | `out` | Metal2 | over the right column, from the NMOS drain via to the PMOS drain via |
 | substrate_ring | `vss` | Metal1 | bottom side |
 | nwell_ring | `vdd` | Metal1 | bottom side |
 | tap_strap | `vss` (type p) or `vdd` (type n) | Metal1 | the whole strap |
@@ -208,6 +220,7 @@ The unit tests draw each of these, compare the abutment box and the pins that Ma
 | nand2 | -wn 0.5 -ratio 2 -l 0.13 | 3.12 | 5.34 | 3.12 | a metal3, b metal3, out metal2, vdd metal1, vss metal1 |
 | nor2 | -wn 0.5 -ratio 2 -l 0.13 | 3.12 | 5.34 | 3.12 | a metal3, b metal3, out metal2, vdd metal1, vss metal1 |
 | latch | -wn 0.5 -ratio 2 -l 0.13 | 5.16 | 6.26 | 5.16 | d metal3, en metal3, q metal2, vdd metal1, vss metal1 |
+| transmission_gate | -wn 0.5 -ratio 2 -l 0.13 | 3.21 | 5.34 | 3.21 | a metal3, on metal3, on_b metal3, out metal2 |
 
 ## Test instances
 
@@ -225,5 +238,6 @@ Each primitive has a test instance with fixed sizes, named after it with the suf
 | nand2_test | the reference nand2 above, NMOS of 0.5 µm and PMOS of 1 µm, inside both rings |
 | nor2_test | the reference nor2 above, inside both rings |
 | latch_test | the reference latch above, inside both rings |
+| transmission_gate_test | a transmission gate of 1 µm NMOS and 2 µm PMOS, inside both rings |
 
 The bench `load_ratio` holds switched_load_test and prints `on_off_ratio`, the charge that the capacitor's top terminal draws over a 0 to 1.2 V ramp with the control high, divided by the same with the control low. The locked row `load_ratio` holds it to at least 2.5 at every corner after extraction.

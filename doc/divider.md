@@ -1,0 +1,99 @@
+# Divider, swap and iq_divider
+
+iq_divider turns the delayed 2LO clock into the four LO phases and rotates them. It holds the divider, whose clock splitter makes the complementary clocks from the line's output, and lo_output, which holds the rotation decoder, the crossbar of transmission gates and one driver for each 50 fF output. The divider is divider_cml, the fastest of the three candidates of the study below. Its schematic is drawn by hand in `cells/divider_cml.sch`, and `cells/divider.tcl` writes the schematics of swap, lo_buffer, lo_output and iq_divider from `layout/sizes.tcl`.
+
+lo_output is laid out (`diglap::output_row` in `layout/divider.tcl`) and passes DRC, LVS and extraction in `signoff run signoff/phase_shifter.toml`. The divider is not laid out yet, so signoff judges iq_divider on its schematic, and its rows stand in signoff/pending.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the delayed clock from the line's `out`; it rests high while the line is quiet, and the master latch takes its rising edge |
+| rst | input | active high: with clk resting high, the divider holds ip = 1, in = 0, qp = 0 and qn = 1 |
+| rot0, rot1 | input | rotation, static, decoded inside |
+| lo_ip, lo_qp, lo_in, lo_qn | output | the LO phases, each for a load of 50 fF |
+| vdd, vss | supply | 1.2 V and ground |
+
+The divider's outputs are the nets `div_ip`, `div_qp`, `div_in` and `div_qn` of iq_divider, so that a bench reaches them as `xdut.div_ip`.
+
+| rot1 rot0 | lo_ip | lo_qp | lo_in | lo_qn |
+|---|---|---|---|---|
+| 00 | div_ip | div_qp | div_in | div_qn |
+| 01 | div_qp | div_in | div_qn | div_ip |
+| 10 | div_in | div_qn | div_ip | div_qp |
+| 11 | div_qn | div_ip | div_qp | div_in |
+
+Each output's driver inverts, so its transmission gate passes the complement of the phase in the table, the phase two places further on (`diglap::swap_source`). A buffer of two inverters after each gate made rotation 00 longer than the quarter LO period that the rotation bench allows.
+
+## Divider study
+
+The study compares three dividers, each drawn as an xschem schematic with the same ports: `divider_static` of static latches, `divider_tspc` of single-phase dynamic flip-flops, and `divider_cml` of current-mode latches with level shifters. `make divider-study` runs `analysis/divider_study.py` on each netlist at the nine corners. It clocks the candidate through two inverters of 2 µm and 4 µm from a source that rests high, as the quiet line does, releases rst 180 ps before the clock starts, and loads each output with an inverter of 1 µm and 2 µm. Each half period from 150 ps down to 30 ps in 5 ps steps runs for 12 clock periods at a 1 ps step. The last 8 periods must show every output crossing vdd/2 at least three times in each sense, once every two clock periods within 15%, with a swing to within 15% of both rails, and qp, in and qn following each rising ip by 0.25, 0.5 and 0.75 of the LO period within 0.12. The shortest half period is the last one before the first that fails.
+
+The figures below come from one run of `make divider-study` (18 minutes, 53 core-minutes). The current is the candidate's mean supply current at a 125 ps half period (2LO 4 GHz).
+
+| Corner | static: shortest half period | TSPC | CML |
+|---|---|---|---|
+| tt | 100 ps | 110 ps | 80 ps |
+| tt_cold | 95 ps | 105 ps | 85 ps |
+| tt_hot | 105 ps | 120 ps | 80 ps |
+| ff | 85 ps | 90 ps | 65 ps |
+| ff_cold | 80 ps | 90 ps | 70 ps |
+| ff_hot | 95 ps | 100 ps | 70 ps |
+| ss | 120 ps | 130 ps | 105 ps |
+| ss_cold | 115 ps | 125 ps | 110 ps |
+| ss_hot | 125 ps | 140 ps | 105 ps |
+| current at tt, 2LO 4 GHz | 1.232 mA | 0.279 mA | 0.811 mA |
+| asynchronous reset | yes | yes | yes |
+| divides at 2LO 2 GHz, ff_hot | yes | yes | yes |
+
+No candidate divides at a 75 ps half period at every corner. The current-mode divider comes nearest at every corner, so it is chosen, and the row `divider_half_period` stands in signoff/pending with its figures. Its current is above the 0.6 mA that a divider can take of the 1.3 mA for iq_divider, which the stretch row `divider_current` shows.
+
+### Static latches
+
+divider_static is a master and a slave latch, each a differential pair of clocked inverters (NMOS 2 µm, PMOS 5 µm) with always-on cross-coupled keepers (NMOS 0.3 µm, PMOS 0.75 µm). Every output is a latch node. The splitter makes ck through an inverter, an always-on transmission gate and a second inverter, and ckb through three inverters. One NMOS of 0.6 µm pulls qp low while rst is high, which holds while clk rests high. Clocked keepers let the loop settle in a state with both outputs of a latch low, and the always-on keepers that replace them draw current on every edge. Its latch takes about one fan-out-of-four delay of these models, so the 75 ps target is out of its reach.
+
+### Single-phase dynamic flip-flops
+
+divider_tspc holds four true single-phase-clock flip-flops on clk alone. A rising-edge flip-flop toggles ip and a falling-edge one toggles qp, and two followers, clocked on the same edges, give in and qn, so each complementary pair comes from two equal flip-flops. Seven devices of 0.3 µm set the reset state on nodes whose drivers are off while clk is high, so nothing fights. A ring of four flip-flops without a toggle loop fell into a state with ip and in both low within three clock periods. Because I and Q toggle in separate loops, only the reset holds their quadrature, and a lost edge in one loop would leave qp leading ip until the next reset. The clock carries about 18 µm of gate, and the falling-edge flip-flop's stacked PMOS limits its speed.
+
+### Current-mode latches
+
+divider_cml has two latches without a tail source: the clock device of 2 µm goes to vss, the data pair and the cross-coupled hold pair are 1 µm each, and the loads are rppd resistors of 0.5 µm by 10 µm, about 5.3 kΩ. The splitter drives the clock devices rail to rail: ck through two inverters, ckb through an always-on transmission gate and one inverter, with weak cross-coupled inverters between ck and ckb. Each output comes from one latch node through a high-threshold inverter (PMOS 2 µm, NMOS 0.3 µm) and a driver (PMOS 2 µm, NMOS 1 µm). in and qn come from the other side of each latch, not from inverting ip and qp, and weak cross-coupled inverters join the first stages of each pair. Two NMOS of 0.5 µm pull the slave's s_p and the master's m_n low while rst is high, which gives ip = 1, in = 0, qp = 0 and qn = 1.
+
+Two earlier versions are recorded as attempts. The first turned clk into a differential clock with a pair against a fixed reference, which steered unevenly and at ff_hot too little to divide at all. The second, with this splitter and drivers of half the width, divided down to 75 ps at tt and 95 ps at ss in the same harness, but its outputs could not drive the swap: in iq_divider, `signoff sim signoff/phase_shifter.toml divider_toggle --corner tt --schematic` found lo_ip swinging only from 0.46 V to 1.21 V at 125 ps. The converters limit the speed, because their threshold must lie inside a latch swing that shrinks as the half period shortens.
+
+## Benches
+
+`divider_toggle` clocks iq_divider through an inverter of 2 µm and 4 µm with a clock whose half period steps down from 125 ps to 50 ps (`benches/divider_timing.tcl`), with each output loaded by 50 fF. The first step lasts 16 clock periods, because the divider's phases settle to their period within about 2 ns of the first clock edge at ss_cold, and each later step 6. `benches/divider_post.tcl` judges each step over four of its last five periods and the period after: every LO output and divider phase must cross vdd/2 at least twice in each sense, each time again after two clock periods within 15%, each LO output must swing to within 10% of both rails, and lo_qp, lo_in and lo_qn must follow each rising lo_ip by a quarter, a half and three quarters of two clock periods within a tenth. It prints `min_half_period_ps`, the shortest half period before the first step that fails, and `divider_current_ma`, the mean supply current of iq_divider over four periods of the first step. A first step that does not divide fails the run.
+
+`rotation` clocks iq_divider at 2LO 4 GHz and steps rot1 rot0 through 00, 01, 10 and 11, each held for 3 ns after rotation 00 has run 2 ns longer for the divider to settle. In each rotation's window, 1.5 ns after its start, the post script scores lo_qp, lo_in and lo_qn against 90°, 180° and 270° after each rising lo_ip, and the delay from a rising div_ip to the next rising lo_ip against rotation 00's delay plus the rotation's added delay. Rotation 00's delay must lie between 0 and a quarter LO period. `order_error_deg` is the worst of these.
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| divider_half_period | divider_toggle.min_half_period_ps | at most 75 ps | nine |
+| divider_current (stretch) | divider_toggle.divider_current_ma | at most 1.3 mA | tt |
+| rotation_divider | rotation.order_error_deg | at most 3° | nine |
+| rotation_typical | rotation.order_error_deg | at most 3° | tt, the run that the fault rotation_swapped repeats |
+
+On the schematic of iq_divider, `signoff sim signoff/phase_shifter.toml divider_toggle --corner C --schematic` gave these figures.
+
+| Corner | min_half_period_ps | divider_current_ma |
+|---|---|---|
+| tt | 125 | 1.636 |
+| ss_cold | 125 | 1.403 |
+| ff_hot | 95 | 1.803 |
+
+The same command for `rotation` gave 5.12° at tt, with rotation 00 taking 94 ps, and 3.01° at ff_hot. At ss_cold lo_ip did not repeat every two clock periods in the window of rotation 10, so the run gave no figure. The error at tt comes from the divider's I-to-Q spacing: the added delays of rotations 01, 10 and 11 were 118, 250 and 370 ps against 125, 250 and 375 ps. Both rows stand in signoff/pending.
+
+The post script's tests (tests/test_divider.sh) write ideal waveforms from tests/cases/divider_post/ and check a divider that stops below 60 ps, one that stops from 60 to 55 ps and divides again, one that does not divide at 125 ps, lo_qp late or early by 4.5 ps (3.24°, past the row's 3°) and late by 4 ps (2.88°), lo_qn copying lo_qp, rotations 01 and 11 exchanged, every output inverted, and missing, garbled and short files. A skew of 4.5 ps of a 500 ps LO period is 3.24° by hand, which is what the script prints.
+
+## Faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| swap_outputs_shorted_lvs | a Metal3 wire joins the tracks of lo_ip and lo_qp near the right edge of lo_output | lvs: the ports lo_ip and lo_qp are shorted |
+| rotation_swapped | the decoder table of `layout/sizes.tcl` and the generated swap schematic exchange rotations 01 and 11 | the row rotation_typical, which fails without it on the schematic, so the fault stands in signoff/pending |
+
+## Layout of lo_output
+
+`diglap::output_row` draws lo_output as one row in one substrate ring and one n-well ring: the decoder's inverters of rot0 and rot1, then for each rotation its nor2, the inverter of its select line and the four transmission gates that it turns on, and last the four drivers. The row is 85.1 µm by 15.78 µm. Its nets run on eight Metal2 tracks below the NMOS devices and eight above the PMOS devices, and each pin reaches its track on Metal3. The phases, rot0 and rot1 enter on Metal2 at the left edge and lo_* leave on Metal2 at the right edge. The transmission gate is a primitive of its own (doc/primitives.md), whose input crosses the band on Metal3 so that the tracks can pass its rail ends.

@@ -96,7 +96,7 @@ This table follows each finding of the design review of the phase shifter plan (
      - No bench checks that the swap rotates, or that lo_in and lo_qn carry the right phases; a decoder that exchanges rotations passes every row.
      - high
      - Rule in doc/notes.md: the quadrature bench checks all four outputs against lo_ip and lo_ip against the divider's I+ in every rotation. Row ``rotation_order`` in signoff/phase_shifter.toml.
-     - The rotation bench on iq_divider (doc/divider.md) checks lo_qp, lo_in and lo_qn against lo_ip and each rotation's added delay from div_ip in all four rotations, in the own rows ``rotation_divider`` at nine corners and ``rotation_typical`` at tt, with the fault rotation_swapped on ``rotation_typical``. Both rows stand open on the schematic (``phase_shifter:spec:rotation_divider``, ``phase_shifter:spec:rotation_typical``), so the fault stands open too (``release2:fault:rotation_swapped``). The quadrature bench on the top cell is step 5 (``phase_shifter:spec:rotation_order``).
+     - The rotation bench on iq_divider (doc/divider.md) checks lo_qp, lo_in and lo_qn against lo_ip and each rotation's added delay from div_ip in all four rotations, in the own row ``rotation_divider`` at nine corners. The row stands open on the schematic (``phase_shifter:spec:rotation_divider``), so the fault rotation_swapped, whose patch is written for it, is not run yet (``release2:fault:rotation_swapped``). The quadrature bench on the top cell is step 5 (``phase_shifter:spec:rotation_order``).
    * - 18
      - The divider powers up in either of two states, so two receivers with the same code and rotation can differ by 180°, and there is no reset.
      - high

@@ -73,7 +73,6 @@ Two earlier versions are recorded as attempts. The first turned clk into a diffe
 | divider_half_period | divider_toggle.min_half_period_ps | at most 75 ps | nine |
 | divider_current (stretch) | divider_toggle.divider_current_ma | at most 1.3 mA | tt |
 | rotation_divider | rotation.order_error_deg | at most 3° | nine |
-| rotation_typical | rotation.order_error_deg | at most 3° | tt, the run that the fault rotation_swapped repeats |
 
 On the schematic of iq_divider, `signoff sim signoff/phase_shifter.toml divider_toggle --corner C --schematic` gave these figures.
 
@@ -92,7 +91,7 @@ The post script's tests (tests/test_divider.sh) write ideal waveforms from tests
 | Fault | Patch | Caught by |
 |---|---|---|
 | swap_outputs_shorted_lvs | a Metal3 wire joins the tracks of lo_ip and lo_qp near the right edge of lo_output | lvs: the ports lo_ip and lo_qp are shorted |
-| rotation_swapped | the decoder table of `layout/sizes.tcl` and the generated swap schematic exchange rotations 01 and 11 | the row rotation_typical, which fails without it on the schematic, so the fault stands in signoff/pending |
+| rotation_swapped | the decoder table of `layout/sizes.tcl` and the generated swap schematic exchange rotations 01 and 11 | the row rotation_divider; that row fails without it on the schematic, so the fault is not listed in signoff/phase_shifter.toml yet and stands in signoff/pending |
 
 ## Layout of lo_output
 

@@ -74,15 +74,21 @@ Two earlier versions are recorded as attempts. The first turned clk into a diffe
 | divider_current (stretch) | divider_toggle.divider_current_ma | at most 1.3 mA | tt |
 | rotation_divider | rotation.order_error_deg | at most 3° | nine |
 
-On the schematic of iq_divider, `signoff sim signoff/phase_shifter.toml divider_toggle --corner C --schematic` gave these figures.
+The CI run of 93ea77e judged both rows on the schematic of iq_divider at the nine corners.
 
-| Corner | min_half_period_ps | divider_current_ma |
-|---|---|---|
-| tt | 125 | 1.636 |
-| ss_cold | 125 | 1.403 |
-| ff_hot | 95 | 1.803 |
+| Corner | min_half_period_ps | first step that fails | divider_current_ma | order_error_deg | rotation 00 |
+|---|---|---|---|---|---|
+| tt | 125 | 105 ps: lo_ip swings only from 0.36 V | 1.636 | 5.12 | 94.0 ps |
+| tt_cold | 125 | 105 ps: lo_ip swings only from 0.31 V | 1.640 | 6.68 | 99.9 ps |
+| tt_hot | 125 | 105 ps: lo_ip swings only from 0.33 V | 1.631 | 3.06 | 98.3 ps |
+| ff | 95 | 90 ps: lo_ip swings only from 0.16 V | 1.798 | 3.83 | 83.3 ps |
+| ff_cold | 95 | 90 ps: lo_ip swings only from 0.13 V | 1.800 | 3.95 | 84.1 ps |
+| ff_hot | 95 | 90 ps: lo_ip swings only from 0.19 V | 1.803 | 3.01 | 89.1 ps |
+| ss | no figure | 125 ps: lo_ip swings only from 0.25 V | | 11.26 | 124.1 ps |
+| ss_cold | 125 | 105 ps: lo_qp does not rise | 1.403 | no figure: lo_ip does not repeat every two clock periods in rotation 10 | 155.6 ps |
+| ss_hot | no figure | 125 ps: lo_ip swings only from 0.21 V | | 17.97 | 132.2 ps |
 
-The same command for `rotation` gave 5.12° at tt, with rotation 00 taking 94 ps, and 3.01° at ff_hot. At ss_cold lo_ip did not repeat every two clock periods in the window of rotation 10, so the run gave no figure. The error at tt comes from the divider's I-to-Q spacing: the added delays of rotations 01, 10 and 11 were 118, 250 and 370 ps against 125, 250 and 375 ps. Both rows stand in signoff/pending.
+The lo outputs fail first: the divider's output drivers charge the swap's gates and the drivers' inputs too slowly, so each lo output stops reaching the rails. At tt the error of the rotation bench comes from the divider's I-to-Q spacing: the added delays of rotations 01, 10 and 11 were 118.2, 250.3 and 370.5 ps against 125, 250 and 375 ps. At the ss corners rotation 00 takes more than the quarter LO period of 125 ps. Both rows stand in signoff/pending.
 
 The post script's tests (tests/test_divider.sh) write ideal waveforms from tests/cases/divider_post/ and check a divider that stops below 60 ps, one that stops from 60 to 55 ps and divides again, one that does not divide at 125 ps, lo_qp late or early by 4.5 ps (3.24°, past the row's 3°) and late by 4 ps (2.88°), lo_qn copying lo_qp, rotations 01 and 11 exchanged, every output inverted, and missing, garbled and short files. A skew of 4.5 ps of a 500 ps LO period is 3.24° by hand, which is what the script prints.
 

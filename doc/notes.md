@@ -226,7 +226,20 @@ The CI run of the same commit (.ci/run on a clean clone, 2741 s in all, 2469 s o
 
 The CI run of fa8065a, which brought line_control, took 3211 s in all, 2949 s of them in signoff/phase_shifter.toml and 1022 s of those in the faults. Its line_control benches took 52.5 core-minutes (code_step 32.1 in 6 runs of 306 to 334 s, control_codes 16.7 in 3 runs of 316 to 365 s, control_strobe 3.7 in 3 runs of 72 to 75 s) and the fault strobe_forward 32.5 more, 85.0 core-minutes against the 15 of the table's line for code_step, strobe_forward and line_control's rows. code_sweep took 165.7 core-minutes in that run, and all simulation 264.5. signoff runs a fault's corners one after another, each corner's runs at once, so strobe_forward's three corners of about 5.5 minutes each made most of the faults' 1022 s. A version of code_step that made one step a run, 11.2 ns against 18.7 ns, so that a corner's four runs could go at once, made the CI run of de3feff take longer, not shorter: signoff ran most of the fault's runs two at a time there, its faults took 1394 s against 1022 s, and the whole .ci/run took 3908 s, over the 60 minutes that CI allows. strobe_forward was caught there, every run giving a squeeze over 35 ps or a lost pulse. The bench makes both steps in a run again, as in fa8065a. The line_control benches stand over their line in signoff/pending (release2:study:run_time). The control logic is why: a run holds the line's 299 devices and line_control's 1076, and the time step that the line's edges need applies to both.
 
-lsb_switch_open adds no simulation, since LVS catches it (signoff/pending says why).
+strobe_forward now re-simulates the own row code_step_typical, code_step at tt and phase 0 alone, where the fault loses a pulse (`signoff sim` of the patched copy gave a squeeze of 125 ps, a lost pulse). The CI run of 93ea77e (.ci/run on a clean clone, nothing else running) took 2590 s in all, 2263 s of them in signoff/phase_shifter.toml, 1898 s in its specification rows and 364 s in its faults, against 1022 s of faults before. This table gives its run times.
+
+| Bench | Runs | Core-minutes | Budget |
+|---|---|---|---|
+| endpoints, and msb_cap_halved | 9 and 9 | 2.8 and 3.3 | 9 core-minutes |
+| code_sweep | 39 | 164.9 | 190 core-minutes |
+| line_4g, with wire resistance | 2 | 7.7 | 12 core-minutes |
+| code_step, control_codes, control_strobe and strobe_forward | 6, 3, 3 and 1 | 29.3, 15.3, 3.6 and 5.3 | 15 core-minutes |
+| divider_toggle and rotation, on the schematic of iq_divider | 9 and 9 | 4.7 and 3.9 | 8 core-minutes, with their fault |
+| all benches and faults | 90 | 240.8 | 294 core-minutes on a quiet machine |
+
+The row code_step_typical shares code_step's run at tt and phase 0, so code_step still makes 6 runs. The line_control benches and strobe_forward take 53.5 core-minutes against their 15, which stays in signoff/pending (release2:study:run_time). divider_toggle and rotation take 8.6 core-minutes on the schematic, already over their 8 before extraction adds the parasitics and before the fault rotation_swapped runs: a run of divider_toggle took 28.6 to 35.2 s and one of rotation 23.0 to 29.1 s. That too is in release2:study:run_time.
+
+lsb_switch_open and swap_outputs_shorted_lvs add no simulation, since LVS catches them.
 
 ## Rules for blocks not built yet
 

@@ -25,6 +25,16 @@ check() {
     fi
 }
 
+# The value printed as "NAME = value" in the output $1
+figure_of() {
+    sed -n "s/^$2 = //p" <<< "$1"
+}
+
+# Whether two figures agree within 0.01
+near_hundredth() {
+    awk -v a="$1" -v b="$2" 'BEGIN { d = a - b; exit !(a != "" && d < 0.01 && d > -0.01) }'
+}
+
 # Print the closing count and fail when a test failed
 finish() {
     echo "$passed passed, $failed failed"

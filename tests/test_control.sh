@@ -105,19 +105,11 @@ step_case() {
         && tclsh "$step" -dir "$work/$1" "${@:2}" 2> "$work/$1.err"
 }
 
-figure_of() {
-    sed -n "s/^$2 = //p" <<< "$1"
-}
-
-near() {
-    awk -v a="$1" -v b="$2" 'BEGIN { d = a - b; exit !(a != "" && d < 0.01 && d > -0.01) }'
-}
-
 step_1() {
     local out
     out=$(step_case second_larger) || return 1
-    near "$(figure_of "$out" squeeze_ps)" 13 && near "$(figure_of "$out" squeeze_down_ps)" 13 \
-        && near "$(figure_of "$out" squeeze_up_ps)" 0 && near "$(figure_of "$out" shortest_half_ps)" 112 \
+    near_hundredth "$(figure_of "$out" squeeze_ps)" 13 && near_hundredth "$(figure_of "$out" squeeze_down_ps)" 13 \
+        && near_hundredth "$(figure_of "$out" squeeze_up_ps)" 0 && near_hundredth "$(figure_of "$out" shortest_half_ps)" 112 \
         && [ "$(figure_of "$out" steps)" = 2 ] && [ "$(figure_of "$out" lost_pulses)" = 0 ]
 }
 check "step-1 two shrinks after one step, the larger second, give its 13 ps" step_1
@@ -125,43 +117,43 @@ check "step-1 two shrinks after one step, the larger second, give its 13 ps" ste
 step_2() {
     local out
     out=$(step_case first_larger) || return 1
-    near "$(figure_of "$out" squeeze_ps)" 13 && near "$(figure_of "$out" shortest_half_ps)" 112
+    near_hundredth "$(figure_of "$out" squeeze_ps)" 13 && near_hundredth "$(figure_of "$out" shortest_half_ps)" 112
 }
 check "step-2 the same shrinks in the other order give 13 ps" step_2
 
 step_3() {
     local out
     out=$(step_case up_larger) || return 1
-    near "$(figure_of "$out" squeeze_ps)" 13 && near "$(figure_of "$out" squeeze_down_ps)" 8 \
-        && near "$(figure_of "$out" squeeze_up_ps)" 13
+    near_hundredth "$(figure_of "$out" squeeze_ps)" 13 && near_hundredth "$(figure_of "$out" squeeze_down_ps)" 8 \
+        && near_hundredth "$(figure_of "$out" squeeze_up_ps)" 13
 }
 check "step-3 a larger shrink after the second step is the squeeze" step_3
 
 step_4() {
     local out
     out=$(step_case down_larger) || return 1
-    near "$(figure_of "$out" squeeze_ps)" 13 && near "$(figure_of "$out" squeeze_down_ps)" 13 \
-        && near "$(figure_of "$out" squeeze_up_ps)" 8
+    near_hundredth "$(figure_of "$out" squeeze_ps)" 13 && near_hundredth "$(figure_of "$out" squeeze_down_ps)" 13 \
+        && near_hundredth "$(figure_of "$out" squeeze_up_ps)" 8
 }
 check "step-4 a larger shrink after the first step is the squeeze" step_4
 
 step_5() {
     local out
     out=$(step_case duty_change) || return 1
-    near "$(figure_of "$out" squeeze_down_ps)" 0 && near "$(figure_of "$out" squeeze_up_ps)" 5
+    near_hundredth "$(figure_of "$out" squeeze_down_ps)" 0 && near_hundredth "$(figure_of "$out" squeeze_up_ps)" 5
 }
 check "step-5 a new duty cycle is no shrink, and a high time of 115 against 120 and 130 ps is 5 ps" step_5
 
 step_6() {
     local out
     out=$(step_case long_half) || return 1
-    near "$(figure_of "$out" squeeze_ps)" 125 && [ "$(figure_of "$out" lost_pulses)" = 1 ] \
+    near_hundredth "$(figure_of "$out" squeeze_ps)" 125 && [ "$(figure_of "$out" lost_pulses)" = 1 ] \
         && grep -q "pulse lost at out: a high time of 188.8 ps" "$work/long_half.err"
 }
 check "step-6 a half period 1.51 times its steady value is a lost pulse, a squeeze of half the period" step_6
 
 step_7() {
-    near "$(figure_of "$(step_case almost_long)" squeeze_ps)" 61.25
+    near_hundredth "$(figure_of "$(step_case almost_long)" squeeze_ps)" 61.25
 }
 check "step-7 a half period 1.49 times its steady value passes, and its neighbour's shrink is the squeeze" step_7
 
@@ -171,14 +163,14 @@ step_8() {
 check "step-8 high times 2.1 ps apart in a steady window fail" step_8
 
 step_9() {
-    near "$(figure_of "$(step_case almost_unsteady)" squeeze_ps)" 0
+    near_hundredth "$(figure_of "$(step_case almost_unsteady)" squeeze_ps)" 0
 }
 check "step-9 high times 1.9 ps apart in a steady window pass" step_9
 
 step_10() {
     local out
     out=$(step_case missing_pulse) || return 1
-    near "$(figure_of "$out" squeeze_ps)" 125 && near "$(figure_of "$out" shortest_half_ps)" 0 \
+    near_hundredth "$(figure_of "$out" squeeze_ps)" 125 && near_hundredth "$(figure_of "$out" shortest_half_ps)" 0 \
         && [ "$(figure_of "$out" lost_pulses)" = 1 ] && grep -q "pulse lost at out" "$work/missing_pulse.err"
 }
 check "step-10 a pulse missing at the output gives a squeeze of half the period and one lost pulse" step_10
@@ -327,15 +319,15 @@ check "control-4 a sweep that skips a code fails" control_4
 control_5() {
     local out
     out=$(control_run strobe rising 4500,4550,4595,4655 50,62.5,50,50) || return 1
-    near "$(figure_of "$out" strobe_step_ps)" 45 && near "$(figure_of "$out" strobe_span_ps)" 155 \
-        && near "$(figure_of "$out" control_edge_ps)" 50 && near "$(figure_of "$out" control_delay_ps)" 1325
+    near_hundredth "$(figure_of "$out" strobe_step_ps)" 45 && near_hundredth "$(figure_of "$out" strobe_span_ps)" 155 \
+        && near_hundredth "$(figure_of "$out" control_edge_ps)" 50 && near_hundredth "$(figure_of "$out" control_delay_ps)" 1325
 }
 check "control-5 tap gaps of 50, 45 and 60 ps give 45, edges of 40 and 50 ps give 50, and the last control crosses 1325 ps after the step" control_5
 
 control_6() {
     local out
     out=$(control_run strobe reversed 4500,4545,4595,4655 62.5,50,50,50) || return 1
-    near "$(figure_of "$out" strobe_step_ps)" 45 && near "$(figure_of "$out" control_edge_ps)" 50
+    near_hundredth "$(figure_of "$out" strobe_step_ps)" 45 && near_hundredth "$(figure_of "$out" control_edge_ps)" 50
 }
 check "control-6 the same gaps and edges in the other order give the same figures" control_6
 

@@ -16,32 +16,24 @@ run_case() {
         && tclsh "$post" -bench "$bench" -dir "$work/$name" 2> "$work/$name.err"
 }
 
-figure_of() {
-    sed -n "s/^$2 = //p" <<< "$1"
-}
-
-near() {
-    awk -v a="$1" -v b="$2" 'BEGIN { d = a - b; exit !(a != "" && d < 0.01 && d > -0.01) }'
-}
-
 divider_1() {
     local out
     out=$(run_case good_toggle) || return 1
-    near "$(figure_of "$out" min_half_period_ps)" 50 && near "$(figure_of "$out" divider_current_ma)" 0.9
+    near_hundredth "$(figure_of "$out" min_half_period_ps)" 50 && near_hundredth "$(figure_of "$out" divider_current_ma)" 0.9
 }
 check "divider-1 an ideal divider divides at every step down to 50 ps, and the current is the 0.9 mA it draws" divider_1
 
 divider_2() {
     local out
     out=$(run_case fails_below_60) || return 1
-    near "$(figure_of "$out" min_half_period_ps)" 60 && grep -q "fails at a half period of 57.5 ps" <<< "$out"
+    near_hundredth "$(figure_of "$out" min_half_period_ps)" 60 && grep -q "fails at a half period of 57.5 ps" <<< "$out"
 }
 check "divider-2 a divider that stops below 60 ps gives 60 ps and names the step at 57.5 ps" divider_2
 
 divider_15() {
     local out
     out=$(run_case fails_band) || return 1
-    near "$(figure_of "$out" min_half_period_ps)" 62.5
+    near_hundredth "$(figure_of "$out" min_half_period_ps)" 62.5
 }
 check "divider-15 a divider that stops from 60 to 55 ps and divides again below gives the step before, 62.5 ps" divider_15
 
@@ -53,8 +45,8 @@ check "divider-3 a divider that does not divide at 2LO 4 GHz fails the run, with
 divider_4() {
     local out
     out=$(run_case good_rotation) || return 1
-    near "$(figure_of "$out" order_error_deg)" 0 && near "$(figure_of "$out" rotation0_delay_ps)" 50 \
-        && near "$(figure_of "$out" rotation3_delay_ps)" 425
+    near_hundredth "$(figure_of "$out" order_error_deg)" 0 && near_hundredth "$(figure_of "$out" rotation0_delay_ps)" 50 \
+        && near_hundredth "$(figure_of "$out" rotation3_delay_ps)" 425
 }
 check "divider-4 the table's rotations give no order error, and rotation 11 adds 375 ps to the 50 ps delay" divider_4
 
@@ -62,29 +54,29 @@ check "divider-4 the table's rotations give no order error, and rotation 11 adds
 divider_5() {
     local within past early
     within=$(run_case skew_within) && past=$(run_case skew_past) && early=$(run_case skew_early) || return 1
-    near "$(figure_of "$within" order_error_deg)" 2.88 && near "$(figure_of "$past" order_error_deg)" 3.24 \
-        && near "$(figure_of "$early" order_error_deg)" 3.24
+    near_hundredth "$(figure_of "$within" order_error_deg)" 2.88 && near_hundredth "$(figure_of "$past" order_error_deg)" 3.24 \
+        && near_hundredth "$(figure_of "$early" order_error_deg)" 3.24
 }
 check "divider-5 lo_qp late by 4 ps gives 2.88 degrees, late or early by 4.5 ps 3.24, past the 3 of the row" divider_5
 
 divider_16() {
     local first second
     first=$(run_case qp_worse) && second=$(run_case qn_worse) || return 1
-    near "$(figure_of "$first" order_error_deg)" 3.24 && near "$(figure_of "$second" order_error_deg)" 3.24
+    near_hundredth "$(figure_of "$first" order_error_deg)" 3.24 && near_hundredth "$(figure_of "$second" order_error_deg)" 3.24
 }
 check "divider-16 the worse of two late outputs is the figure, lo_qp or lo_qn" divider_16
 
 divider_6() {
     local out
     out=$(run_case qn_copies_qp) || return 1
-    near "$(figure_of "$out" order_error_deg)" 180
+    near_hundredth "$(figure_of "$out" order_error_deg)" 180
 }
 check "divider-6 an lo_qn that copies lo_qp is 180 degrees off" divider_6
 
 divider_7() {
     local out
     out=$(run_case rotations_13) || return 1
-    near "$(figure_of "$out" order_error_deg)" 180
+    near_hundredth "$(figure_of "$out" order_error_deg)" 180
 }
 check "divider-7 rotations 01 and 11 exchanged keep the quadrature but are 180 degrees off in added delay" divider_7
 
@@ -93,7 +85,7 @@ check "divider-7 rotations 01 and 11 exchanged keep the quadrature but are 180 d
 divider_8() {
     local out
     out=$(run_case inverted) || return 1
-    near "$(figure_of "$out" order_error_deg)" 126
+    near_hundredth "$(figure_of "$out" order_error_deg)" 126
 }
 check "divider-8 every output inverted shifts each rotation alike, and rotation 00's delay past a quarter period fails" divider_8
 

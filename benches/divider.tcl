@@ -1,10 +1,12 @@
-# iq_divider testbenches
+# Divider testbenches
 
-# Writes benches/divider_toggle.sch, which clocks iq_divider with a clock
-# whose half period steps down (benches/divider_timing.tcl), and
-# benches/rotation.sch, which clocks it at 2LO 4 GHz through the four
-# rotations. Run with `tclsh benches/divider.tcl` (part of `make
-# generate`); the written files are not edited by hand.
+# Writes benches/divider_toggle.sch, which clocks the chosen divider and
+# lo_output with a clock whose half period steps down
+# (benches/divider_timing.tcl), and benches/rotation.sch, which clocks them
+# at the half period of the parameter half through the four rotations. Both
+# join the two cells as iq_divider does, so that signoff simulates
+# lo_output as extracted. Run with `tclsh benches/divider.tcl` (part of
+# `make generate`); the written files are not edited by hand.
 
 namespace eval diglap {}
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -26,7 +28,8 @@ proc source_line {name net value y} {
 }
 
 # Supply, the DUT's own supply through a sense source, rst, the clock
-# inverter, iq_divider and its four 50 fF loads
+# inverter, the divider and lo_output joined as in iq_divider, and the four
+# 50 fF loads
 proc fixture {clock rot0 rot1} {
     set lines {}
     lappend lines {*}[source_line Vdd vdd "\\{vdd\\}" 0] \
@@ -40,15 +43,23 @@ proc fixture {clock rot0 rot1} {
         [label -120 -100 source 0] [label -80 -130 vdd 1] [label -80 -100 vdd 1] [label -80 -70 clk 1] \
         "C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MNclk l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}" \
         [label -120 100 source 0] [label -80 70 clk 1] [label -80 100 0 1] [label -80 130 0 1] \
-        "C {iq_divider.sym} 200 0 0 0 {name=xdut}" \
-        [label 120 -30 clk 0] [label 120 -10 rst 0] [label 120 10 rot0 0] [label 120 30 rot1 0] \
-        [label 180 -70 vdd_dut 0] [label 220 -70 0 1]
+        "C {$diglap::divider_cell.sym} 200 0 0 0 {name=xdivider}" \
+        [label 120 -30 clk 0] [label 120 -10 rst 0] \
+        [label 180 -70 vdd_dut 0] [label 220 -70 0 1] \
+        "C {lo_output.sym} 600 0 0 0 {name=xoutput}" \
+        [label 520 30 rot0 0] [label 520 50 rot1 0] \
+        [label 580 -90 vdd_dut 0] [label 620 -90 0 1]
     set y -30
-    set x 400
     foreach phase $diglap::phases {
-        lappend lines [label 280 $y lo_$phase 1] \
-            "C {capa.sym} $x 200 0 0 {name=Cload_$phase m=1 value=50f footprint=1206 device=\"ceramic capacitor\"}" \
-            [label $x 170 lo_$phase 0] [label $x 230 0 0]
+        lappend lines [label 280 $y div_$phase 1] [label 520 [expr {$y - 20}] div_$phase 0]
+        incr y 20
+    }
+    set y -50
+    set x 800
+    foreach phase $diglap::phases {
+        lappend lines [label 680 $y lo_$phase 1] \
+            "C {capa.sym} $x 300 0 0 {name=Cload_$phase m=1 value=50f footprint=1206 device=\"ceramic capacitor\"}" \
+            [label $x 270 lo_$phase 0] [label $x 330 0 0]
         incr y 20
         incr x 100
     }
@@ -66,7 +77,7 @@ proc vectors {} {
         lappend result v(lo_$phase)
     }
     foreach phase $diglap::phases {
-        lappend result v(xdut.div_$phase)
+        lappend result v(div_$phase)
     }
     return [concat $result i(vsense)]
 }
@@ -91,34 +102,38 @@ proc toggle_bench {name title} {
     lassign [lrange [toggle_periods] end-1 end] last half
     set stop [format %gn [expr {($last + 2 * $half + 200) / 1000.0}]]
     set lines [concat [header $title] [fixture [toggle_source] 0 0] \
-        [list [control_block [list "tran 1p $stop 0 2p" "wrdata $name.txt [vectors]" "echo wrote $name.txt" "rusage time"]]]]
+        [list [control_block [list "tran 1p $stop 0 5p" "wrdata $name.txt [vectors]" "echo wrote $name.txt" "rusage time"]]]]
     write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
 }
 
-# rot1 rot0 step through 00, 01, 10 and 11 at the start of each window
+# rot1 rot0 step through 00, 01, 10 and 11 at the start of each window.
+# The clock, the switching times and the stop time are expressions of the
+# parameter half, in ps, whose default in the deck lets a plain run work.
 proc rotation_bench {name title} {
     global label_count rotation_clock rotation_start rotation_window rotation_half
     set label_count 0
+    set scale "half / $rotation_half"
     foreach bit {0 1} {
         set points {0 0}
         set level 0
         for {set k 1} {$k < 4} {incr k} {
             set next [expr {($k >> $bit) & 1}]
             if {$next != $level} {
-                set t [expr {($rotation_start + $k * $rotation_window) * 1000}]
-                lappend points [format %gp $t] [expr {$level ? "\\{vdd\\}" : 0}] \
-                    [format %gp [expr {$t + 20}]] [expr {$next ? "\\{vdd\\}" : 0}]
+                set t "[format %gn $rotation_start] + [format %gn [expr {$k * $rotation_window}]] * $scale"
+                lappend points "\\{$t\\}" [expr {$level ? "\\{vdd\\}" : 0}] \
+                    "\\{$t + 20p\\}" [expr {$next ? "\\{vdd\\}" : 0}]
                 set level $next
             }
         }
         set rot($bit) "pwl([join $points])"
     }
-    set clock "pulse(0 \\{vdd\\} [format %gn $rotation_clock] 20p 20p [format %gp [expr {$rotation_half - 20}]] [format %gp [expr {2 * $rotation_half}]])"
-    set stop [format %gn [expr {$rotation_start + 4 * $rotation_window}]]
-    set lines [concat [header $title] [fixture $clock $rot(0) $rot(1)] \
-        [list [control_block [list "tran 1p $stop 0 2p" "wrdata $name.txt [vectors]" "echo wrote $name.txt" "rusage time"]]]]
+    set clock "pulse(0 \\{vdd\\} [format %gn $rotation_clock] 20p 20p \\{half * 1p - 20p\\} \\{2 * half * 1p\\})"
+    set stop "[format %gn $rotation_start] + [format %gn [expr {4 * $rotation_window}]] * $scale"
+    set parameters "C {code_shown.sym} -500 950 0 0 {name=timing only_toplevel=false value=\".param half=$rotation_half\n.csparam stop=\\{$stop\\}\"}"
+    set lines [concat [header $title] [fixture $clock $rot(0) $rot(1)] [list $parameters] \
+        [list [control_block [list "tran 1p \$&stop 0 5p" "wrdata $name.txt [vectors]" "echo wrote $name.txt" "rusage time"]]]]
     write_file [file join $::root benches $name.sch] "[join $lines \n]\n"
 }
 
-toggle_bench divider_toggle "Divider toggle: iq_divider clocked with half periods from 125 ps down to 50 ps"
-rotation_bench rotation "Rotation: iq_divider at 2LO 4 GHz, rot1 rot0 through 00, 01, 10 and 11"
+toggle_bench divider_toggle "Divider toggle: the divider and lo_output clocked with half periods from 125 ps down to 50 ps"
+rotation_bench rotation "Rotation: the divider and lo_output at the half period half, 125 ps (2LO 4 GHz) by default, rot1 rot0 through 00, 01, 10 and 11"

@@ -1,10 +1,11 @@
 # Post script of divider_toggle and rotation
 #
-#   tclsh benches/divider_post.tcl -bench toggle|rotation [-dir DIR] [-vdd 1.2]
+#   tclsh benches/divider_post.tcl -bench toggle|rotation [-dir DIR] [-vdd 1.2] [-half 125]
 #
 # Reads DIR/divider_toggle.txt or DIR/rotation.txt (DIR defaults to
 # $SIGNOFF_DIR), whose columns are time, v(clk), the four LO outputs, the
-# four divider phases and i(vsense), the supply current of iq_divider.
+# four divider phases and i(vsense), the supply current of the divider and
+# lo_output.
 #
 # toggle: the clock's half period steps down as benches/divider_timing.tcl
 # lists. A step divides when, over four of its last five clock periods and
@@ -17,20 +18,25 @@
 # divider_current_ma, the mean supply current over four periods of the
 # first step (2LO 4 GHz). A first step that does not divide fails the run.
 #
-# rotation: in each rotation's window, lo_qp, lo_in and lo_qn are scored
-# against 90, 180 and 270 degrees after each rising lo_ip, and the delay
-# from a rising div_ip to the next rising lo_ip against the same delay in
-# rotation 00 plus the rotation's added delay. The rotation-00 delay must
-# lie between 0 and a quarter LO period, and its distance outside counts as
-# error. Prints order_error_deg, the worst of these, and each rotation's
-# delay.
+# rotation: the clock's half period is -half in ps ($SIGNOFF_HALF, else
+# 125), and every window follows it. Prints swing_pct first, the least
+# reach of an LO output towards either rail, min(high, vdd - low) in
+# percent of vdd, over every whole LO period of each rotation's window.
+# Then lo_qp, lo_in and lo_qn are scored against 90, 180 and 270 degrees
+# after each rising lo_ip, and the delay from a rising div_ip to the next
+# rising lo_ip against the same delay in rotation 00 plus the rotation's
+# added delay. The rotation-00 delay must lie between 0 and a quarter LO
+# period, and its distance outside counts as error. Prints each rotation's
+# delay and order_error_deg, the worst of these. Where the outputs are too
+# far from dividing for the order to be scored, the reason is printed in
+# their place and the script still exits 0, so that the swing is kept.
 
 set post_name divider_post
 set here [file dirname [file normalize [info script]]]
 source [file join $here waves.tcl]
 source [file join $here divider_timing.tcl]
 
-set columns {v(clk) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(xdut.div_ip) v(xdut.div_qp) v(xdut.div_in) v(xdut.div_qn) i(vsense)}
+set columns {v(clk) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(div_ip) v(div_qp) v(div_in) v(div_qn) i(vsense)}
 set names {clk lo_ip lo_qp lo_in lo_qn div_ip div_qp div_in div_qn current}
 set outputs {lo_ip lo_qp lo_in lo_qn}
 set phases {div_ip div_qp div_in div_qn}
@@ -38,12 +44,16 @@ set phases {div_ip div_qp div_in div_qn}
 proc read_options {arguments} {
     global env
     set vdd [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
-    array set options [parse_options $arguments [list -bench "" -dir "" -vdd $vdd]]
+    set half [expr {[info exists env(SIGNOFF_HALF)] ? $env(SIGNOFF_HALF) : $::rotation_half}]
+    array set options [parse_options $arguments [list -bench "" -dir "" -vdd $vdd -half $half]]
     if {$options(-bench) ni {toggle rotation}} {
         stop "-bench is '$options(-bench)', expected toggle or rotation"
     }
     if {![string is double -strict $options(-vdd)] || $options(-vdd) <= 0} {
         stop "-vdd $options(-vdd) must be a positive number of volts"
+    }
+    if {![string is double -strict $options(-half)] || $options(-half) <= 0} {
+        stop "-half '$options(-half)' must be a positive number of ps"
     }
     return [array get options]
 }
@@ -225,31 +235,47 @@ proc wrap {degrees} {
     return [expr {$value - 180.0}]
 }
 
-proc rotation {options} {
-    array set opt $options
-    global outputs rotation_start rotation_window rotation_settle rotation_half
-    array set data [read_run [file join $opt(-dir) rotation.txt]]
-    set times $data(time)
-    set level [expr {$opt(-vdd) / 2}]
-    set period [expr {4 * $rotation_half * 1e-12}]
-    foreach name [concat $outputs div_ip] {
-        set cross($name) [crossings $times $data($name) $level]
+# Least reach of the LO outputs towards either rail, in percent of vdd,
+# over every whole LO period within from..to
+proc least_reach {data_name from to period vdd} {
+    upvar $data_name data
+    global outputs
+    set count [expr {int(floor(($to - $from) / $period + 1e-6))}]
+    set least ""
+    foreach name $outputs {
+        for {set n 0} {$n < $count} {incr n} {
+            set start [expr {$from + $n * $period}]
+            lassign [swing $data(time) $data($name) $start [expr {$start + $period}]] low high
+            if {$low eq ""} {
+                stop "$name has no sample in the LO period from [format %.3f [expr {$start * 1e9}]] ns"
+            }
+            set reach [expr {100.0 * min($high, $vdd - $low) / $vdd}]
+            if {$least eq "" || $reach < $least} {
+                set least $reach
+            }
+        }
     }
-    if {[lindex $times end] < ($rotation_start + 4 * $rotation_window) * 1e-9 - 1e-12} {
-        stop "the run ends at [format %.3f [expr {[lindex $times end] * 1e9}]] ns, before the last rotation's window"
-    }
+    return $least
+}
 
+# Order error and each rotation's delay, or why they cannot be scored
+proc order {cross_name half} {
+    upvar $cross_name cross
+    global outputs
+    set period [expr {4 * $half * 1e-12}]
     set worst 0.0
+    set delays {}
     for {set k 0} {$k < 4} {incr k} {
-        set from [expr {($rotation_start + $k * $rotation_window + $rotation_settle) * 1e-9}]
-        set to [expr {($rotation_start + ($k + 1) * $rotation_window) * 1e-9 - $period}]
+        lassign [rotation_judged $k $half] from to
+        set from [expr {$from * 1e-9}]
+        set to [expr {$to * 1e-9}]
         set rises [edges $cross(lo_ip) 1 $from $to]
         if {[llength $rises] < 2} {
-            stop "rotation $k: lo_ip rises [llength $rises] times in its window"
+            return [list reason "rotation $k: lo_ip rises [llength $rises] times in its window"]
         }
         set spacing [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
         if {abs($spacing / $period - 1) > 0.02} {
-            stop "rotation $k: lo_ip repeats every [format %.1f [expr {$spacing * 1e12}]] ps, not two clock periods"
+            return [list reason "rotation $k: lo_ip repeats every [format %.1f [expr {$spacing * 1e12}]] ps, not two clock periods"]
         }
 
         # Order of the outputs after lo_ip
@@ -258,7 +284,7 @@ proc rotation {options} {
             foreach start $rises {
                 set t [next_after $later $start]
                 if {$t eq ""} {
-                    stop "rotation $k: no rising $name after lo_ip at [format %.1f [expr {$start * 1e12}]] ps"
+                    return [list reason "rotation $k: no rising $name after lo_ip at [format %.1f [expr {$start * 1e12}]] ps"]
                 }
                 set error [expr {abs(360.0 * (($t - $start) / $period - $share))}]
                 set worst [expr {max($worst, $error)}]
@@ -266,32 +292,72 @@ proc rotation {options} {
         }
 
         # Delay from the divider's I+ to lo_ip
-        set delays {}
+        set each {}
         set later [edges $cross(lo_ip) 1 $from [expr {$to + $period}]]
         foreach start [edges $cross(div_ip) 1 $from $to] {
             set t [next_after $later $start]
             if {$t eq ""} {
-                stop "rotation $k: no rising lo_ip after div_ip at [format %.1f [expr {$start * 1e12}]] ps"
+                return [list reason "rotation $k: no rising lo_ip after div_ip at [format %.1f [expr {$start * 1e12}]] ps"]
             }
-            lappend delays [expr {$t - $start}]
+            lappend each [expr {$t - $start}]
         }
-        if {![llength $delays]} {
-            stop "rotation $k: div_ip does not rise in its window"
+        if {![llength $each]} {
+            return [list reason "rotation $k: div_ip does not rise in its window"]
         }
-        set delay($k) [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}]
-        puts [figure rotation${k}_delay_ps [expr {$delay($k) * 1e12}]]
+        lappend delays [expr {[::tcl::mathop::+ {*}$each] / [llength $each]}]
     }
 
     # Each rotation's added delay against rotation 00
     for {set k 1} {$k < 4} {incr k} {
-        set error [wrap [expr {360.0 * ($delay($k) - $delay(0)) / $period - 90.0 * $k}]]
+        set error [wrap [expr {360.0 * ([lindex $delays $k] - [lindex $delays 0]) / $period - 90.0 * $k}]]
         set worst [expr {max($worst, abs($error))}]
     }
-    set phase [expr {360.0 * $delay(0) / $period}]
+    set phase [expr {360.0 * [lindex $delays 0] / $period}]
     if {$phase > 90.0} {
         set worst [expr {max($worst, min($phase - 90.0, 360.0 - $phase))}]
     }
-    puts [figure order_error_deg $worst]
+    return [list delays $delays worst $worst]
+}
+
+proc rotation {options} {
+    array set opt $options
+    global outputs
+    set half $opt(-half)
+    array set data [read_run [file join $opt(-dir) rotation.txt]]
+    set times $data(time)
+    set end [rotation_switch 4 $half]
+    if {[lindex $times end] < $end * 1e-9 - 1e-12} {
+        stop "the run ends at [format %.3f [expr {[lindex $times end] * 1e9}]] ns, before the last rotation's window ends at [format %.3f $end] ns"
+    }
+
+    # Swing over the judged part of every window
+    set period [expr {4 * $half * 1e-12}]
+    set least ""
+    for {set k 0} {$k < 4} {incr k} {
+        lassign [rotation_judged $k $half] from to
+        set reach [least_reach data [expr {$from * 1e-9}] [expr {$to * 1e-9}] $period $opt(-vdd)]
+        if {$least eq "" || $reach < $least} {
+            set least $reach
+        }
+    }
+    puts [figure swing_pct $least]
+
+    # Order and delays, or the reason they are missing
+    set level [expr {$opt(-vdd) / 2}]
+    foreach name [concat $outputs div_ip] {
+        set cross($name) [crossings $times $data($name) $level]
+    }
+    set result [order cross $half]
+    if {[dict exists $result reason]} {
+        puts "no order figure: [dict get $result reason]"
+        return
+    }
+    set k 0
+    foreach delay [dict get $result delays] {
+        puts [figure rotation${k}_delay_ps [expr {$delay * 1e12}]]
+        incr k
+    }
+    puts [figure order_error_deg [dict get $result worst]]
 }
 
 array set options [read_options $argv]

@@ -35,15 +35,31 @@ proc toggle_periods {} {
     return $result
 }
 
-# rotation: the clock starts at rotation_clock (ns) with half periods of
-# rotation_half (ps), and rotation k holds from rotation_start + k *
-# rotation_window, rotation 00 from the clock's start. Each window is
-# judged after rotation_settle (ns), once the decoder has switched and the
-# outputs have passed a whole LO period. The divider's phases settle to
-# their period within about 2 ns of the first clock edge at ss_cold, so
-# rotation 00 starts 2 ns after the clock.
+# rotation: the clock starts at rotation_clock (ns) with the half period
+# half (ps) that the row sets, rotation_half when none is set, and rotation
+# k holds from rotation_start + k windows, rotation 00 from the clock's
+# start. rotation_window and rotation_settle (ns) are given at
+# rotation_half and scale with half. Each window is judged after the
+# settle time, once the decoder has switched and the outputs have passed a
+# whole LO period, up to one LO period before its end. The divider's phases
+# settle to their period within about 2 ns of the first clock edge at
+# ss_cold, so rotation 00 starts 2 ns after the clock at every half period.
 set rotation_clock 1.0
 set rotation_start 3.0
 set rotation_window 3.0
 set rotation_settle 1.5
 set rotation_half 125
+
+# Start of rotation k in ns at a half period of half ps, and for k = 4 the end of the run
+proc rotation_switch {k half} {
+    global rotation_start rotation_window rotation_half
+    return [expr {$rotation_start + $k * $rotation_window * $half / double($rotation_half)}]
+}
+
+# Judged part of rotation k's window, from and to in ns
+proc rotation_judged {k half} {
+    global rotation_settle rotation_half
+    set from [expr {[rotation_switch $k $half] + $rotation_settle * $half / double($rotation_half)}]
+    set to [expr {[rotation_switch [expr {$k + 1}] $half] - 4e-3 * $half}]
+    return [list $from $to]
+}

@@ -169,10 +169,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPip2 l=0.13u w=2u ng=1 m=1 mod
 C {lab_pin.sym} 380 900 0 0 {name=l121 sig_type=std_logic lab=ip_b}
 C {lab_pin.sym} 420 870 0 1 {name=l122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 900 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 930 0 1 {name=l124 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 420 930 0 1 {name=l124 sig_type=std_logic lab=ip_s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MNip2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 900 0 0 {name=l125 sig_type=std_logic lab=ip_b}
-C {lab_pin.sym} 620 870 0 1 {name=l126 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 620 870 0 1 {name=l126 sig_type=std_logic lab=ip_s2}
 C {lab_pin.sym} 620 900 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 930 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MPin1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -189,10 +189,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MPin2 l=0.13u w=2u ng=1 m=1 mo
 C {lab_pin.sym} 1180 900 0 0 {name=l137 sig_type=std_logic lab=in_b}
 C {lab_pin.sym} 1220 870 0 1 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 900 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 930 0 1 {name=l140 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1220 930 0 1 {name=l140 sig_type=std_logic lab=in_s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MNin2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 900 0 0 {name=l141 sig_type=std_logic lab=in_b}
-C {lab_pin.sym} 1420 870 0 1 {name=l142 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1420 870 0 1 {name=l142 sig_type=std_logic lab=in_s2}
 C {lab_pin.sym} 1420 900 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 930 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPqp1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -209,10 +209,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPqp2 l=0.13u w=2u ng=1 m=1 mode
 C {lab_pin.sym} -20 1200 0 0 {name=l153 sig_type=std_logic lab=qp_b}
 C {lab_pin.sym} 20 1170 0 1 {name=l154 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1200 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1230 0 1 {name=l156 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 20 1230 0 1 {name=l156 sig_type=std_logic lab=qp_s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MNqp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1200 0 0 {name=l157 sig_type=std_logic lab=qp_b}
-C {lab_pin.sym} 220 1170 0 1 {name=l158 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 220 1170 0 1 {name=l158 sig_type=std_logic lab=qp_s2}
 C {lab_pin.sym} 220 1200 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1230 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MPqn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -229,10 +229,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MPqn2 l=0.13u w=2u ng=1 m=1 mo
 C {lab_pin.sym} 780 1200 0 0 {name=l169 sig_type=std_logic lab=qn_b}
 C {lab_pin.sym} 820 1170 0 1 {name=l170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1200 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1230 0 1 {name=l172 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 820 1230 0 1 {name=l172 sig_type=std_logic lab=qn_s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=MNqn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=l173 sig_type=std_logic lab=qn_b}
-C {lab_pin.sym} 1020 1170 0 1 {name=l174 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1020 1170 0 1 {name=l174 sig_type=std_logic lab=qn_s2}
 C {lab_pin.sym} 1020 1200 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1230 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPccip l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -275,3 +275,83 @@ C {lab_pin.sym} 580 1500 0 0 {name=l205 sig_type=std_logic lab=qn_b}
 C {lab_pin.sym} 620 1470 0 1 {name=l206 sig_type=std_logic lab=qp_b}
 C {lab_pin.sym} 620 1500 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1530 0 1 {name=l208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPip3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l209 sig_type=std_logic lab=ip_s2}
+C {lab_pin.sym} 20 1770 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1800 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1830 0 1 {name=l212 sig_type=std_logic lab=ip_s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MNip3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1800 0 0 {name=l213 sig_type=std_logic lab=ip_s2}
+C {lab_pin.sym} 220 1770 0 1 {name=l214 sig_type=std_logic lab=ip_s3}
+C {lab_pin.sym} 220 1800 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1830 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPip4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2100 0 0 {name=l217 sig_type=std_logic lab=ip_s3}
+C {lab_pin.sym} 20 2070 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2100 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2130 0 1 {name=l220 sig_type=std_logic lab=ip}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MNip4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2100 0 0 {name=l221 sig_type=std_logic lab=ip_s3}
+C {lab_pin.sym} 220 2070 0 1 {name=l222 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 220 2100 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2130 0 1 {name=l224 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MPin3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1800 0 0 {name=l225 sig_type=std_logic lab=in_s2}
+C {lab_pin.sym} 420 1770 0 1 {name=l226 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1800 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1830 0 1 {name=l228 sig_type=std_logic lab=in_s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MNin3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1800 0 0 {name=l229 sig_type=std_logic lab=in_s2}
+C {lab_pin.sym} 620 1770 0 1 {name=l230 sig_type=std_logic lab=in_s3}
+C {lab_pin.sym} 620 1800 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1830 0 1 {name=l232 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MPin4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2100 0 0 {name=l233 sig_type=std_logic lab=in_s3}
+C {lab_pin.sym} 420 2070 0 1 {name=l234 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 2100 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 2130 0 1 {name=l236 sig_type=std_logic lab=in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2100 0 0 {name=MNin4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 2100 0 0 {name=l237 sig_type=std_logic lab=in_s3}
+C {lab_pin.sym} 620 2070 0 1 {name=l238 sig_type=std_logic lab=in}
+C {lab_pin.sym} 620 2100 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 2130 0 1 {name=l240 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=MPqp3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1800 0 0 {name=l241 sig_type=std_logic lab=qp_s2}
+C {lab_pin.sym} 820 1770 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1800 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1830 0 1 {name=l244 sig_type=std_logic lab=qp_s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1800 0 0 {name=MNqp3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1800 0 0 {name=l245 sig_type=std_logic lab=qp_s2}
+C {lab_pin.sym} 1020 1770 0 1 {name=l246 sig_type=std_logic lab=qp_s3}
+C {lab_pin.sym} 1020 1800 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1830 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=MPqp4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 2100 0 0 {name=l249 sig_type=std_logic lab=qp_s3}
+C {lab_pin.sym} 820 2070 0 1 {name=l250 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2100 0 1 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2130 0 1 {name=l252 sig_type=std_logic lab=qp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2100 0 0 {name=MNqp4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2100 0 0 {name=l253 sig_type=std_logic lab=qp_s3}
+C {lab_pin.sym} 1020 2070 0 1 {name=l254 sig_type=std_logic lab=qp}
+C {lab_pin.sym} 1020 2100 0 1 {name=l255 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2130 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPqn3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 1800 0 0 {name=l257 sig_type=std_logic lab=qn_s2}
+C {lab_pin.sym} 1220 1770 0 1 {name=l258 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1800 0 1 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1830 0 1 {name=l260 sig_type=std_logic lab=qn_s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MNqn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1800 0 0 {name=l261 sig_type=std_logic lab=qn_s2}
+C {lab_pin.sym} 1420 1770 0 1 {name=l262 sig_type=std_logic lab=qn_s3}
+C {lab_pin.sym} 1420 1800 0 1 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 1830 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MPqn4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 2100 0 0 {name=l265 sig_type=std_logic lab=qn_s3}
+C {lab_pin.sym} 1220 2070 0 1 {name=l266 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2100 0 1 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2130 0 1 {name=l268 sig_type=std_logic lab=qn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2100 0 0 {name=MNqn4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2100 0 0 {name=l269 sig_type=std_logic lab=qn_s3}
+C {lab_pin.sym} 1420 2070 0 1 {name=l270 sig_type=std_logic lab=qn}
+C {lab_pin.sym} 1420 2100 0 1 {name=l271 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 2130 0 1 {name=l272 sig_type=std_logic lab=vss}

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows each finding of the design review of the phase shifter plan (rows 1 to 16), of the second reading and the review of the reset (rows 17 to 23), of the review of the control wave, the divider target and the budgets (rows 24 to 28) and of the review of the line after extraction, the corrector and the budgets (rows 29 to 35) into this project. The step numbers refer to the order of work of the architecture. Where the test or run is a later step, its row in ``signoff/pending`` is named and stays there until that step lands.
+This table follows each finding of the design review of the phase shifter plan (rows 1 to 16), of the second reading and the review of the reset (rows 17 to 23), of the review of the control wave, the divider target and the budgets (rows 24 to 28), of the review of the line after extraction, the corrector and the budgets (rows 29 to 35) and of findings on the built cells (rows 36 and on) into this project. The step numbers refer to the order of work of the architecture. Where the test or run is a later step, its row in ``signoff/pending`` is named and stays there until that step lands.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ This table follows each finding of the design review of the phase shifter plan (
      - high
      - line_4g holds delay_line_loaded, the line with its stand-in inverters, extracted with wire resistance, and its post script follows every pulse from the first through each cell boundary and fails on any one missing.
      - line_4g at ss_cold and tt in CI (benches/duty_post.tcl, tests duty-11 to 15), where the first pulse after the quiet start is still swallowed at ss_cold (``phase_shifter:spec:line_duty``); the reset bench, step 5 (``phase_shifter:spec:reset_phase``).
+   * - 36
+     - With lo_output extracted, the LO outputs swung 6.5% of vdd at 2LO 4 GHz, tt.
+     - high
+     - lo_output's tracks at twice the pitch; three tapered inverters after each divider output.
+     - rotation, row ``divider_swing``, nine corners, 2LO 2 and 4 GHz.

@@ -2,12 +2,11 @@
 
 # Metal2 tracks of a row, as height and side (n below the NMOS row's
 # devices, p above the PMOS row's), in the order in which they fill:
-# count on each side from the devices outwards. n_edge and p_edge are the
-# heights of the device features nearest the rails that a track must
-# clear.
-proc diglap::row_tracks {proc_name f count n_edge p_edge} {
+# count on each side from the devices outwards, pitch apart. n_edge and
+# p_edge are the heights of the device features nearest the rails that a
+# track must clear.
+proc diglap::row_tracks {proc_name f count pitch n_edge p_edge} {
     set r [dict get $f ring]
-    set pitch [u 0.42]
     set clear [expr {[u 0.21] + 20 + [area_half]}]
     set tracks {}
     for {set k 0} {$k < $count} {incr k} {
@@ -97,12 +96,15 @@ proc diglap::track_route {proc_name nets tracks f} {
 
 proc diglap::output_row_args {name arguments} {
     set proc_name "output_row $name"
-    set a [parse $proc_name $arguments {sizes gates phases} [list kit [tech name] ring $diglap::frame(ring) tracks 8]]
+    set a [parse $proc_name $arguments {sizes gates phases} [list kit [tech name] ring $diglap::frame(ring) tracks 8 \
+        pitch 0.84]]
     dict with a {}
     check_kit $proc_name $kit
     check_grid $proc_name ring $ring
     check_min $proc_name ring $ring $diglap::rule(ring_min)
     check_count $proc_name tracks $tracks 1 16
+    check_grid $proc_name pitch $pitch
+    check_min $proc_name pitch $pitch 0.42
     if {[llength $phases] != 4} {
         fail "$proc_name: -phases must name four phases, not '$phases'"
     }
@@ -149,7 +151,7 @@ proc diglap::output_row_args {name arguments} {
     }
     lappend parts inverter ${name}_decoder_inv [concat [dict get $a decoder_args] -fingers 1]
     set base [control_frame $parts $ring]
-    set extra [expr {$tracks * [u 0.42]}]
+    set extra [expr {$tracks * [u $pitch]}]
     set grown {}
     foreach {primitive part arguments} $parts {
         lappend grown $primitive $part [concat $arguments -nrow [um [expr {[dict get $base nrow] + $extra}]] \
@@ -254,7 +256,7 @@ proc diglap::output_row {name args} {
     # Tracks clear the gates' metal3 ends at the rails
     set n_edge [expr {$r + [dict get $gate a_low]}]
     set p_edge [expr {$r + [dict get $gate a_high]}]
-    set heights [track_route $proc_name $nets [row_tracks $proc_name $f $tracks $n_edge $p_edge] $f]
+    set heights [track_route $proc_name $nets [row_tracks $proc_name $f $tracks [u $pitch] $n_edge $p_edge] $f]
 
     # Pins and abutment box
     set height [dict get $f height]

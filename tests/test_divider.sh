@@ -7,13 +7,23 @@ post=$root/benches/divider_post.tcl
 cases=$root/tests/cases/divider_post
 
 echo "unit: divider_toggle and rotation post script"
+unset SIGNOFF_HALF SIGNOFF_VDD
 
-# Write one case of the table and run the post script on it
+# Write one case of the table and run the post script on it, with the
+# case's half period in SIGNOFF_HALF as signoff sets it
 run_case() {
-    local name=$1 bench
+    local name=$1 bench half
     bench=$(awk -v name="$name" '$1 == name { print $2 }' "$cases/cases.txt")
+    half=$(awk -v name="$name" '$1 == name { for (i = 3; i <= NF; i++) if ($i ~ /^half=/) print substr($i, 6) }' "$cases/cases.txt")
     tclsh "$cases/write.tcl" "$cases/cases.txt" "$name" "$work/$name" "$root" \
-        && tclsh "$post" -bench "$bench" -dir "$work/$name" 2> "$work/$name.err"
+        && env ${half:+SIGNOFF_HALF=$half} tclsh "$post" -bench "$bench" -dir "$work/$name" 2> "$work/$name.err"
+}
+
+# Run two cases that must give the same figure
+both_give() {
+    local figure=$1 value=$2 first second
+    first=$(run_case "$3") && second=$(run_case "$4") || return 1
+    near_hundredth "$(figure_of "$first" "$figure")" "$value" && near_hundredth "$(figure_of "$second" "$figure")" "$value"
 }
 
 divider_1() {
@@ -60,9 +70,7 @@ divider_5() {
 check "divider-5 lo_qp late by 4 ps gives 2.88 degrees, late or early by 4.5 ps 3.24, past the 3 of the row" divider_5
 
 divider_16() {
-    local first second
-    first=$(run_case qp_worse) && second=$(run_case qn_worse) || return 1
-    near_hundredth "$(figure_of "$first" order_error_deg)" 3.24 && near_hundredth "$(figure_of "$second" order_error_deg)" 3.24
+    both_give order_error_deg 3.24 qp_worse qn_worse
 }
 check "divider-16 the worse of two late outputs is the figure, lo_qp or lo_qn" divider_16
 
@@ -133,6 +141,99 @@ divider_14() {
         && grep -q "not positive" "$work/negative.err"
 }
 check "divider-14 a supply current of the wrong sign fails" divider_14
+
+divider_17() {
+    local out
+    out=$(run_case good_rotation) || return 1
+    [ "$(head -n 1 <<< "$out")" = "swing_pct = 100.000" ] && [ -n "$(figure_of "$out" order_error_deg)" ]
+}
+check "divider-17 outputs from rail to rail give a swing of 100%, printed before the order figure" divider_17
+
+divider_18() {
+    local past within
+    past=$(run_case swing_past) && within=$(run_case swing_within) || return 1
+    near_hundredth "$(figure_of "$past" swing_pct)" 89.9 && near_hundredth "$(figure_of "$within" swing_pct)" 90.1 \
+        && near_hundredth "$(figure_of "$past" order_error_deg)" 0
+}
+check "divider-18 lo_qp reaching 89.9% of each rail gives 89.9, past the 90 of the row, and 90.1% gives 90.1" divider_18
+
+# 1.08 V of 1.2 V is 90%, and so is 1.2 - 0.12 V
+divider_19() {
+    local out
+    out=$(run_case swing_hand) || return 1
+    [ "$(figure_of "$out" swing_pct)" = "90.000" ]
+}
+check "divider-19 lo_in from 0.12 V to 1.08 V at a 1.2 V supply gives 90.000 as by hand" divider_19
+
+divider_20() {
+    both_give swing_pct 92 ip_least qn_least
+}
+check "divider-20 the least swing of two outputs is the figure, lo_ip or lo_qn" divider_20
+
+# 1.05 V is 87.5% of 1.2 V, and 0.15 V leaves 87.5% to the top
+divider_21() {
+    both_give swing_pct 87.5 high_short low_short
+}
+check "divider-21 the rail that lo_qp reaches least sets its swing, the low rail or the high one" divider_21
+
+divider_22() {
+    both_give swing_pct 88 dip_first dip_last
+}
+check "divider-22 a swing of 88% in rotation 00 alone or in rotation 11 alone is the figure" divider_22
+
+divider_23() {
+    local out
+    out=$(run_case good_2g) || return 1
+    near_hundredth "$(figure_of "$out" swing_pct)" 100 && near_hundredth "$(figure_of "$out" order_error_deg)" 0 \
+        && near_hundredth "$(figure_of "$out" rotation0_delay_ps)" 50 && near_hundredth "$(figure_of "$out" rotation1_delay_ps)" 300 \
+        && near_hundredth "$(figure_of "$out" rotation2_delay_ps)" 550 && near_hundredth "$(figure_of "$out" rotation3_delay_ps)" 800
+}
+check "divider-23 at a half period of 250 ps (SIGNOFF_HALF) the rotations give no order error and add 250, 500 and 750 ps" divider_23
+
+divider_24() {
+    local option past
+    option=$(tclsh "$post" -bench rotation -dir "$work/good_2g" -half 250 2> "$work/option.err") || return 1
+    past=$(run_case swing_past_2g) || return 1
+    near_hundredth "$(figure_of "$option" order_error_deg)" 0 && near_hundredth "$(figure_of "$option" rotation3_delay_ps)" 800 \
+        && near_hundredth "$(figure_of "$past" swing_pct)" 89.9
+}
+check "divider-24 -half 250 reads the same run, and at 250 ps lo_qp reaching 89.9% gives 89.9" divider_24
+
+divider_25() {
+    local out
+    out=$(run_case ip_never_crosses) || return 1
+    near_hundredth "$(figure_of "$out" swing_pct)" 41.67 && [ -z "$(figure_of "$out" order_error_deg)" ] \
+        && grep -q "^no order figure: rotation 0: lo_ip rises 0 times in its window$" <<< "$out" && ! grep -q "_delay_ps" <<< "$out"
+}
+check "divider-25 an lo_ip that stays below 0.6 V gives its swing and the reason in place of the order figure, with status 0" divider_25
+
+divider_26() {
+    local out
+    out=$(run_case qn_never_crosses) || return 1
+    near_hundredth "$(figure_of "$out" swing_pct)" 41.67 && [ -z "$(figure_of "$out" order_error_deg)" ] \
+        && grep -q "^no order figure: rotation 0: no rising lo_qn after lo_ip" <<< "$out"
+}
+check "divider-26 an lo_qn that never rises through 0.6 V gives the swing and no order figure, with status 0" divider_26
+
+divider_27() {
+    local value
+    for value in abc 0 -125 "" 1e; do
+        if tclsh "$post" -bench rotation -dir "$work/good_rotation" -half "$value" > /dev/null 2> "$work/half.err" \
+            || ! grep -q "must be a positive number of ps" "$work/half.err"; then
+            echo "-half '$value' was not refused"
+            return 1
+        fi
+    done
+    ! SIGNOFF_HALF=12x5 tclsh "$post" -bench rotation -dir "$work/good_rotation" > /dev/null 2> "$work/half.err" \
+        && grep -q "must be a positive number of ps" "$work/half.err"
+}
+check "divider-27 a half period that is not a positive number fails, as option or as SIGNOFF_HALF" divider_27
+
+divider_28() {
+    ! tclsh "$post" -bench rotation -dir "$work/good_rotation" -half 250 > /dev/null 2> "$work/long.err" \
+        && grep -q "before the last rotation's window ends at 27.000 ns" "$work/long.err"
+}
+check "divider-28 a run at 125 ps read at a half period of 250 ps ends too early and fails" divider_28
 
 # The divider study's judge and selection, tests/test_divider_study.py
 python=${PYTHON_EXE:-python3}

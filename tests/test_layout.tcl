@@ -1068,6 +1068,37 @@ test control-2.9 {a stage that follows t4 takes code7, as the schematic does} -b
     lsort -unique [lmap source [diglap::control_sources] net $nets {expr {$source eq "t4" ? $net : [continue]}}]
 } -result code7
 
+# Swap and output drivers: output_row
+source $root/layout/divider.tcl
+set output_args [list -sizes [array get diglap::swap] -gates $diglap::swap_gates -phases $diglap::phases]
+
+test output-1.1 {lo_output of the project's sizes is drawn clean} \
+    -body {drawn output_row $output_args} -result {drc 0}
+test output-1.2 {the tracks on each side of the row lie at least one pitch apart} -body {
+    set heights [dict values [dict get [diglap::output_row [fresh] {*}$output_args] heights]]
+    set heights [lsort -integer -unique $heights]
+    set closest ""
+    foreach low [lrange $heights 0 end-1] high [lrange $heights 1 end] {
+        set gap [expr {$high - $low}]
+        if {$closest eq "" || $gap < $closest} {
+            set closest $gap
+        }
+    }
+    expr {$closest >= [diglap::u 0.84]}
+} -result 1
+test output-1.3 {a track pitch below the metal2 pitch is refused} \
+    -body {refused output_row [concat $output_args -pitch 0.4]} \
+    -match glob -result {*-pitch 0.4 um is below the minimum of 0.42 um*}
+test output-1.4 {a track pitch off the grid is refused} \
+    -body {refused output_row [concat $output_args -pitch 0.843]} \
+    -match glob -result {*-pitch 0.843 um is off the*grid*}
+test output-1.5 {more than 16 tracks on a side are refused} \
+    -body {refused output_row [concat $output_args -pitch 0.84 -tracks 17]} \
+    -match glob -result {*-tracks*}
+test output-1.6 {output_row in another kit is refused} \
+    -body {refused output_row [concat $output_args -kit nokit]} \
+    -match glob -result {*-kit nokit is not supported*}
+
 # Closing count
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

@@ -15,9 +15,13 @@ close $channel
 if {!$found} {
     error "no case $name"
 }
-array set set {fail_below 0 fail_band {} latency 30 lo_delay 50 skew_qp 0 skew_qn 0 copy_qn 0 swap13 0 invert 0 current 1.0}
+array set set [list fail_below 0 fail_band {} latency 30 lo_delay 50 skew_qp 0 skew_qn 0 copy_qn 0 swap13 0 invert 0 current 1.0 \
+    half $rotation_half swing_rotation {}]
 foreach setting $settings {
     lassign [split $setting =] key value
+    if {![info exists set($key)] && ![regexp {^(swing|high|low)_(ip|qp|in|qn)$} $key]} {
+        error "case $name: unknown setting $key"
+    }
     set set($key) $value
 }
 
@@ -33,13 +37,14 @@ if {$bench eq "toggle"} {
     }
     set stop [expr {2 * int(([lindex $rises end] + [lindex $halves end] + 200) / 2)}]
 } else {
-    set half $rotation_half
-    for {set t [expr {$rotation_clock * 1000}]} {$t < ($rotation_start + 4 * $rotation_window) * 1000} {set t [expr {$t + 2 * $half}]} {
+    set half $set(half)
+    set end [expr {[rotation_switch 4 $half] * 1000}]
+    for {set t [expr {$rotation_clock * 1000}]} {$t < $end} {set t [expr {$t + 2 * $half}]} {
         lappend falls [expr {$t + 15}]
         lappend rises [expr {$t + $half + 15}]
         lappend halves $half
     }
-    set stop [expr {2 * int(($rotation_start + 4 * $rotation_window) * 500)}]
+    set stop [expr {2 * int($end / 2)}]
 }
 
 # Divider: qp takes ip on each falling clk edge, ip takes not qp on each
@@ -83,12 +88,14 @@ set start(clk) 1
 # Outputs: rotation k of the table, each lo_delay after its divider phase
 set phases {ip qp in qn}
 proc rotation_at {t} {
-    global bench rotation_start rotation_window set
+    global bench set
     if {$bench ne "rotation"} {
         return 0
     }
-    set k [expr {int(($t / 1000.0 - $rotation_start) / $rotation_window)}]
-    set k [expr {max(0, min(3, $k))}]
+    set k 0
+    while {$k < 3 && $t / 1000.0 >= [rotation_switch [expr {$k + 1}] $set(half)]} {
+        incr k
+    }
     if {$set(swap13) && $k % 2} {
         set k [expr {4 - $k}]
     }
@@ -146,9 +153,18 @@ proc at {name t} {
     return [expr {(1 - $part) * [lindex $wave($name) $n] + $part * [lindex $wave($name) [expr {$n + 1}]]}]
 }
 
+# Rails of each output, in every rotation or in swing_rotation alone.
+# swing_X=P puts both P% of the supply from the far rail, and high_X and
+# low_X set either in volts.
+foreach output $phases {
+    set reach [expr {[info exists set(swing_$output)] ? $set(swing_$output) / 100.0 : 1.0}]
+    set top($output) [expr {[info exists set(high_$output)] ? $set(high_$output) : 1.2 * $reach}]
+    set bottom($output) [expr {[info exists set(low_$output)] ? $set(low_$output) : 1.2 * (1 - $reach)}]
+}
+
 file mkdir $folder
 set out [open [file join $folder [expr {$bench eq "toggle" ? "divider_toggle.txt" : "rotation.txt"}]] w]
-puts $out "time v(clk) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(xdut.div_ip) v(xdut.div_qp) v(xdut.div_in) v(xdut.div_qn) i(vsense)"
+puts $out "time v(clk) v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(div_ip) v(div_qp) v(div_in) v(div_qn) i(vsense)"
 set current [expr {$set(current) * 1e-3}]
 for {set n 0} {$n < $count} {incr n} {
     set t [expr {2 * $n}]
@@ -159,6 +175,9 @@ for {set n 0} {$n < $count} {incr n} {
         set value [at $phase [expr {$t - $delay}]]
         if {$set(invert)} {
             set value [expr {1.2 - $value}]
+        }
+        if {$set(swing_rotation) eq "" || [rotation_at $t] == $set(swing_rotation)} {
+            set value [expr {$bottom($output) + ($top($output) - $bottom($output)) * $value / 1.2}]
         }
         lappend row [format %.4f $value]
     }

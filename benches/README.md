@@ -36,6 +36,39 @@ control_post.tcl fails a run in which the code bits do not give the code that is
 
 The command bench stage_wiring runs benches/stage_wiring.tcl on the netlist that signoff simulates for delay_line (`$SIGNOFF_NETLIST`). It finds every stage output from the line order and stage counts of layout/sizes.tcl (`x<instance>_n<k>` inside a cell, `line<k>` after the k-th instance and `out`), sums every capacitor on each of them, coupling to other nets included in full, and prints stage_wiring_ff (the largest), stage_wiring_mean_ff and stage_nets, with the net of the largest on a line of its own. The own row stage_wiring holds the largest to 2.5 fF at tt. `-net NAME` prints net_wiring_ff for one net. It fails on a missing or empty netlist, a garbled capacitor line, a stage output without any capacitor and a sizes file that lacks a key.
 
+## Divider benches
+
+divider_toggle and rotation hold the chosen divider (divider_cml, instance xdivider) and lo_output (instance xoutput), joined as iq_divider joins them. The divider's phases are the top-level nets div_ip, div_qp, div_in and div_qn, and both cells are fed from vdd_dut, which Vsense ties to vdd so that i(vsense) is their supply current. signoff simulates divider_cml on its schematic until its layout is drawn, and lo_output as extracted, so the load that lo_output's wiring puts on the divider and on the outputs is in every run. The clock reaches clk through an inverter of 2 µm and 4 µm, as the line's last stage drives it, rst falls at 800 ps and each LO output is loaded by 50 fF. benches/divider.tcl writes both benches from benches/divider_timing.tcl, which the post script reads as well, so run `tclsh benches/divider.tcl` after a change there. Each deck writes v(clk), the four lo_* outputs, the four div_* phases and i(vsense) to `<bench>.txt` and ends with its core time.
+
+divider_toggle steps the clock's half period down from 125 ps to 50 ps, 2.5 ps at a time from 80 ps. The first step lasts 16 clock periods, because the divider's phases settle to their period within about 2 ns of the first clock edge at ss_cold, and each later step lasts 6. benches/divider_post.tcl judges each step over four of its last five clock periods and the period after. A step divides when every LO output and divider phase crosses vdd/2 at least twice in each sense, each time again after two clock periods within 15%, every LO output swings to within 10% of both rails, and lo_qp, lo_in and lo_qn follow each rising lo_ip by a quarter, a half and three quarters of two clock periods within a tenth. A first step that does not divide fails the run.
+
+rotation clocks the divider with the half period of the parameter half, in ps, which the rows set (125 ps for 2LO at 4 GHz, 250 ps for 2 GHz). The deck holds `.param half=125`, so a plain run works too. The clock starts at 1 ns and rotation 00 at 3 ns, once the divider has settled, and rot1 rot0 then step through 01, 10 and 11. Each rotation lasts 3 ns and is judged from 1.5 ns after its start to one LO period before its end, both times scaled by half/125, which leaves two LO periods to judge at every half period. The stop time follows from half as well (`.csparam stop`), and is 15 ns at 125 ps and 27 ns at 250 ps.
+
+The post script prints swing_pct first. For every LO output and every whole LO period of each judged window it takes the highest and lowest voltage, and the reach is the smaller of high and vdd - low in percent of vdd. swing_pct is the least reach, so an output that swings from 0.12 V to 1.08 V at 1.2 V gives 90. It then scores lo_qp, lo_in and lo_qn against 90°, 180° and 270° after each rising lo_ip, and the delay from a rising div_ip to the next rising lo_ip against rotation 00's delay plus the rotation's added delay. Rotation 00's delay must lie between 0 and a quarter LO period, and its distance outside counts as error. It prints each rotation's delay and order_error_deg, the worst of these. When lo_ip does not rise twice in a window or does not repeat every two clock periods, a rising output is missing, or div_ip does not rise, the order cannot be scored. The script then prints the reason on a line starting with "no order figure:" in place of the delays and order_error_deg and still exits with status 0, so the row rotation_divider fails as not measured while divider_swing keeps its figure.
+
+| Bench | Figure | Row |
+|---|---|---|
+| divider_toggle | min_half_period_ps, the shortest half period before the first step that fails | divider_half_period, at most 75 ps |
+| divider_toggle | divider_current_ma, the mean supply current over four periods of the first step | divider_current, at most 1.3 mA at tt (stretch) |
+| rotation | swing_pct | divider_swing, at least 90% at half periods of 125 and 250 ps |
+| rotation | order_error_deg | rotation_divider, at most 3° at 125 ps |
+| rotation | rotation0_delay_ps to rotation3_delay_ps | none |
+
+signoff runs the script as `tclsh benches/divider_post.tcl -bench toggle` or `-bench rotation`, and you can run it on any run folder from the repository root:
+
+```sh
+tclsh benches/divider_post.tcl -bench rotation -dir build/work/rotation -half 250
+```
+
+| Option | Values | Default |
+|---|---|---|
+| -bench | toggle or rotation | none, must be given |
+| -dir | run folder with the waveform file | $SIGNOFF_DIR |
+| -vdd | supply in volts | $SIGNOFF_VDD, else 1.2 |
+| -half | clock half period of rotation in ps | $SIGNOFF_HALF, else 125 |
+
+The script prints no figures and exits with status 1 when the waveform file is missing or garbled, its header is not exactly the columns above, the run ends before the last rotation's window, -vdd or -half is not a positive number, the first toggle step does not divide, or the supply current is not positive. Its tests run with `bash tests/test_divider.sh`.
+
 ## Range check and run times
 
 `make range-check` runs benches/range_check.tcl on the post script outputs of endpoints and code_sweep at tt from the last sign-off run. It sums the twelve cell increments of code_sweep and fails when the sum lies more than 0.5 LSB from the endpoints range, which catches a range on the wrong edge (1.267 LSB away at tt in the run that its test cases come from) and a factor of 2.

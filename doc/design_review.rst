@@ -192,3 +192,8 @@ This table follows each finding of the design review of the phase shifter plan (
      - high
      - lo_output's tracks at twice the pitch; three tapered inverters after each divider output.
      - rotation, row ``divider_swing``, nine corners, 2LO 2 and 4 GHz.
+   * - 37
+     - The I/Q rows' pending reasons hid the built parts' miss of 3°, and no document named the supply of the figures.
+     - medium
+     - The reasons give the divider's and the line's figures, and the README names 1.2 V.
+     - line_4g at 1.08 V (doc/notes.md, Supply).

@@ -1,6 +1,6 @@
 # Diglap
 
-Diglap is a set of parameterised layout primitives for IHP SG13G2 and an LO phase shifter built from them. The phase shifter takes a 2LO clock of 2 to 4 GHz, delays it in a switched-load inverter line set by an 8-bit code, divides it into quadrature LO phases and rotates them in 90° steps, all from a 1.2 V supply. It is laid out once, to be placed unchanged on several receiver chips.
+Diglap is a set of parameterised layout primitives for IHP SG13G2 and an LO phase shifter built from them. The phase shifter takes a 2LO clock of 2 to 4 GHz, delays it in a switched-load inverter line set by an 8-bit code, divides it into quadrature LO phases and rotates them in 90° steps, all from a 1.2 V supply. Every figure holds at 1.2 V. With the supply 10% low, the line loses a 2LO 4 GHz clock at the slow corners (doc/notes.md, Supply). It is laid out once, to be placed unchanged on several receiver chips.
 
 The repository holds eleven primitives (inverter, switched load, two-input NAND and NOR, latch, transmission gate, substrate ring, n-well ring, tap strap, matched pair and dummy row) and the cells of the delay line built from them: the binary cells `b1` to `b16`, the unary cell, the `spacer` of two unloaded inverters, and `delay_stage`, one 8 LSB stage alone. Each primitive has a test instance, named after it with the suffix `_test`, which `signoff/primitives.toml` signs off on its own. The line itself, `delay_line`, holds these cells in one row drawn by the row generator of layout/cells.tcl. signoff runs the benches `endpoints` and `code_sweep` on its netlist extracted with capacitance only, `stage_wiring` reads the wiring on every stage output from the same netlist, and `line_4g` runs on `delay_line_loaded`, the line with the stand-in for the divider's clock input drawn after it, extracted with wire resistance. line_control, the decoder, change detector, backward strobe and one latch and driver per stage that set the line's 37 stage controls from the code, is a cell of its own beside the line. signoff runs `control_codes` and `control_strobe` on it and `code_step` on it together with delay_line, all extracted with capacitance only. iq_divider is the divide-by-two with its reset, divider_cml, followed by `lo_output`, the swap and the output drivers. lo_output is drawn and passes DRC, LVS and extraction. The divider is not drawn yet, so `divider_toggle` and `rotation` hold divider_cml's schematic with lo_output's extracted netlist. The divider was chosen by the study in doc/divider.md, which also gives iq_divider's ports. How to draw and tile the primitives is in doc/primitives.md, how the line was sized is in doc/sizing.md, its ports and stage controls are in doc/delay_line.md, line_control's ports and layout are in doc/line_control.md, and the cells' other figures are in doc/notes.md.
 

@@ -207,6 +207,10 @@ The time step is 5 ps at most. At ss_cold, phase 0, the step from 0 to 255 gave 
 
 The schematic line lost a pulse at ss_cold on both steps in the same bench (the output's high time fell to about 102 ps while the wave passed, and a narrower pulse inside the line did not reach the output), while the extracted line kept every pulse. The wave of a code change takes about 3.4 ns at ss_cold from the code edge to the last control, and the output settles about 5.8 ns after the edge, so the bench leaves 7 ns after each step. The architecture asks the datasheet for a code that stays still for 2 ns after a change; at ss_cold it must stay still for about 3.5 ns.
 
+## Supply
+
+Every corner of the project, and so every figure here, is at 1.2 V. The line does not keep a 2LO 4 GHz clock with the supply 10% low. With every stage on and vdd at 1.08 V, `signoff sim signoff/phase_shifter.toml line_4g --corner ss_cold --at vdd=1.08` lost the first pulse after the quiet start at line3, and the same at ss_hot lost it at line2. In both runs the post script stopped at the lost pulse, so they give no duty figure. No other bench has been run below 1.2 V.
+
 ## Run time against the budget
 
 Every deck ends with `rusage time`, and `make signoff` prints the core time of each run, of each bench and of all runs with benches/run_times.tcl, in CI too. The table gives the figures of `make signoff` on the tree of 2dd77bc, run on the 8-core machine with nothing else running (1984 s of wall time for signoff/phase_shifter.toml, 43 s for signoff/primitives.toml), beside the budget of the architecture's table.

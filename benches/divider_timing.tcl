@@ -60,6 +60,7 @@ proc rotation_switch {k half} {
 proc rotation_judged {k half} {
     global rotation_settle rotation_half
     set from [expr {[rotation_switch $k $half] + $rotation_settle * $half / double($rotation_half)}]
-    set to [expr {[rotation_switch [expr {$k + 1}] $half] - 4e-3 * $half}]
+    set period [expr {4 * $half / 1000.0}]
+    set to [expr {[rotation_switch [expr {$k + 1}] $half] - $period}]
     return [list $from $to]
 }

@@ -64,7 +64,7 @@ Two earlier versions are recorded as attempts. The first turned clk into a diffe
 
 ## Benches
 
-Both benches hold divider_cml and lo_output as iq_divider joins them, so that lo_output is simulated from its extraction with wire resistance, and load each LO output with 50 fF. They clock the divider through an inverter of 2 µm and 4 µm and run with a time step of at most 5 ps. At tt, a run of rotation at 2 ps gave an order error 0.13° larger and delays within 0.14 ps of the 5 ps run, at half the core time.
+Both benches hold divider_cml and lo_output as iq_divider joins them, so that lo_output is simulated from its extraction with wire resistance, and load each LO output with 50 fF. They clock the divider through an inverter of 2 µm and 4 µm and run with a time step of at most 5 ps. At tt, a run of rotation at 2 ps gave an order error 0.13° larger and delays within 0.14 ps of the 5 ps run, at half the core time, and a run of divider_toggle at 2 ps gave the same 95 ps and 2.536 mA.
 
 `divider_toggle` steps the clock's half period down from 125 ps to 50 ps (`benches/divider_timing.tcl`). The first step lasts 16 clock periods, because the divider's phases settle to their period within about 2 ns of the first clock edge at ss_cold, and each later step 6. `benches/divider_post.tcl` judges each step over four of its last five periods and the period after: every LO output and divider phase must cross vdd/2 at least twice in each sense, each time again after two clock periods within 15%, each LO output must swing to within 10% of both rails, and lo_qp, lo_in and lo_qn must follow each rising lo_ip by a quarter, a half and three quarters of two clock periods within a tenth. It prints `min_half_period_ps`, the shortest half period before the first step that fails, and `divider_current_ma`, the mean supply current of divider_cml and lo_output over four periods of the first step. A first step that does not divide fails the run.
 
@@ -77,7 +77,7 @@ Both benches hold divider_cml and lo_output as iq_divider joins them, so that lo
 | rotation_divider | rotation.order_error_deg at 2LO 4 GHz | at most 3° | nine |
 | divider_swing | rotation.swing_pct at 2LO 4 and 2 GHz | at least 90% | nine |
 
-The figures below come from `signoff run signoff/phase_shifter.toml` on the tree of the commit that added the row divider_swing. The swing holds at every corner on divider_cml's schematic with lo_output extracted. The row stays open only because the divider is not laid out.
+The figures below come from `signoff run signoff/phase_shifter.toml` on the tree of ed74a81, and the CI run of 1c1a92e gave the same. The swing holds at every corner on divider_cml's schematic with lo_output extracted. The row stays open only because the divider is not laid out.
 
 | Corner | min_half_period_ps | first step that fails | divider_current_ma | order_error_deg | rotation 00 | swing_pct, 2LO 4 GHz | swing_pct, 2LO 2 GHz |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The figures below come from `signoff run signoff/phase_shifter.toml` on the tree
 
 The same bench on the divider's earlier output drivers (PMOS 2 µm, NMOS 1 µm) and lo_output's earlier tracks gave a swing of 6.5% at tt and 2LO 4 GHz and 65.2% at ss_cold and 2LO 2 GHz (`signoff sim signoff/phase_shifter.toml rotation` on a copy of the tree with both parts as they were).
 
-The order error comes from the divider itself. In the tt run at 2LO 4 GHz, div_qp, div_in and div_qn rise 113.7, 250.1 and 362.7 ps after div_ip, against 125, 250 and 375 ps, so the I-to-Q spacing is 11.3 ps short of the clock's 125 ps high time. At the ss corners rotation 00 also takes more than the quarter LO period of 125 ps. The divider's current, 2.54 mA at tt, is about twice the stretch row's 1.3 mA. With the extracted line's 5.04 mA it leaves 0.4 mA of the block's 8 mA for line_control, the clock input and the corrector, so the supply row is at risk.
+The order error comes mostly from the divider. In the tt run at 2LO 4 GHz, div_qp, div_in and div_qn rise 113.7, 250.1 and 362.7 ps after div_ip, against 125, 250 and 375 ps, so the I-to-Q spacing is 11.3 ps short of the clock's 125 ps high time. At the ss corners rotation 00 also takes more than the quarter LO period of 125 ps. The divider's current, 2.54 mA at tt, is about twice the stretch row's 1.3 mA. With the extracted line's 5.04 mA it leaves 0.4 mA of the block's 8 mA for line_control, the clock input and the corrector, so the supply row is at risk.
 
 The post script's tests (tests/test_divider.sh) write ideal waveforms from tests/cases/divider_post/ and check a divider that stops below 60 ps, one that stops from 60 to 55 ps and divides again, one that does not divide at 125 ps, lo_qp late or early by 4.5 ps (3.24°, past the row's 3°) and late by 4 ps (2.88°), lo_qn copying lo_qp, rotations 01 and 11 exchanged, every output inverted, and missing, garbled and short files. A skew of 4.5 ps of a 500 ps LO period is 3.24° by hand, which is what the script prints. Further cases check the swing just either side of 90%, the least of two outputs in both orders, an output that reaches 1.08 V and 0.12 V, which gives 90.00 by hand, the 2LO 2 GHz windows, and outputs that never cross, which print the swing and no order figure.
 

@@ -243,7 +243,7 @@ strobe_forward now re-simulates the own row code_step_typical, code_step at tt a
 
 The row code_step_typical shares code_step's run at tt and phase 0, so code_step still makes 6 runs. The line_control benches and strobe_forward take 53.5 core-minutes against their 15, which stays in signoff/pending (release2:study:run_time). divider_toggle and rotation take 8.6 core-minutes on the schematic, already over their 8 before extraction adds the parasitics and before the fault rotation_swapped runs: a run of divider_toggle took 28.6 to 35.2 s and one of rotation 23.0 to 29.1 s. That too is in release2:study:run_time.
 
-The divider benches hold lo_output extracted with wire resistance since the commit that added the row divider_swing, and rotation runs at 2LO 2 GHz as well as 4 GHz, each at a time step of at most 5 ps. In `signoff run signoff/phase_shifter.toml` on that tree, with one other simulation running beside it at times, divider_toggle took 8.9 core-minutes in 9 runs of 51 to 71 s and rotation 15.9 core-minutes in 18 runs of 34 to 82 s, 24.8 core-minutes against the 8 of their line. All benches and faults took 278.6 core-minutes in 99 runs, code_sweep 190.0 of them, and the specification rows 2114 s and the faults 287 s of wall time. The divider benches stay in release2:study:run_time.
+The divider benches hold lo_output extracted with wire resistance since the commit that added the row divider_swing, and rotation runs at 2LO 2 GHz as well as 4 GHz, each at a time step of at most 5 ps. In `signoff run signoff/phase_shifter.toml` on the tree of ed74a81, with one other simulation running beside it at times, divider_toggle took 8.9 core-minutes in 9 runs of 51 to 71 s and rotation 15.9 core-minutes in 18 runs of 34 to 82 s, 24.8 core-minutes against the 8 of their line. All benches and faults took 278.6 core-minutes in 99 runs, code_sweep 190.0 of them, and the specification rows 2114 s and the faults 287 s of wall time. The divider benches stay in release2:study:run_time.
 
 lsb_switch_open and swap_outputs_shorted_lvs add no simulation, since LVS catches them.
 
